@@ -1,0 +1,42 @@
+#!/usr/bin/env python3
+"""Lock transient of the transistor loop: phase error at the mux and vctrl against time."""
+
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+import matplotlib  # noqa: E402
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+from gibrax.lock import phase_errors  # noqa: E402
+from gibrax.waveform import crossings, read_wrdata  # noqa: E402
+
+
+def main(run, picture):
+    probes = ["v(xg.ref_inj)", "v(xg.p3)", "v(vctrl)", "v(vdd)"]
+    wave = read_wrdata(Path(run) / "lock" / "waves.txt", probes)
+    level = wave["v(vdd)"][0] / 2
+    reference = crossings(wave.time, wave["v(xg.ref_inj)"], "rise", level)
+    ring = crossings(wave.time, wave["v(xg.p3)"], "rise", level)
+    errors = phase_errors(reference, ring)
+
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.2), dpi=100)
+    top.plot(reference * 1e9, errors * 1e12, "o-", markersize=3)
+    top.axhspan(-2, 2, color="0.9")
+    top.set_ylabel("error at mux (ps)")
+    top.set_title("Lock from a 20 ps phase error, tt, 4.0 GHz (schematic)")
+    bottom.plot(wave.time * 1e9, wave["v(vctrl)"] * 1e3)
+    bottom.set_ylabel("vctrl (mV)")
+    bottom.set_xlabel("time (ns)")
+    figure.tight_layout()
+    figure.savefig(picture)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        sys.exit("usage: plot_lock.py RUN_FOLDER PICTURE")
+    main(sys.argv[1], sys.argv[2])
