@@ -15,7 +15,8 @@ sys.path.insert(0, str(ROOT))
 
 from gibrax import MeasurementError  # noqa: E402
 from gibrax.lock import lock_verdict, phase_errors  # noqa: E402
-from gibrax.waveform import average_power, crossings, mean_period, read_wrdata  # noqa: E402
+from gibrax.waveform import (average_power, crossings, differential_crossings, mean_period,  # noqa: E402
+                             read_wrdata)
 
 F_OUT = 4.0e9
 RATIO = 16
@@ -85,12 +86,9 @@ def printed(log, name):
 
 
 def differential_edges(wave, plus, minus):
-    """Rising zero crossings of a pseudo-differential pair.
-
-    The mux injects ref_inj into the p leg and ref_injb into the n leg, so the
-    phase of each pair is the crossing of its difference, not of one rail.
-    """
-    return crossings(wave.time, wave[plus] - wave[minus], "rise", 0.0)
+    # The mux injects ref_inj into its p leg and ref_injb into its n leg, so the phase
+    # of each pair is the crossing of its difference, not of one rail.
+    return differential_crossings(wave.time, wave[plus], wave[minus])
 
 
 # CONTROLLER CODES

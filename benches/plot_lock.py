@@ -13,15 +13,14 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from gibrax.lock import phase_errors  # noqa: E402
-from gibrax.waveform import crossings, read_wrdata  # noqa: E402
+from gibrax.waveform import differential_crossings, read_wrdata  # noqa: E402
 
 
 def main(run, picture):
-    probes = ["v(xg.ref_inj)", "v(xg.p3)", "v(vctrl)", "v(vdd)"]
+    probes = ["v(xg.ref_inj)", "v(xg.ref_injb)", "v(xg.p3)", "v(xg.n3)", "v(vctrl)"]
     wave = read_wrdata(Path(run) / "lock" / "waves.txt", probes)
-    level = wave["v(vdd)"][0] / 2
-    reference = crossings(wave.time, wave["v(xg.ref_inj)"], "rise", level)
-    ring = crossings(wave.time, wave["v(xg.p3)"], "rise", level)
+    reference = differential_crossings(wave.time, wave["v(xg.ref_inj)"], wave["v(xg.ref_injb)"])
+    ring = differential_crossings(wave.time, wave["v(xg.p3)"], wave["v(xg.n3)"])
     errors = phase_errors(reference, ring)
 
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.2), dpi=100)

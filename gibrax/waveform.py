@@ -157,6 +157,15 @@ def crossings(time, signal, edge="rise", level=VDD / 2, hysteresis=HYSTERESIS):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def differential_crossings(time, plus, minus, edge="rise", hysteresis=HYSTERESIS):
+    """Times at which plus - minus crosses zero, the phase of a pseudo-differential pair."""
+    plus = np.asarray(plus, dtype=float)
+    minus = np.asarray(minus, dtype=float)
+    if plus.shape != minus.shape:
+        raise MeasurementError("the two halves of a pair must be of equal length")
+    return crossings(time, plus - minus, edge, 0.0, hysteresis)
+
+
 # PERIODS AND COUNTS
 
 def periods(edges):

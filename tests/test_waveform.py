@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from gibrax import MeasurementError
-from gibrax.waveform import (average_power, count_edges, crossings, frequency, mean_period, periods,
-                             read_wrdata)
+from gibrax.waveform import (average_power, count_edges, crossings, differential_crossings, frequency, mean_period,
+                             periods, read_wrdata)
 
 PS = 1e-12
 
@@ -147,6 +147,26 @@ def test_crossing_arguments():
 
 
 # PERIODS
+
+def test_differential_pair_crossing():
+    # p rises from 0 at 10 ps in 40 ps, n falls from vdd at 0 ps in 20 ps: they meet where
+    # 0.7 (t - 10) / 40 = 0.7 - 0.7 t / 20, at t = 50 / 3 ps, before p's own mid-supply at 30 ps
+    time = np.linspace(0, 100 * PS, 1001)
+    p = np.clip(0.7 * (time - 10 * PS) / (40 * PS), 0, 0.7)
+    n = np.clip(0.7 - 0.7 * time / (20 * PS), 0, 0.7)
+    assert differential_crossings(time, p, n) == pytest.approx([50 / 3 * PS], abs=0.01 * PS)
+    assert differential_crossings(time, p, n, "fall").size == 0
+    assert differential_crossings(time, n, p, "fall") == pytest.approx([50 / 3 * PS], abs=0.01 * PS)
+    assert differential_crossings(time, n, p).size == 0
+
+
+def test_differential_pair_unequal_halves():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(MeasurementError, match="equal length"):
+        differential_crossings(time, np.zeros(11), np.zeros(10))
+    with pytest.raises(MeasurementError, match="NaN"):
+        differential_crossings(time, np.full(11, np.nan), np.zeros(11))
+
 
 def test_mean_period_and_frequency():
     jitter = np.tile([2, -2], 20) * PS
