@@ -1,0 +1,85 @@
+Design failures
+===============
+
+Each note gives what failed, why, and the fix. They are kept so that the same slip is not made twice.
+
+Reference path
+--------------
+
+- The first trim bank (a 1-fin driver into 2-fin units) stepped 1.46 ps a code, because the driver was too weak for the load it switched. A 3-fin driver brought the step to 0.49 ps.
+- The trim's phase splitter alone left out and outb 2.7 ps apart at tt and 4.0 ps at ss, because a pass gate and an inverter answer differently. Cross-coupled keeper pairs on the split and on the outputs bring the skew under 0.03 ps at every corner.
+- A splitter balanced to ±0.4 ps before the keepers were added moved to +1.3 ps with them, because the keepers have their own n/p imbalance. The splitter and the keepers are sized together (a 2-fin pass gate with both keeper pairs).
+- The trim bench once read its code sweep 3.9 ps away from a repeated edge at code 64, and an 18 ps short range (43 ps against 62 ps), because each code started with ref_in high and dropped it only 120 ps before the measured edge: the 3-fin driver had not finished charging the load bank at high codes. A bench with ref_in resting low at the operating point, as it rests for 2 ns in the loop, gives the same delay on the first edge as on the second, third and fourth at every code tried (0, 1, 37, 63 to 68, 96, 99, 126, 127; diagnostic run at tt).
+- The trim bench first took 149 s at one corner, from a whole replica trim on ref_pfd and a fixed 300 ps run for every code. An input-stage replica and a stop time that follows the code cut it to about 75 s.
+
+Select generator
+----------------
+
+- The TSPC flop's output node dipped to 0.41 V on a clock edge that should have left it high, because the output stack conducts until the inner node falls. Resizing only reached 0.52 V. Only the flop's inverted output now leaves it (its bump is 12 mV), and every complement is made by an inverter from it.
+- ngspice found no operating point for a deck with four or more TSPC flops while the clock was low, because the dynamic node floats. A large shunt did not help. Each flop now carries an initial condition on that node, so the operating point starts cleared.
+- With ``uic`` the clear buffer starts at 0 V and pulses clear at time zero, which wiped a preset state. Decks solve the operating point with their initial conditions instead, and start with p3 high so the counter's clock is low.
+- The gates that switch only in the selected cycle added Miller load there (p3 0.14 fF in other cycles, 0.23 fF in the selected one). The ring inputs were moved to the rail-side devices, so the step is now 0.19 to 0.23 fF, at the cost of about 2 ps of window margin.
+- The fixed fb gate alone fills p3's half tap unit, which left no room for a clock buffer. The counter is clocked from n3 instead, whose inverter is also n3's balancing load.
+
+Oscillator and bias
+-------------------
+
+- The first ring had a supply sensitivity K_s of 0.9 at tt. The bias currents rose with vdd, and the lightly starved ring added +0.33 of its own. Heavier starving, the cross-coupled pair on the starved nodes and rvt bias diodes bring it to 0.12 at tt and 0.53 at ss.
+- A PMOS gated from the reference to subtract bias current gave K_s of 0.2 at tt but −2.5 at ff and +1.25 at ss, because its current is exponential in temperature. It was removed.
+- A lightly starved ring spread 1.94 times in frequency from ss to ff, which would have needed a band span of 3.3. Heavier starving makes the ring's frequency follow the bias current.
+- A tuning current made from vctrl across a resistor left only 7.5% of fine range at ss (1.2% overlap), because the reference rises with temperature while that current falls. The tuning current is now a throttled copy of the reference.
+- Binary band capacitors were not binary in effect. The LSB gave 0.14 fF where 0.25 fF was meant, because the open switch's drain and its wire hide most of a small capacitor. Each capacitor is sized so that its on/off step is binary.
+- With the cross-coupled pair on the rails, K_s reached −0.7 at ff, and a doubled pair stalled the ring at 0.735 V. The pair sits on the starved nodes.
+- Injection legs with 40% of the fins gave S_c of 0.50, because both legs share the starving device and the leg that switches first takes more than its share. The legs are 4 of 15 p-fins and 4 of 12 n-fins.
+- The preset level landed at 0.375 V because the divider switch's resistance was not counted. A 4.1 kΩ bottom resistor and an 8-fin switch bring it to 0.332 V.
+- Periods measured right after a restart from initial conditions read 1 to 2% fast, because the starved nodes start full. The ring bench runs one continuous transient and skips the first half period after each band change.
+- A comparison written with ``>`` inside an ngspice ``let`` is taken as a file redirection, and one bench run silently went on to 200 ns. Comparisons use ``gt`` and ``lt``.
+- The full 64-point band sweep took 2 min 40 s at tt and over 3 minutes at ss. The bench sweeps 14 of the 32 codes, and a full sweep at ss found its least overlap at the same pair.
+
+Detector and pump
+-----------------
+
+- With both pump sources biased from diode replicas, up and down differed by 18 to 40% at vctrl 0.15 V and 0.5 V, because each source's drain follows vctrl. A servo now sets the p source's gate so that a quarter-size replica, never switched, balances with its midpoint at vctrl.
+- A servo that read the main pump's dump node saw every pulse, and its gate moved 60 mV inside one 125 ps step (up steps 9% large). The servo reads its own replica branch instead.
+- A dump node held at mid-rail by a diode pair made the source node jump 0.12 V at each switch at vctrl 0.15 V, and the down step lost 16%. The dump node now floats on 300 fF and settles at vctrl, where the two currents match.
+- Without tails, the servo's balance point depended on where its mirror diodes sat (13 to 67 mV off at 0.15 V). Tails from vbn and vbp and one folded PMOS mirror at the p source's current density remove it.
+- A 4-fin p source gave 19 µA against 28 µA at ss with vctrl at 0.5 V. The p source is 12 fins with 8-fin switches.
+- Pass gates were written with gate and source swapped, which made a weak follower and 50 ps of step skew. The terminal order was corrected.
+- Cross-coupled output latches had a delay that depended on pulse width near the minimum pulse, so ±1 ps offsets gave 3 to 8 ps worth of charge error. Plain skewed inverters drive the switches now.
+- Holding the flops in reset while the window was closed left them ready only 11 ps before the window centre, so an early reference edge was lost (+30 ps gave a step of the wrong sign). The window gates the set gates instead, and the arm nodes recharge whenever their clock is low.
+- Reset through the merged outputs took about 55 ps (75 ps minimum pulses). Reset is one NOR of the two set nodes, with split stacks so up and down see the same delay.
+- Without a reset delay the 27 ps minimum pulses never reached full swing, and the gain near zero offset was 1.4 to 2.5 times the large-signal gain. Two inverters of delay give 35 ps pulses and a ratio of 1.17.
+- The pump bench stopped with "timestep too small" where a window edge and a reference edge fell on the same breakpoint. The window has 25 ps edges.
+- A bench average over a span that a cut run never reached printed 0 instead of failing. The end-of-run check is a value found at the last time point.
+
+Behavioural loop
+----------------
+
+- A band capacitor made as a ddt() current source gave about 2% less delay than a real capacitor (4.267 against 4.189 GHz at band 15). The behavioural bank uses one real capacitor whose far plate follows the node for the units switched off.
+- XSPICE clamps delays under 1 ps, with a warning only. Every XSPICE delay in the behavioural blocks is at least 1 ps.
+- Trap stalled the closed behavioural loop at one time point, where a pulse breakpoint met pending XSPICE events, and again in another run with no breakpoints near. Gear does not stall there, so the behavioural deck uses gear. The transistor decks keep trap.
+- fb crossed two digital bridges against one on the reference, and each bridge rounds to the time step, which left a dead band near 1 ps and a static error of −1.8 ps. The fb gate, its replica and the detector of the behavioural loop are analog now.
+- The behavioural trim stepped 0.45 ps instead of 0.5 ps, because its comparator's knee offset grew with the ramp time. The ramp keeps one slope and the code widens its swing.
+- The behavioural coupling came out at 0.42 because its reference edges (37 ps) were faster than its ring edges (40 ps). Both are 40 ps now.
+- The behavioural loop settled 7.7 ps from lock with the trim it had picked. The trim put the PFD's balance on the mid-supply crossing, while the stale mux model (a load step on p3 in the selected cycle, and a lag on the ring's path only) had its neutral point at −10.5 ps, and the pump needs about 37 cycles (S_c/K_i) to pull the error from the neutral point to its balance. The deck now measures S_c and the neutral point with two injected windows and puts the trim's balance on the neutral point, and the mux model was refitted to the transistor top.
+- The behavioural replica and fb gates (16.9 and 25.4 ps) had been fitted to the trim's fast edge, which the shaper no longer passes on. Both were refitted on the top, where both gates see ring-shaped edges (19.9 and 20.0 ps).
+
+Sign detector and output buffer
+-------------------------------
+
+- The first sign detector (NAND input gates and a NOR mutex) had an estimated offset of 0.79 ps σ. One NMOS per input set the timing, and each device of a three-high stack added about 0.2 ps. Blending the true and complement paths into a NAND mutex brought it to 0.59 ps σ, still over the budget (see the open items).
+- Cross-coupling the detector's input inverters to average p and n added the latch's own mismatch (0.43 to 0.52 ps a side) and was dropped.
+- At ss the detector flipped at +0.47 ps and missed a case, because 2-fin lvt mutex devices had not resolved a 0.5 ps difference 80 ps later. 4n/2p slvt mutex devices bring the flip point to 0.003 ps.
+- No operating point was found at ff (−40 °C), because the inner node of a series stack has no DC path when both devices are off. A 10 GΩ shunt on every node (``rshunt``) lets gmin stepping converge; 100 GΩ was not enough.
+- The detector's valid window sat 20 to 30 ps early, because the complement buffers lag their inputs but the latch clocks did not. The valid latch and its flip-flop are clocked two inverters later.
+
+Whole loop
+----------
+
+- The first transistor loop settled 12 ps away from the reference at the mux, measured at mid-supply, and the pump then pulled it slowly toward its own balance. Two causes were found with single-window phase steps on the ring (tt, band 10). In the window the injection leg's gates leave p3 for the reference, so p3 is lighter for that one edge and arrives 3.4 ps early, which alone moves the neutral point about 8 ps. The reference also reached the mux with a 7 ps edge against the ring's 45 ps, and a fast edge injects its charge earlier than the ring edge it replaces, which gave about 4 ps more. A dummy leg now takes the injection leg's place on the ring input while sel is high (0.19 ps of sel-dependent shift remains), and the reference passes through a copy of a ring stage with the ring's band and bias before the mux, the detector and the PFD, so that all three compare edges of one shape. The neutral point is now within 0.6 ps of the mid-supply crossing.
+- With the reference carrying the ring's edge, S_c followed the fin share (0.27 with 4 of 15 p-fins) instead of exceeding it. The injection legs are 7 of 15 p-fins and 5 of 12 n-fins, for S_c of 0.39 to 0.43 over ±20 ps.
+- A 10 GΩ shunt on every node (``rshunt``), set once for all benches to help the detector's operating point at ff, moved the trim's operating point at code 37 and made that one code 4.9 ps short (non-monotonic). The shunt is now set only in the detector's bench.
+- The whole deck found no operating point at vctrl 0.222 V (gmin and source stepping failed) while it had at 0.200, 0.223 and 0.250 V, because only p1 and n1 carried initial conditions and Newton started the other ring nodes mid-rail. Every ring node now starts at a rail, with the travelling edge in stage 1 and p3 high.
+- The dummy legs' gates floated between windows, left at the level they had when the previous window closed. When sel rose they shared that charge onto p3, which rose 27 mV just before its edge and came 2.3 ps early in the selected cycle. On the whole top the neutral point sat 6.5 ps from the mid-supply crossing (ring first), although the mux bench, with its own sel source, showed 0.6 ps. At ff and −40 °C the floating gates also left the ring bench without an operating point. Each dummy gate now has a 2-fin clamp that holds it at the level its ring input has when the window opens (p3 low, n3 high).
+- The lock bench placed its first reference edge from a run with injection off and started at 13.9 ps instead of 20 ps, because with sel high the injection leg loads ref_inj and delays it. Short placement runs, which are the lock run cut after its first window, now move the reference until the start error is within 0.5 ps of 20 ps.
+- With the clamps in, the neutral point on the top at band 11 was still 1.9 ps from p3's mid-supply crossing (ring first), while a run with an ideal copy of p3 and n3 as the reference moved the ring by only 0.24 ps. The reference pair leaves the shaper with ref_injb falling 9.2 ps before ref_inj rises, against 4.2 ps between n3 and p3, so the n leg is injected earlier than the p leg. Measured at the pairs' differential crossings, which is what the mux injects, the neutral point is +0.9 ps and S_c 0.47. The lock bench now measures the error at the differential crossings and prints p3 against ref_inj beside it. The shaper's pair skew is not fixed yet.
