@@ -14,12 +14,15 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 from gibrax.lock import phase_errors  # noqa: E402
 from gibrax.waveform import differential_crossings, read_wrdata  # noqa: E402
+from lock import LOCK_CYCLES, T_REF  # noqa: E402
 
 
 def main(run, picture):
     probes = ["v(xg.ref_inj)", "v(xg.ref_injb)", "v(xg.p3)", "v(xg.n3)", "v(vctrl)"]
     wave = read_wrdata(Path(run) / "lock" / "waves.txt", probes)
     reference = differential_crossings(wave.time, wave["v(xg.ref_inj)"], wave["v(xg.ref_injb)"])
+    # the run ends one edge after LOCK_CYCLES + 1 injected edges; earlier edges pass with injection off
+    reference = reference[reference > reference[-1] - (LOCK_CYCLES + 1.5) * T_REF]
     ring = differential_crossings(wave.time, wave["v(xg.p3)"], wave["v(xg.n3)"])
     errors = phase_errors(reference, ring)
 
