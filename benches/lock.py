@@ -207,11 +207,7 @@ def quiet_point(edges, after):
 
 
 def first_window(env, codes, vctrl, align_release, folder):
-    """Injection off: the first selected p3 edge after the clear, and the reference's latency to the mux.
-
-    The latency is read on the second reference edge. The first edge after the operating point
-    can pass the trim a few ps early, because its load bank's channel charge starts unsettled.
-    """
+    """Injection off: the first selected ring edge after the clear, and the reference's latency to the mux."""
     stop = align_release + 24 * T_OUT
     ref_delay = 0.5e-9
     probes = ["v(xg.p3)", "v(xg.n3)", "v(xg.win)", "v(xg.ref_inj)", "v(xg.ref_injb)"]
@@ -228,7 +224,7 @@ def first_window(env, codes, vctrl, align_release, folder):
     closes = closes[closes > opens[0]]
     selected = ring[(ring > opens[0]) & (ring < (closes[0] if closes.size else stop))]
     if selected.size != 1:
-        raise BenchError(f"{selected.size} p3 rising edges inside the first window")
+        raise BenchError(f"{selected.size} rising ring crossings inside the first window")
     latency = reference[1] - (ref_delay + T_REF + REF_EDGE / 2)
     return opens[0], selected[0], latency
 
