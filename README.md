@@ -38,10 +38,10 @@ Every figure in the table is a schematic figure (transistors, ideal R and C, est
 | Ring gain K_v near 4 GHz | | 2.8 GHz/V | 1.1 GHz/V | 2.4 GHz/V | ring bench |
 | Largest trim step | ≤ 1.5 ps | 0.60 ps | 0.50 ps | 0.51 ps | trim bench |
 | Trim range | ≥ 40 ps | 61.9 ps | 63.3 ps | 64.1 ps | trim bench |
-| vctrl moved by 10 cycles without reference | ≤ 14 mV | 5.4 mV | 4.2 mV | 6.9 mV | pfd_cp bench |
+| vctrl moved by 10 cycles without reference | ≤ 14 mV (own row) | 5.4 mV | 4.2 mV | 6.9 mV | pfd_cp bench |
 | Window margin, opening and closing, at 4.8 GHz | | 14.3, 11.3 ps | 10.1, 6.2 ps | 17.1, 14.5 ps | div16 bench |
 
-The lock figures are from `make lock` (`signoff sim signoff/gibrax.toml lock --corner tt`) on 2026-12-20, before the plot script and the bench took the pairs' crossing from the shared measurement library, which computes the same thing. The ring bench sweeps 14 of the 32 band codes (0 to 8, 15, 16, 23, 24 and 31) at both ends of vctrl. The block figures are from `signoff sim signoff/gibrax.toml BENCH --corner C` runs of 2026-12-20 on the committed circuits; `signoff run` remakes all of them in CI.
+The lock figures are from `signoff sim signoff/gibrax.toml lock --corner tt` on 2026-12-20, the run that `make lock` makes. In that run the bench took the pairs' crossings with two lines of its own; it now calls `differential_crossings` of the measurement package, the same computation. The ring bench sweeps 14 of the 32 band codes (0 to 8, 15, 16, 23, 24 and 31) at both ends of vctrl. The block figures are from `signoff sim signoff/gibrax.toml BENCH --corner C` runs of 2026-12-20 on the committed circuits; `signoff run` remakes all of them in CI.
 
 The behavioural loop (`make behavioural`, model, tt, run of 2026-12-20) has the transistor top's structure with behavioural blocks fitted to short transistor runs. It picks band 11, trim 64 and icp 1 (K_i 0.0127 a cycle, about 1.1 MHz of tracking bandwidth at S_c 0.46). From a 20 ps phase error it locks in 24 ns with a final error of −0.05 ps, and from a 0.1% frequency error in 160 ns with 0.1 ps.
 
