@@ -1,8 +1,10 @@
 .subckt ref_shaper in inb out outb vbn vbp b0 b1 b2 b3 b4 vdd vss
 * A copy of a ring stage with the ring's band and bias, so that the reference
-* reaches the mux, the detector and the PFD with the ring's own edge. A fast
+* reaches the mux, the detector and the PFD with a ring-shaped edge. A fast
 * reference edge injects a different charge than the ring edge it replaces,
 * which moved the mux's neutral point several ps off the mid-supply crossing.
+* Driven from the trim's unskewed pair, its outputs cross 9.2 ps apart, where
+* p3 and n3 cross 4.2 ps apart (tt, band 11).
 
 * STAGE
 Xstage inb in out outb vbn vbp vdd vss ring_stage

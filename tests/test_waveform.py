@@ -146,8 +146,6 @@ def test_crossing_arguments():
         crossings(time, np.array([0, np.nan, 0, 0.7]))
 
 
-# PERIODS
-
 def test_differential_pair_crossing():
     # p rises from 0 at 10 ps in 40 ps, n falls from vdd at 0 ps in 20 ps: they meet where
     # 0.7 (t - 10) / 40 = 0.7 - 0.7 t / 20, at t = 50 / 3 ps, before p's own mid-supply at 30 ps
@@ -167,6 +165,8 @@ def test_differential_pair_unequal_halves():
     with pytest.raises(MeasurementError, match="NaN"):
         differential_crossings(time, np.full(11, np.nan), np.zeros(11))
 
+
+# PERIODS
 
 def test_mean_period_and_frequency():
     jitter = np.tile([2, -2], 20) * PS

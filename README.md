@@ -86,10 +86,10 @@ In the run of 2026-12-20 the search found vctrl 0.2439 V for 4.000 GHz in five r
 
 ## Open design items
 
-- The shaper leaves ref_injb falling 9.2 ps before ref_inj rises, against 4.2 ps between n3 and p3 (top run at band 11, tt), so each mux leg alone sees a 2.5 ps offset of opposite sign.
-- The sign detector's offset is estimated at 0.59 ps σ from per-device sensitivities, over its share of the static phase error budget, and the shaped reference edge is expected to raise it (design review, T1).
-- The PFD's reset pulse is 48.9 ps at ss (pfd_cp bench), longer than the 40 ps it was sized for.
-- The ring's gain near 4 GHz spreads 2.6 times over the corners (ring bench), so icp must be set per corner by the controller (design review, S4 and T3).
+- The shaper leaves ref_injb falling 9.2 ps before ref_inj rises, against 4.2 ps between n3 and p3 (schematic, short injection runs of the whole top at band 11 and tt, 2026-12-20), so each mux leg alone sees a 2.5 ps offset of opposite sign. The lock bench therefore measures at the pairs' crossings; the fix belongs in the shaper.
+- The sign detector's offset is estimated at 0.59 ps σ from per-device sensitivities (schematic, tt, not yet a seeded mismatch run), over its share of the static phase error budget, and the shaped reference edge is expected to raise it (design review, T1).
+- The PFD's reset pulse is 48.9 ps at ss (schematic, pfd_cp bench, 2026-12-20), longer than the 40 ps it was sized for.
+- The ring's gain near 4 GHz spreads 2.6 times over the corners (schematic, ring bench, 2026-12-20), so icp must be set per corner by the controller (design review, S4 and T3).
 
 ## Repository
 
