@@ -1,0 +1,1 @@
+"""Loop equations of the injection-locked ring, and the model's fit."""
