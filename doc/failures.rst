@@ -32,9 +32,13 @@ Oscillator and bias
 - With the cross-coupled pair on the rails, K_s reached −0.7 at ff, and a doubled pair stalled the ring at 0.735 V. The pair sits on the starved nodes.
 - Injection legs with 40% of the fins gave S_c of 0.50, because both legs share the starving device and the leg that switches first takes more than its share. The legs are 4 of 15 p-fins and 4 of 12 n-fins.
 - The preset level landed at 0.375 V because the divider switch's resistance was not counted. A 4.1 kΩ bottom resistor and an 8-fin switch bring it to 0.332 V.
-- Periods measured right after a restart from initial conditions read 1 to 2% fast, because the starved nodes start full. The ring bench runs one continuous transient and skips the first half period after each band change.
+- Periods measured right after a restart from initial conditions read 1 to 2% fast, because the starved nodes start full. The ring bench runs one continuous transient and changes its inputs in pauses.
 - A comparison written with ``>`` inside an ngspice ``let`` is taken as a file redirection, and one bench run silently went on to 200 ns. Comparisons use ``gt`` and ``lt``.
-- The full 64-point band sweep took 2 min 40 s at tt and over 3 minutes at ss. The bench sweeps 14 of the 32 codes, and a full sweep at ss found its least overlap at the same pair.
+- The full 64-point band sweep took 2 min 40 s at tt and over 3 minutes at ss, so the bench swept only 14 of the 32 codes and judged 10 of the 31 adjacent pairs. Most of the time went into the 1 ps step limit, which buys about 0.1% at the fastest code, while the fixed settle times were too short after a vctrl step (next note). The bench now runs at a 2 ps limit, sweeps the codes in Gray order so that each step switches one bit, and runs each job only until its last three periods agree within 2·10⁻⁴. All 64 points, the tuning curve and the supply steps take 1.6 to 2.4 CPU minutes a corner, and every frequency checked against long 1 ps runs is within 0.11%.
+- The 14-code bench read band 0 at vctrl 0.15 V 0.6 ns after vctrl stepped down from 0.5 V, before the bias lines had settled, and read it about 1% fast at every corner. The weakest pair is bands 0 and 1 at every corner, so the least overlap read 19.0, 9.0 and 26.5% at tt, ss and ff instead of 20.2, 10.1 and 27.6%. Every job now runs until the ring has settled.
+- K_v was a ±30 mV secant about a point drawn on a straight line between the band's two ends, and vctrl_4g one step along it. The tuning curve is far from straight (at tt it rises 5.2 GHz/V up to 0.29 V and 2.2 GHz/V from there to 0.36 V), so K_v read 2.8, 1.1 and 2.4 GHz/V at tt, ss and ff where the slope at 4 GHz is 6.6, 2.5 and 8.1 GHz/V, and the vctrl_4g given at tt (0.277 V) runs at 4.22 GHz. The bench now measures the band's tuning curve, runs at the 4 GHz point read off it, steps once along the curve's slope, and takes K_v from points 10 mV either side.
+- With two overlapping periods as the settling test, one job (band 28 at 0.15 V, tt) passed 0.13% slow while the ring was still settling after its band switch. The test now needs three periods to agree.
+- A band suffix built with ``set`` lost its leading zero, because ``set`` stores 07 as the number 7. The suffix is set with its underscore (_07), which stays a string.
 
 Detector and pump
 -----------------
