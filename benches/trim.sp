@@ -149,6 +149,23 @@ else
   echo "edge_max_ps = $&edge_max_ps"
   echo "fall_step_min_ps = $&fall_step_min_ps"
   echo "repeat_ps = $&repeat_ps"
+
+  * DELAY OF EVERY CODE
+  * Against code 0, with the code in three digits for the model's parameter names.
+  let code_index = 0
+  while code_index lt 128
+    let delay_ps = (rise_delay[code_index] - rise_delay[0])*1e12
+    if code_index lt 10
+      echo "delay_ps_00$&code_index = $&delay_ps"
+    else
+      if code_index lt 100
+        echo "delay_ps_0$&code_index = $&delay_ps"
+      else
+        echo "delay_ps_$&code_index = $&delay_ps"
+      end
+    end
+    let code_index = code_index + 1
+  end
 end
 .endc
 .end
