@@ -179,11 +179,12 @@ def main():
     problems = []
     figures = {}
 
-    def attempt(what, action):
+    def attempt(run, action):
         try:
             return action()
         except (BenchError, ModelError, MeasurementError) as failure:
-            problems.append(f"{what}: {failure}")
+            print(f"model: {run}: {failure}", file=sys.stderr)
+            problems.append(run)
             return None
 
     # RING
@@ -211,7 +212,7 @@ def main():
 
     if problems:
         print_figures(figures)
-        raise BenchError("no parameter file, since part of the fit is missing:\n  " + "\n  ".join(problems))
+        raise BenchError(f"no parameter file, since the {' and '.join(problems)} runs did not give their parameters")
 
     # PARAMETER FILE
     runs = ", ".join(str(DECKS[run].relative_to(ROOT)) for run in DECKS)

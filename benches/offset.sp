@@ -4,6 +4,7 @@ Gibrax loop offset: reference path, fb gate, pfd, cp and sign_det around a drive
 * close2) and stop. The reference runs at 1 GHz, which the trim bench's repeat at code 64 covers.
 
 .include circuits/ref_shaper.sp
+.option rshunt=1e10
 .csparam stop_time={stop}
 
 .subckt load_inv a y vdd vss n=2 p=2

@@ -2,8 +2,10 @@ Gibrax pump steps: bias, pfd and cp at every icp code
 * The model bench sets vctrl_hold (the ring's 4 GHz vctrl) and window (half an output period).
 
 * SOLVER
-* Every operating point here needs gmin stepping, so the plain Newton attempt is skipped.
-.option noopiter
+* Every operating point here needs gmin stepping, so the plain Newton attempt is skipped. The
+* inner nodes of the pfd's stacks have no DC path with both devices off, and at ff and -40 C the
+* operating point fails without a 10 Gohm shunt on every node, as in the detector's bench.
+.option noopiter rshunt=1e10
 
 * SUPPLY
 Vdd vdd 0 {vdd}
@@ -51,7 +53,7 @@ Xcp up upb dn dnb vbn_cp vbp_cp vctrl vdd 0 cp
 
 * VCTRL HOLD
 * Open (1e15 ohm) in the transients, so vctrl integrates from its initial condition. The
-* current measures close it to 1 ohm. Iprobe carries only the AC test current.
+* current sweeps close it to 1 ohm. Iprobe carries only the AC test current.
 Vhold hold 0 {vctrl_hold}
 Rhold hold vctrl 1e15
 Iprobe 0 vctrl dc 0 ac 1
@@ -68,11 +70,12 @@ let bit1 = 0
 let bit2 = 0
 let step_up = 0
 let step_dn = 0
-let i_up = 0
-let i_dn = 0
+let current = vector(4)
+let index = 0
 let preset = 0
 let capacitance = 0
 
+* STEPS
 while const.code lt 8
   let const.bit0 = (const.code - 2*floor(const.code/2))*const.vsupply
   let const.bit1 = (floor(const.code/2) - 2*floor(const.code/4))*const.vsupply
@@ -80,9 +83,6 @@ while const.code lt 8
   alter vicp0 dc = $&const.bit0
   alter vicp1 dc = $&const.bit1
   alter vicp2 dc = $&const.bit2
-
-  * STEPS
-  alter rhold = 1e15
   tran 1p 800p 0 2p
   let v_before = -1
   let v_middle = -1
@@ -96,30 +96,47 @@ while const.code lt 8
   let const.step_up = (v_middle - v_before)*1e3
   let const.step_dn = (v_after - v_middle)*1e3
   destroy $curplot
-
-  * CURRENTS
-  * Window open and pen low, so fup or fdn alone holds one switch on into the held vctrl.
-  alter rhold = 1
-  alter vselb dc = 0
-  alter vfup dc = $vsupply
-  alter vfdn dc = 0
-  op
-  let const.i_up = i(vhold)*1e6
-  destroy $curplot
-  alter vfup dc = 0
-  alter vfdn dc = $vsupply
-  op
-  let const.i_dn = -i(vhold)*1e6
-  destroy $curplot
-  alter vfdn dc = 0
-  alter vselb dc = $vsupply
-
   echo "step_up_mv_$&const.code = $&const.step_up"
   echo "step_dn_mv_$&const.code = $&const.step_dn"
-  echo "up_ua_$&const.code = $&const.i_up"
-  echo "dn_ua_$&const.code = $&const.i_dn"
   let const.code = const.code + 1
 end
+
+* CURRENTS
+* Window open, pen low and the hold closed, so fup or fdn alone holds one switch on into vctrl.
+* A sweep steps icp0 and icp1 at one level of icp2, each point starting from the last, which
+* saves the operating point searches that dominate this run at ff.
+alter rhold = 1
+alter vselb dc = 0
+foreach direction 0 1
+  if $direction = 0
+    alter vfup dc = $vsupply
+    alter vfdn dc = 0
+  else
+    alter vfup dc = 0
+    alter vfdn dc = $vsupply
+  end
+  foreach high 0 1
+    let const.bit2 = $high*const.vsupply
+    alter vicp2 dc = $&const.bit2
+    dc vicp0 0 $vsupply $vsupply vicp1 0 $vsupply $vsupply
+    let const.current = abs(i(vhold))*1e6
+    destroy $curplot
+    let const.index = 0
+    while const.index lt 4
+      let const.code = 4*$high + const.index
+      let value = const.current[const.index]
+      if $direction = 0
+        echo "up_ua_$&const.code = $&value"
+      else
+        echo "dn_ua_$&const.code = $&value"
+      end
+      let const.index = const.index + 1
+    end
+  end
+end
+alter vfup dc = 0
+alter vfdn dc = 0
+alter vselb dc = $vsupply
 
 * PRESET
 * Pump idle and the hold open, so only the preset divider sets vctrl.

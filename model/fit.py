@@ -89,10 +89,10 @@ def ring_tables(printed, basics):
     points = consecutive(printed, "tune_v_")
     missing = printed.missing(names)
     if missing or points < TUNE_POINTS:
-        parts = [f"{len(missing)} of the 64 band figures (f_slow_ghz_b, f_fast_ghz_b)"] if missing else []
+        parts = [f"{len(missing)} of the 64 band figures (f_slow_ghz_b, f_fast_ghz_b) missing"] if missing else []
         if points < TUNE_POINTS:
-            parts.append(f"a tuning curve of at least {TUNE_POINTS} points (tune_v_k, tune_ghz_k), {points} given")
-        raise ModelError(f"the ring run printed no {' and no '.join(parts)}")
+            parts.append(f"{points} tuning points (tune_v_k, tune_ghz_k) where {TUNE_POINTS} are needed")
+        raise ModelError(f"the ring run printed no band table: {', '.join(parts)}")
     slow = printed.series("f_slow_ghz_", BANDS, width=2)
     fast = printed.series("f_fast_ghz_", BANDS, width=2)
     voltages = printed.series("tune_v_", points)

@@ -45,7 +45,7 @@ def test_ring_basics_from_the_current_print(cases):
 
 def test_ring_without_band_table_fails_clearly(cases):
     ring = printed(cases, "model_ring_current.txt", "ring")
-    with pytest.raises(ModelError, match="64 of the 64 band figures.*tuning curve"):
+    with pytest.raises(ModelError, match="64 of the 64 band figures.*0 tuning points"):
         ring_tables(ring, ring_basics(ring))
 
 
