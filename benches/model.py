@@ -15,8 +15,8 @@ sys.path.insert(0, str(ROOT))
 from gibrax import MeasurementError  # noqa: E402
 from gibrax.waveform import read_wrdata  # noqa: E402
 from model.controller import icp_rule  # noqa: E402
-from model.figures import (REFERENCES, SIGN_OFF_REFERENCE, STEP_WINDOW, gain_spread, pump_current,  # noqa: E402
-                           step_ratio, supply_jitter, tracking_figures, worst_bandwidth)
+from model.figures import (SIGN_OFF_REFERENCE, STEP_WINDOW, gain_spread, pump_current, step_ratio,  # noqa: E402
+                           supply_jitter, tracking_figures, worst_bandwidth)
 from model.figures import coupling as least_coupling  # noqa: E402
 from model.fit import Printed, inject_parameters, pump_parameters, ring_basics, ring_tables, trim_parameters  # noqa: E402
 from model.loop import RATIO, ModelError  # noqa: E402
@@ -44,6 +44,9 @@ WINDOW_GAP = 4                   # output periods between the two windows (the r
 SETTLE = 200e-12                 # after a window closes, before vctrl, early and valid are read
 WAVES = ["v(ref_in)", "v(ref_inj)", "v(ref_injb)", "v(ref_pfd_s)", "v(p3)", "v(n3)", "v(vctrl)", "v(upb)", "v(dn)",
          "v(xdet.ring_req)", "v(xdet.ref_req)", "v(early)", "v(valid)"]
+
+
+CPU_SECONDS = {}                 # child CPU time of each run
 
 
 class BenchError(Exception):
@@ -100,7 +103,9 @@ def run_deck(place, run, parameters=None, folder=None):
         f".include {place.header}\n.include {place.netlist}\n"
         + (f".param {values}\n" if values else "")
         + ".include body.sp\n.end\n")
+    before = child_cpu()
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    CPU_SECONDS[run] = CPU_SECONDS.get(run, 0.0) + child_cpu() - before
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
     problem = ABORT.search(log)
@@ -108,6 +113,11 @@ def run_deck(place, run, parameters=None, folder=None):
         reason = problem.group(0).strip() if problem else f"exit code {result.returncode}"
         raise BenchError(f"the {run} run failed ({reason}); see {folder / 'run.log'}")
     return log
+
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def bits(prefix, value, width):
@@ -171,6 +181,9 @@ def lock_time(parameters_file, reference):
 def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    for run, seconds in CPU_SECONDS.items():
+        print(f"cpu_{run}_s = {seconds:.3g}")
+    print(f"cpu_min = {child_cpu() / 60:.3g}")
 
 
 def main():
@@ -245,7 +258,6 @@ def main():
     figures["sj_tone_pp_ps"] = jitter["tone"] * 1e12
     figures["sj_transient_pp_ps"] = jitter["transient"] * 1e12
     figures["sj_pp_ps"] = jitter["worst"] * 1e12
-    print_figures(figures)
     print(f"note: tracking_bw_mhz is the worst at {round(worst.reference / 1e6)} MHz in, at the icp that "
           "model.controller.icp_rule picks, since the controller's lock-time run does not exist yet")
 
@@ -254,9 +266,7 @@ def main():
         print(f"lock_time_us = {lock_time(parameters_file, SIGN_OFF_REFERENCE):.6g}")
     except BenchError as missing:
         print(f"model: lock_time_us not run: {missing}", file=sys.stderr)
-
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_min = {(usage.ru_utime + usage.ru_stime) / 60:.3g}")
+    print_figures(figures)
 
 
 if __name__ == "__main__":

@@ -83,3 +83,12 @@ Whole loop
 - The dummy legs' gates floated between windows, left at the level they had when the previous window closed. When sel rose they shared that charge onto p3, which rose 27 mV just before its edge and came 2.3 ps early in the selected cycle. On the whole top the neutral point sat 6.5 ps from the mid-supply crossing (ring first), although the mux bench, with its own sel source, showed 0.6 ps. At ff and −40 °C the floating gates also left the ring bench without an operating point. Each dummy gate now has a 2-fin clamp that holds it at the level its ring input has when the window opens (p3 low, n3 high).
 - The lock bench placed its first reference edge from a run with injection off and started at 13.9 ps instead of 20 ps, because with sel high the injection leg loads ref_inj and delays it. Short placement runs, which are the lock run cut after its first window, now move the reference until the start error is within 0.5 ps of 20 ps.
 - With the clamps in, the neutral point on the top at band 11 was still 1.9 ps from p3's mid-supply crossing (ring first), while a run with an ideal copy of p3 and n3 as the reference moved the ring by only 0.24 ps. The reference pair leaves the shaper with ref_injb falling 9.2 ps before ref_inj rises, against 4.2 ps between n3 and p3, so the n leg is injected earlier than the p leg. Measured at the pairs' differential crossings, which is what the mux injects, the neutral point is +0.9 ps and S_c 0.47. The lock bench now measures the error at the differential crossings and prints p3 against ref_inj beside it. The shaper's pair skew is not fixed yet.
+
+Model
+-----
+
+- The cycle-by-cycle supply run gave 5.8 ps where the settled closed form gave 10.6 ps (K_s 0.6, S_c 0.34, 1 mV at 25 MHz), so a check of one against the other would fail at every corner. A ripple at a tenth of the reference rate passes the injection filter with a gain of 1.65 against the settled 2.94, which is why the settled form is conservative. The run is now held to the loop's own transfer at 25 MHz (within 20%, it agrees within 3%), and the row takes the larger of the settled form and the run.
+- The offset run found no operating point at ff and −40 °C, for the cause found in the detector's bench: inner stack nodes of sign_det and the pfd with no DC path. A 10 GΩ shunt on every node in the offset and pump decks fixes it. At tt it moved the PFD's balance by 0.02 ps.
+- The pump run's operating point at ff failed at icp 3 once the current measurements were moved out from between the transients. The shunt fixed that too.
+- Operating points took 16 of the pump run's 23 s at ff. The currents are read from DC sweeps of icp0 and icp1 at each level of icp2, each point starting from the last, which brought the run to 12 s.
+- In an ngspice control block, ``let const.name = ...`` creates nothing unless the vector is already in the const plot, and a vector named ``c`` reads as the speed of light. The pump deck declares every vector it keeps before the first analysis.
