@@ -92,7 +92,8 @@ def run_deck(place, run, parameters=None, folder=None):
     """
     deck = DECKS[run]
     if not deck.is_file():
-        raise BenchError(f"{deck.relative_to(ROOT)} is missing, so the {run} run was not made")
+        shown = deck.relative_to(ROOT) if deck.is_relative_to(ROOT) else deck
+        raise BenchError(f"{shown} is missing, so the {run} run was not made")
     folder = folder or place.folder / run
     spiceinit(folder)
     lines = deck.read_text().splitlines()[1:]

@@ -12,7 +12,9 @@ def bench(root):
 
 
 def test_outside_signoff_fails(bench, monkeypatch):
-    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        monkeypatch.setenv(name, "0.7")
+    monkeypatch.delenv("SIGNOFF_HEADER")
     with pytest.raises(bench.BenchError, match="SIGNOFF_HEADER"):
         bench.corner()
 
