@@ -30,7 +30,7 @@ Nup_set_na up_setb ref_gated up_set_m1 vss nmos_lvt l=20n nfin=6 asej={6*0.9e-15
 Nup_set_nb up_set_m1 up_arm up_set_m2 vss nmos_lvt l=20n nfin=6 asej={6*0.9e-15} adej={6*0.9e-15} psej={6*66n} pdej={6*66n} ; three in series
 Nup_set_nc up_set_m2 open vss vss nmos_lvt l=20n nfin=6 asej={6*0.9e-15} adej={6*0.9e-15} psej={6*66n} pdej={6*66n} ; three in series
 Nup_set_pa up_setb ref_gated vdd vdd pmos_lvt l=20n nfin=3 asej={3*0.9e-15} adej={3*0.9e-15} psej={3*66n} pdej={3*66n} ; set node release
-Nup_set_pb up_setb up_arm vdd vdd pmos_lvt l=20n nfin=3 asej={3*0.9e-15} adej={3*0.9e-15} psej={3*66n} pdej={3*66n} ; ends the pulse after reset
+Nup_set_pb up_setb up_arm vdd vdd pmos_lvt l=20n nfin=6 asej={6*0.9e-15} adej={6*0.9e-15} psej={6*66n} pdej={6*66n} ; 6 fins: fast release of the loaded set node keeps reset under 40 ps at ss
 Nup_set_pc up_setb open vdd vdd pmos_lvt l=20n nfin=3 asej={3*0.9e-15} adej={3*0.9e-15} psej={3*66n} pdej={3*66n} ; ends the pulse at window close
 
 * DN FLOP
@@ -40,7 +40,7 @@ Ndn_set_na dn_setb fb dn_set_m1 vss nmos_lvt l=20n nfin=6 asej={6*0.9e-15} adej=
 Ndn_set_nb dn_set_m1 dn_arm dn_set_m2 vss nmos_lvt l=20n nfin=6 asej={6*0.9e-15} adej={6*0.9e-15} psej={6*66n} pdej={6*66n} ; as up side
 Ndn_set_nc dn_set_m2 open vss vss nmos_lvt l=20n nfin=6 asej={6*0.9e-15} adej={6*0.9e-15} psej={6*66n} pdej={6*66n} ; as up side
 Ndn_set_pa dn_setb fb vdd vdd pmos_lvt l=20n nfin=3 asej={3*0.9e-15} adej={3*0.9e-15} psej={3*66n} pdej={3*66n} ; as up side
-Ndn_set_pb dn_setb dn_arm vdd vdd pmos_lvt l=20n nfin=3 asej={3*0.9e-15} adej={3*0.9e-15} psej={3*66n} pdej={3*66n} ; as up side
+Ndn_set_pb dn_setb dn_arm vdd vdd pmos_lvt l=20n nfin=6 asej={6*0.9e-15} adej={6*0.9e-15} psej={6*66n} pdej={6*66n} ; as up side
 Ndn_set_pc dn_setb open vdd vdd pmos_lvt l=20n nfin=3 asej={3*0.9e-15} adej={3*0.9e-15} psej={3*66n} pdej={3*66n} ; as up side
 
 * RESET
@@ -55,9 +55,11 @@ Nrst_nb rst dn_setb vss vss nmos_lvt l=20n nfin=2 asej={2*0.9e-15} adej={2*0.9e-
 
 * RESET DELAY
 * Two inverters hold reset back by about 8 ps, so the shortest pulses reach full swing. Without
-* them the charge of a pulse grows faster than its width near zero offset.
-Nrst_delay1_n rst_b rst vss vss nmos_lvt l=20n nfin=3 asej={3*0.9e-15} adej={3*0.9e-15} psej={3*66n} pdej={3*66n} ; sets the minimum pulse near 35 ps
-Nrst_delay1_p rst_b rst vdd vdd pmos_lvt l=20n nfin=3 asej={3*0.9e-15} adej={3*0.9e-15} psej={3*66n} pdej={3*66n} ; sets the minimum pulse near 35 ps
+* them the charge of a pulse grows faster than its width near zero offset. The pulse length is
+* tuned with the set node pull-ups instead. It spreads 1.8 times from ff to ss, so tt sits near
+* 28 ps to keep every corner within 20 to 40 ps.
+Nrst_delay1_n rst_b rst vss vss nmos_lvt l=20n nfin=3 asej={3*0.9e-15} adej={3*0.9e-15} psej={3*66n} pdej={3*66n} ; part of the 28 ps minimum pulse at tt
+Nrst_delay1_p rst_b rst vdd vdd pmos_lvt l=20n nfin=3 asej={3*0.9e-15} adej={3*0.9e-15} psej={3*66n} pdej={3*66n} ; part of the 28 ps minimum pulse at tt
 Nrst_delay2_n rst_late rst_b vss vss nmos_lvt l=20n nfin=3 asej={3*0.9e-15} adej={3*0.9e-15} psej={3*66n} pdej={3*66n} ; drives both arm clears
 Nrst_delay2_p rst_late rst_b vdd vdd pmos_lvt l=20n nfin=3 asej={3*0.9e-15} adej={3*0.9e-15} psej={3*66n} pdej={3*66n} ; drives both arm clears
 
@@ -89,9 +91,9 @@ Nup_buf_p up_intb up_int vdd vdd pmos_lvt l=20n nfin=3 asej={3*0.9e-15} adej={3*
 Nup_pass_n up_intd vdd up_int vss nmos_lvt l=40n nfin=2 asej={2*0.9e-15} adej={2*0.9e-15} psej={2*66n} pdej={2*66n} ; long channel, trimmed for zero offset
 Nup_pass_p up_intd vss up_int vdd pmos_lvt l=40n nfin=2 asej={2*0.9e-15} adej={2*0.9e-15} psej={2*66n} pdej={2*66n} ; long channel, trimmed for zero offset
 Nup_drv_n up up_intb vss vss nmos_lvt l=20n nfin=4 asej={4*0.9e-15} adej={4*0.9e-15} psej={4*66n} pdej={4*66n} ; fast fall into an 8-fin switch gate
-Nup_drv_p up up_intb vdd vdd pmos_lvt l=20n nfin=2 asej={2*0.9e-15} adej={2*0.9e-15} psej={2*66n} pdej={2*66n} ; slow rise
+Nup_drv_p up up_intb vdd vdd pmos_lvt l=20n nfin=3 asej={3*0.9e-15} adej={3*0.9e-15} psej={3*66n} pdej={3*66n} ; slower rise, 3 fins keep up and dn pulses equal at ss
 Nupb_drv_n upb up_intd vss vss nmos_lvt l=20n nfin=4 asej={4*0.9e-15} adej={4*0.9e-15} psej={4*66n} pdej={4*66n} ; fast fall into an 8-fin switch gate
-Nupb_drv_p upb up_intd vdd vdd pmos_lvt l=20n nfin=2 asej={2*0.9e-15} adej={2*0.9e-15} psej={2*66n} pdej={2*66n} ; slow rise
+Nupb_drv_p upb up_intd vdd vdd pmos_lvt l=20n nfin=3 asej={3*0.9e-15} adej={3*0.9e-15} psej={3*66n} pdej={3*66n} ; slower rise, 3 fins keep up and dn pulses equal at ss
 
 * DN OUTPUTS
 * Mirror of the up outputs. These drivers rise fast, so the two n switches overlap on.
@@ -99,9 +101,9 @@ Ndn_buf_n dn_intb dn_int vss vss nmos_lvt l=20n nfin=3 asej={3*0.9e-15} adej={3*
 Ndn_buf_p dn_intb dn_int vdd vdd pmos_lvt l=20n nfin=3 asej={3*0.9e-15} adej={3*0.9e-15} psej={3*66n} pdej={3*66n} ; into a 6-fin driver
 Ndn_pass_n dn_intd vdd dn_int vss nmos_lvt l=40n nfin=2 asej={2*0.9e-15} adej={2*0.9e-15} psej={2*66n} pdej={2*66n} ; as up side
 Ndn_pass_p dn_intd vss dn_int vdd pmos_lvt l=40n nfin=2 asej={2*0.9e-15} adej={2*0.9e-15} psej={2*66n} pdej={2*66n} ; as up side
-Ndn_drv_n dn dn_intb vss vss nmos_lvt l=20n nfin=2 asej={2*0.9e-15} adej={2*0.9e-15} psej={2*66n} pdej={2*66n} ; slow fall
+Ndn_drv_n dn dn_intb vss vss nmos_lvt l=20n nfin=3 asej={3*0.9e-15} adej={3*0.9e-15} psej={3*66n} pdej={3*66n} ; slower fall, as the up side
 Ndn_drv_p dn dn_intb vdd vdd pmos_lvt l=20n nfin=4 asej={4*0.9e-15} adej={4*0.9e-15} psej={4*66n} pdej={4*66n} ; fast rise into an 8-fin switch gate
-Ndnb_drv_n dnb dn_intd vss vss nmos_lvt l=20n nfin=2 asej={2*0.9e-15} adej={2*0.9e-15} psej={2*66n} pdej={2*66n} ; slow fall
+Ndnb_drv_n dnb dn_intd vss vss nmos_lvt l=20n nfin=3 asej={3*0.9e-15} adej={3*0.9e-15} psej={3*66n} pdej={3*66n} ; slower fall, as the up side
 Ndnb_drv_p dnb dn_intd vdd vdd pmos_lvt l=20n nfin=4 asej={4*0.9e-15} adej={4*0.9e-15} psej={4*66n} pdej={4*66n} ; fast rise into an 8-fin switch gate
 
 * WIRES
