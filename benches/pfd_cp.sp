@@ -1,29 +1,44 @@
-pfd_cp: phase detector and charge pump at 250 MHz
+pfd_cp: phase detector and charge pump at 250 MHz, pump biased by the bias block
 
 .param vstart=0.33
 .param fb_lag=16p
+.param code=1 ; pump current code, icp 1 is the loop's default
+.param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)} bit2={floor(code/4)-2*floor(code/8)}
 
-* SUPPLY AND PUMP BIAS
+* SUPPLY
 vdd vdd 0 {vdd}
-ibias_n vdd vbn 30u
-Nbias_n vbn vbn 0 0 nmos_lvt l=40n nfin=4 asej={4*0.9e-15} adej={4*0.9e-15} psej={4*66n} pdej={4*66n}
-ibias_p vbp 0 30u
-Nbias_p vbp vbp vdd vdd pmos_lvt l=40n nfin=4 asej={4*0.9e-15} adej={4*0.9e-15} psej={4*66n} pdej={4*66n}
+
+* PUMP BIAS
+* The bias block takes vctrl from the pump's own capacitor, as in the loop. Its ring outputs
+* vbn and vbp are left unloaded because the pump current legs hang from the reference alone.
+ven_src en_src 0 dc {vdd}
+ren en_src en 1k
+vpreset_src preset_src 0 dc 0
+rpreset preset_src preset 1k
+vicp0_src icp0_src 0 dc {bit0*vdd}
+vicp1_src icp1_src 0 dc {bit1*vdd}
+vicp2_src icp2_src 0 dc {bit2*vdd}
+ricp0 icp0_src icp0 1k
+ricp1 icp1_src icp1 1k
+ricp2 icp2_src icp2 1k
+xbias vctrl preset en icp0 icp1 icp2 vbn_ring vbp_ring vbn_cp vbp_cp vdd 0 bias
+Cw_vbn_ring vbn_ring 0 {0.15f*wire_scale}
+Cw_vbp_ring vbp_ring 0 {0.15f*wire_scale}
 
 * REFERENCE
 * ref and p3 enter the same NAND2 and inverter (the copy inside the detector and the divider gate
 * below) through 1 kohm, so those gates make the edges that the flops see.
-* Cycle k has its ring edge at 1 ns + k*4 ns. The reference edge leads it by the offset of the cycle:
-* 0 and 0 (pen low, frequency steps), then +1, -1, +5, -5, +30, -30 ps, then ten cycles without reference.
+* Cycle k has its ring edge at 1 ns + k*4 ns. The reference edge leads it by +30, -30, +5, -5, +1
+* and -1 ps, then comes on time for two cycles with pen low (frequency steps), then stops for ten.
 vref_src ref_src 0 dc 0 pwl(0 0
-+ {1n-10p} 0 {1n+10p} {vdd} {3n-10p} {vdd} {3n+10p} 0
-+ {5n-10p} 0 {5n+10p} {vdd} {7n-10p} {vdd} {7n+10p} 0
-+ {9n-1p-10p} 0 {9n-1p+10p} {vdd} {11n-10p} {vdd} {11n+10p} 0
-+ {13n+1p-10p} 0 {13n+1p+10p} {vdd} {15n-10p} {vdd} {15n+10p} 0
-+ {17n-5p-10p} 0 {17n-5p+10p} {vdd} {19n-10p} {vdd} {19n+10p} 0
-+ {21n+5p-10p} 0 {21n+5p+10p} {vdd} {23n-10p} {vdd} {23n+10p} 0
-+ {25n-30p-10p} 0 {25n-30p+10p} {vdd} {27n-10p} {vdd} {27n+10p} 0
-+ {29n+30p-10p} 0 {29n+30p+10p} {vdd} {31n-10p} {vdd} {31n+10p} 0)
++ {1n-30p-10p} 0 {1n-30p+10p} {vdd} {3n-10p} {vdd} {3n+10p} 0
++ {5n+30p-10p} 0 {5n+30p+10p} {vdd} {7n-10p} {vdd} {7n+10p} 0
++ {9n-5p-10p} 0 {9n-5p+10p} {vdd} {11n-10p} {vdd} {11n+10p} 0
++ {13n+5p-10p} 0 {13n+5p+10p} {vdd} {15n-10p} {vdd} {15n+10p} 0
++ {17n-1p-10p} 0 {17n-1p+10p} {vdd} {19n-10p} {vdd} {19n+10p} 0
++ {21n+1p-10p} 0 {21n+1p+10p} {vdd} {23n-10p} {vdd} {23n+10p} 0
++ {25n-10p} 0 {25n+10p} {vdd} {27n-10p} {vdd} {27n+10p} 0
++ {29n-10p} 0 {29n+10p} {vdd} {31n-10p} {vdd} {31n+10p} 0)
 rref ref_src ref 1k
 Cw_ref ref 0 {0.15f*wire_scale}
 
@@ -55,45 +70,44 @@ Cw_fb_nand fb_nand 0 {0.15f*wire_scale}
 Cw_fb fb 0 {0.15f*wire_scale*inject_wire_scale}
 
 * CONTROLLER LEVELS
-vpen_src pen_src 0 dc 0 pwl(0 0 7n 0 7.1n {vdd})
+vpen_src pen_src 0 dc {vdd} pwl(0 {vdd} 23n {vdd} 23.1n 0 31n 0 31.1n {vdd})
 rpen pen_src pen 1k
-vfup_src fup_src 0 dc 0 pwl(0 0 0.2n 0 0.3n {vdd} 3n {vdd} 3.1n 0)
+vfup_src fup_src 0 dc 0 pwl(0 0 23.2n 0 23.3n {vdd} 27n {vdd} 27.1n 0)
 rfup fup_src fup 1k
-vfdn_src fdn_src 0 dc 0 pwl(0 0 3n 0 3.1n {vdd} 7n {vdd} 7.1n 0)
+vfdn_src fdn_src 0 dc 0 pwl(0 0 27n 0 27.1n {vdd} 31n {vdd} 31.1n 0)
 rfdn fdn_src fdn 1k
 
 * DEVICES UNDER TEST
 xpfd ref fb selb pen fup fdn up upb dn dnb vdd 0 pfd
-xcp up upb dn dnb vbn vbp vctrl vdd 0 cp
+xcp up upb dn dnb vbn_cp vbp_cp vctrl vdd 0 cp
 
 * VCTRL HOLD
-* Open during the transient, then 1 ohm for the static match.
+* Open during the transients, then 1 ohm for the static match.
 vforce force 0 dc {vstart}
 rforce force vctrl 1e15
 .ic v(vctrl)={vstart}
 
 .control
-tran 1p 69.25n 0 1p
-meas tran vctrl_end_v find v(vctrl) at=69.2n
-
-* CYCLE STEPS
+* CYCLE STEPS AT ICP 1
+tran 1p 73.25n 0 1p
+meas tran vctrl_end_v find v(vctrl) at=73.2n
 linearize v(vctrl) v(upb) v(dn) v(vdd)
 let vsup = v(vdd)[0]
 let vc = v(vctrl)
-let fup_step = vc[3000] - vc[100]
-let fdn_step = vc[7000] - vc[3000]
-let dv_p1 = vc[11000] - vc[7000]
-let dv_m1 = vc[15000] - vc[11000]
-let dv_p5 = vc[19000] - vc[15000]
-let dv_m5 = vc[23000] - vc[19000]
-let dv_p30 = vc[27000] - vc[23000]
-let dv_m30 = vc[31000] - vc[27000]
-let lor_dv = vc[69200] - vc[31000]
+let dv_p30 = vc[3000] - vc[100]
+let dv_m30 = vc[7000] - vc[3000]
+let dv_p5 = vc[11000] - vc[7000]
+let dv_m5 = vc[15000] - vc[11000]
+let dv_p1 = vc[19000] - vc[15000]
+let dv_m1 = vc[23000] - vc[19000]
+let fup_step = vc[27000] - vc[23000]
+let fdn_step = vc[31000] - vc[27000]
+let lor_dv = vc[73200] - vc[35000]
 
 * MINIMUM PULSES
 * Pulse area over vdd on the gates of the two vctrl switches: dn in the +1 ps cycle, upb in the -1 ps cycle.
-let dn_width = mean(v(dn)[8800,9300]) * 501 / vsup
-let up_width = mean(vsup - v(upb)[12800,13300]) * 501 / vsup
+let dn_width = mean(v(dn)[16800,17300]) * 501 / vsup
+let up_width = mean(vsup - v(upb)[20800,21300]) * 501 / vsup
 let reset = (dn_width + up_width) / 2
 
 * GAIN, OFFSET AND DEAD ZONE
@@ -127,34 +141,97 @@ echo "fup_step_mv = $&fup_mv"
 echo "fdn_step_mv = $&fdn_mv"
 echo "lor_dv_mv = $&lor_mv"
 
-* STATIC MATCH
-* Window open and pen low, so fup or fdn holds one switch on into the held vctrl.
+* GAIN AT EVERY CODE
+* Each code runs the first two cycles alone (+30 and -30 ps), so its gain is the large-signal one.
+* Code 1 is taken from the long run above with the same cycles.
 set vsupply = $&vsup
+let gain_code1 = (dv_p30 - dv_m30) / 60
+set gain_code1 = "$&gain_code1"
+setplot const
+let gain_codes = vector(8)
+let gain_codes[1] = $gain_code1
+set codes_failed = 0
+foreach value 0 2 3 4 5 6 7
+  alterparam code = $value
+  reset
+  tran 1p 7.25n 0 1p
+  let v_start = -1
+  let v_mid = -1
+  let v_end = -1
+  meas tran v_start find v(vctrl) at=0.1n > /dev/null
+  meas tran v_mid find v(vctrl) at=3n > /dev/null
+  meas tran v_end find v(vctrl) at=7.2n > /dev/null
+  if (v_start lt 0) or (v_mid lt 0) or (v_end lt 0)
+    let failed = $codes_failed + 1
+    set codes_failed = "$&failed"
+  else
+    let const.gain_codes[$value] = ((v_mid - v_start) - (v_end - v_mid)) / 60
+  end
+end
+setplot const
+
+* Each code should give (code + 1)/8 of code 7's gain. The worst departure is printed.
+if $codes_failed eq 0
+  let gain_code_error = 0
+  foreach value 0 1 2 3 4 5 6 7
+    let gain_k = gain_codes[$value] * 1e3
+    echo "gain_mv_per_ps_icp$value = $&gain_k"
+    let error_k = abs(100 * (gain_codes[$value] * 8 / (($value + 1) * gain_codes[7]) - 1))
+    if error_k gt gain_code_error
+      let gain_code_error = error_k
+    end
+  end
+  echo "gain_code_error_pct = $&gain_code_error"
+else
+  echo "ERROR: $codes_failed code runs did not reach their end"
+end
+
+* STATIC MATCH AT EVERY CODE
+* Window open and pen low, so fup or fdn holds one switch on into the held vctrl.
 set match_worst = 0
 alter rforce = 1
 alter vselb_src dc = 0
 alter vwin_src dc = $vsupply
 alter vpen_src dc = 0
-foreach point 15 33 50
-  alter vforce dc = 0.$point
-  alter vfup_src dc = $vsupply
-  alter vfdn_src dc = 0
-  op
-  let i_up = i(vforce)
-  set i_up_value = $&i_up
-  alter vfup_src dc = 0
-  alter vfdn_src dc = $vsupply
-  op
-  let i_dn = -i(vforce)
-  let match = 200 * ($i_up_value - i_dn) / ($i_up_value + i_dn)
-  let i_up_ua = $i_up_value * 1e6
-  let i_dn_ua = i_dn * 1e6
-  echo "i_up_ua_$point = $&i_up_ua"
-  echo "i_dn_ua_$point = $&i_dn_ua"
-  echo "match_pct_$point = $&match"
-  let match_abs = abs(match)
-  if match_abs > $match_worst
-    set match_worst = $&match_abs
+foreach value 0 1 2 3 4 5 6 7
+  let level = ($value - 2*floor($value/2)) * $vsupply
+  alter vicp0_src dc = $&level
+  let level = (floor($value/2) - 2*floor($value/4)) * $vsupply
+  alter vicp1_src dc = $&level
+  let level = floor($value/4) * $vsupply
+  alter vicp2_src dc = $&level
+  set match_code = 0
+  foreach point 15 33 50
+    alter vforce dc = 0.$point
+    alter vfup_src dc = $vsupply
+    alter vfdn_src dc = 0
+    op
+    let i_up = i(vforce)
+    set i_up_value = $&i_up
+    alter vfup_src dc = 0
+    alter vfdn_src dc = $vsupply
+    op
+    let i_dn = -i(vforce)
+    let match = 200 * ($i_up_value - i_dn) / ($i_up_value + i_dn)
+    let i_up_ua = $i_up_value * 1e6
+    let i_dn_ua = i_dn * 1e6
+    if $value eq 1
+      echo "i_up_ua_$point = $&i_up_ua"
+      echo "i_dn_ua_$point = $&i_dn_ua"
+      echo "match_pct_$point = $&match"
+    end
+    if $point eq 33
+      echo "i_up_ua_33_icp$value = $&i_up_ua"
+      echo "i_dn_ua_33_icp$value = $&i_dn_ua"
+    end
+    let match_abs = abs(match)
+    if match_abs gt $match_code
+      set match_code = $&match_abs
+    end
+  end
+  echo "match_pct_icp$value = $match_code"
+  if $match_code gt $match_worst
+    set match_worst = $match_code
   end
 end
 echo "match_pct = $match_worst"
