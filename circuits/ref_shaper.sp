@@ -18,7 +18,7 @@ Ntap_p vdd tap_p vdd vdd pmos_lvt l=40n nfin=180 asej={180*0.9e-15} adej={180*0.
 * STARVED INVERTERS
 * The trim's pair arrives unskewed and with fast edges, where a ring stage gets its input's
 * falling half first. Stronger p starving and a smaller p inverter make up for that, so the
-* pair crosses like p3 and n3 (shaper bench, within 0.3 ps at the 4 GHz band of every corner).
+* pair crosses like p3 and n3 (shaper bench, within 0.35 ps at the 4 GHz band of every corner).
 Nstarve_p_out high_out tap_p vdd vdd pmos_lvt l=40n nfin=37 asej={37*0.9e-15} adej={37*0.9e-15} psej={37*66n} pdej={37*66n} ; 37 against the ring's 30 sets the pair skew
 Ninvert_p_out out inb high_out vdd pmos_lvt l=20n nfin=12 asej={12*0.9e-15} adej={12*0.9e-15} psej={12*66n} pdej={12*66n} ; 12 against the ring's 15 keeps the skew match at ss
 Ninvert_n_out out inb low_out vss nmos_lvt l=20n nfin=12 asej={12*0.9e-15} adej={12*0.9e-15} psej={12*66n} pdej={12*66n} ; as the ring stage

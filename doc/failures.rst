@@ -11,6 +11,13 @@ Reference path
 - A splitter balanced to ±0.4 ps before the keepers were added moved to +1.3 ps with them, because the keepers have their own n/p imbalance. The splitter and the keepers are sized together (a 2-fin pass gate with both keeper pairs).
 - The trim bench once read its code sweep 3.9 ps away from a repeated edge at code 64, and an 18 ps short range (43 ps against 62 ps), because each code started with ref_in high and dropped it only 120 ps before the measured edge: the 3-fin driver had not finished charging the load bank at high codes. A bench with ref_in resting low at the operating point, as it rests for 2 ns in the loop, gives the same delay on the first edge as on the second, third and fourth at every code tried (0, 1, 37, 63 to 68, 96, 99, 126, 127; diagnostic run at tt).
 - The trim bench first took 149 s at one corner, from a whole replica trim on ref_pfd and a fixed 300 ps run for every code. An input-stage replica and a stop time that follows the code cut it to about 75 s.
+- A shaper that was an exact copy of a ring stage left its pair 9.2 ps apart on the top (ref_injb falling before ref_inj rises) against 4.2 ps between n3 and p3, so each mux leg saw about 2.5 ps of opposite offset and the lock error read +1.58 ps at the pairs' crossings but −1.30 ps from p3 to ref_inj. A ring stage gets its input's falling half first, which starts its rising output early, while the trim's pair arrives unskewed and with fast edges. In the shaper bench the copy crossed 1.4 to 1.7 times as wide as the ring at every corner and band tried. The shaper's p starving is now 37 fins against the ring's 30 and its p inverter 12 fins against 15, which brings the two skews within 0.35 ps of each other at the 4 GHz band of every corner. On the top the two readings of the lock error now agree within 0.1 ps.
+- Stronger p starving alone matched the skews at tt (band 11) but left the ss pair about 1 ps narrower than the ring's (band 5), because it moves the ss skew relatively more. A smaller p inverter moves the ss skew more than the tt skew in the other direction, so the two together match both.
+- Two ring-stage copies in series crossed 4.3 ps apart against the ring's 5.9 ps (shaper bench, tt, band 11), and band banks on the shaper's inputs made its rising and falling skews differ by up to 4.7 ps (ss), because the trim's outputs do not slow alike on their two edges. Neither was kept.
+- Both shapers sat on the ring's vbn and vbp, which carry only the ring's gates (about 22 fF, 0.33 ns to recover), and switch on both reference edges. Each edge moved the lines by 1.5 to 1.9 mV (vbn up, vbp down, averaged over one output period) and back, so the output cycle across each reference edge ran 2.7 to 3.9 ps short and the next three long: a spur of −37 dBc at twice the reference rate (probe run on the top, tt). vctrl did not move. Each shaper now takes its bias through 100 kΩ into a tap of its own. On the top the kick fell to about 0.2 mV, the cycle across a falling reference edge from −2.7 ps to −0.1 ps, and the spur at twice the reference rate to −48 dBc, where what is left comes from the injection's own correction once a cycle.
+- The kick also sped p3 and n3 at the very edge that is injected, so the ring's pair read 4.2 ps apart there. Without it the ring's pair crosses 5.8 ps apart on the top, as in the shaper bench, and the shaper was matched to that.
+- The shaper's skew depends on how stiff its bias is. On a tap of 400 fF it crossed 2 ps wider than on the ring's own lines, where its edge kicks its bias as a ring stage's edge does. The tap's MOS capacitors bring it to the ring line's gate capacitance, so both see the same kick and the skew match holds with the tap.
+- A shaper bench whose load mux held its ring inputs static read the shaper's skew 0.5 ps wider than one that switches them with the reference, as p3 and n3 switch in lock. The bench switches them from a second reference path, and that path and the load mux run from a bias block of their own, so that their edges do not disturb the ring being measured.
 
 Select generator
 ----------------
