@@ -82,8 +82,12 @@ module gibrax_band_search #(
           end
 
         MEASURING:
-          if (meter_done)
-            phase <= meter_long && bit_index == 3'd7 ? CHOOSING : DECIDING;
+          if (meter_done) begin
+            if (bit_index == 3'd7)
+              phase <= CHOOSING;
+            else
+              phase <= DECIDING;
+          end
 
         DECIDING:
           if (bit_index != 3'd0) begin

@@ -11,29 +11,33 @@ module gibrax_ring_count (
   logic [3:0] index;
   logic [3:0] index_last;
   logic [3:0] step;
-  logic [3:0] ones;
   logic [9:0] binary;
 
   // JOHNSON DECODE
   // States 0 to 8 fill from bit 0, states 9 to 15 empty from bit 0.
-  always_comb begin
+  function automatic logic [3:0] johnson_index(input logic [7:0] state);
+    logic [3:0] ones;
     ones = '0;
     for (int k = 0; k < 8; k++)
-      ones = ones + {3'b000, q[k]};
-    if (q[0])
-      index = ones;
-    else if (ones == 4'd0)
-      index = 4'd0;
-    else
-      index = 4'd0 - ones;
-  end
+      ones = ones + {3'b000, state[k]};
+    if (state[0])
+      return ones;
+    return (ones == 4'd0) ? 4'd0 : 4'd0 - ones;
+  endfunction
+
+  assign index = johnson_index(q);
 
   assign step = index - index_last;
 
   // GRAY TO BINARY
-  always_comb
+  function automatic logic [9:0] gray_to_binary(input logic [9:0] gray);
+    logic [9:0] value;
     for (int k = 0; k < 10; k++)
-      binary[k] = ^(div_gray >> k);
+      value[k] = ^(gray >> k);
+    return value;
+  endfunction
+
+  assign binary = gray_to_binary(div_gray);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin

@@ -77,12 +77,8 @@ module gibrax_trim_search #(
   logic [7:0] raised;
   assign raised = 8'(trim) + 8'(step_size(step_index));
 
-  always_comb begin
-    if (side_now)
-      moved = (trim < 7'(step_size(step_index))) ? 7'd0 : trim - 7'(step_size(step_index));
-    else
-      moved = raised[7] ? 7'd127 : raised[6:0];
-  end
+  assign moved = side_now ? ((trim < 7'(step_size(step_index))) ? 7'd0 : trim - 7'(step_size(step_index)))
+                         : (raised > 8'd127 ? 7'd127 : 7'(raised));
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
