@@ -1,6 +1,6 @@
 // Restart of div16 on a reference edge, then a small frequency offset that carries the ring onto the reference.
 module gibrax_align #(
-  parameter logic [7:0] DRIFT = 8'd224,   // 3.5 counts per 128 cycles, Q.6
+  parameter logic [7:0] DRIFT = 8'd160,   // 2.5 counts per 128 cycles, Q.6
   parameter logic [8:0] PATIENCE = 9'd255,
   parameter logic [2:0] RESTARTS = 3'd4
 ) (
@@ -15,6 +15,7 @@ module gibrax_align #(
   output logic               align,
   output logic               fup,
   output logic               fdn,
+  output logic               crossing,   // the sign has just changed, before done
   output logic               done,
   output logic               fail,
   output logic [7:0]         steps,      // steps applied, to be taken back
@@ -39,7 +40,8 @@ module gibrax_align #(
   assign residual_small = (residual > 12'sd31) ? 7'sd31 : (residual < -12'sd31) ? -7'sd31 : 7'(residual);
   assign wanted  = early ? 14'(residual_small) * 14'sd64 + 14'(DRIFT)
                          : 14'(DRIFT) - 14'(residual_small) * 14'sd64;
-  assign crossed = valid && (early != side);
+  assign crossed  = valid && (early != side);
+  assign crossing = crossed && (phase == STEPPING || phase == WATCHING);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin

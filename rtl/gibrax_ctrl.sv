@@ -44,6 +44,8 @@ module gibrax_ctrl (
   logic       lor_ack_sync;
   logic [2:0] ref_count;
   logic [2:0] ref_count_sync;
+  logic       inj_en_held;
+  logic       injecting_sync;
 
   gibrax_sync #(.WIDTH(2), .FALL_FIRST(1'b1)) sign_sync (
     .clk(clk_ref), .rst_n(ref_rst_n), .d({early, valid}), .q({early_sync, valid_sync}));
@@ -57,13 +59,15 @@ module gibrax_ctrl (
     .clk(clk_div), .rst_n(div_rst_n), .d(lor_ack), .q(lor_ack_sync));
   gibrax_sync #(.WIDTH(3)) count_to_div (
     .clk(clk_div), .rst_n(div_rst_n), .d(ref_count), .q(ref_count_sync));
+  gibrax_sync injecting_to_div (
+    .clk(clk_div), .rst_n(div_rst_n), .d(inj_en_held), .q(injecting_sync));
 
   // DIV DOMAIN
   gibrax_div_count div_count_gray (.clk_div, .rst_n(div_rst_n), .gray(div_gray));
 
   gibrax_lor loss (
     .clk_div, .rst_n(div_rst_n),
-    .ref_count(ref_count_sync), .ack(lor_ack_sync), .lor);
+    .ref_count(ref_count_sync), .ack(lor_ack_sync), .injecting(injecting_sync), .lor);
 
   // reference cycles in registered Gray code, one bit changing per edge
   logic [2:0] ref_cycles;
@@ -124,9 +128,9 @@ module gibrax_ctrl (
   logic [2:0]  track_icp;
   logic [8:0]  track_tau;
   logic        align_start, align_abort, align_clear, align_fup, align_fdn;
-  logic        align_done, align_fail, align_down;
+  logic        align_done, align_fail, align_down, align_crossing;
   logic [7:0]  align_steps;
-  logic        trim_start, trim_abort, trim_done, trim_fail, trim_lost, trim_expect;
+  logic        trim_start, trim_abort, trim_done, trim_fail, trim_lost, trim_expect, trim_sure;
   logic [6:0]  trim_found;
   logic        lock_start, lock_abort, lock_lost, lock_fail, lock_now;
   logic        expect_known, expect_early;
@@ -149,14 +153,14 @@ module gibrax_ctrl (
     .start(align_start), .abort(align_abort),
     .early(early_sync), .valid(valid_sync), .gain(gain_now), .residual,
     .align(align_clear), .fup(align_fup), .fdn(align_fdn),
-    .done(align_done), .fail(align_fail), .steps(align_steps), .down(align_down));
+    .crossing(align_crossing), .done(align_done), .fail(align_fail), .steps(align_steps), .down(align_down));
 
   gibrax_trim_search trim_search (
     .clk(clk_ref), .rst_n(ref_rst_n),
     .start(trim_start), .abort(trim_abort),
     .early(early_sync), .valid(valid_sync), .tau(tau_now),
     .trim(trim_found), .done(trim_done), .fail(trim_fail), .lost(trim_lost),
-    .expect_early(trim_expect));
+    .expect_early(trim_expect), .expect_sure(trim_sure));
 
   gibrax_lock_detect lock_detect (
     .clk(clk_ref), .rst_n(ref_rst_n),
@@ -178,7 +182,7 @@ module gibrax_ctrl (
     .track_done, .track_timeout, .track_tau, .track_fast(!residual[11]),
     .align_start, .align_abort, .align_clear, .align_fup, .align_fdn,
     .align_done, .align_fail, .align_steps, .align_down,
-    .trim_start, .trim_abort, .trim_found, .trim_done, .trim_fail, .trim_lost, .trim_expect,
+    .trim_start, .trim_abort, .trim_found, .trim_done, .trim_fail, .trim_lost, .trim_expect, .trim_sure,
     .lock_start, .lock_abort, .expect_known, .expect_early, .lock_lost, .lock_fail,
     .state, .fail_cause, .band(band_now), .trim(trim_now), .icp(icp_now), .tau(tau_now),
     .align(align_now), .inj_en(inj_en_now), .pen(pen_now), .fup(fup_now), .fdn(fdn_now),
@@ -187,7 +191,10 @@ module gibrax_ctrl (
   // OUTPUTS
   // Codes and pump controls change on the falling edge, half a reference cycle
   // away from the window, so no band, trim or pump step lands inside it.
-  logic inj_en_held, pen_held, fup_held, fdn_held;
+  // Injection starts on the falling edge after ALIGN sees the sign change, a
+  // cycle before the sequencer enters INJECT, because every window of delay
+  // lets the ring drift further past the reference.
+  logic pen_held, fup_held, fdn_held;
 
   always_ff @(negedge clk_ref or negedge rst_n)
     if (!rst_n) begin
@@ -204,7 +211,7 @@ module gibrax_ctrl (
       trim        <= trim_now;
       icp         <= icp_now;
       preset      <= preset_now;
-      inj_en_held <= inj_en_now;
+      inj_en_held <= inj_en_now || (state == 3'd3 && align_crossing);
       pen_held    <= pen_now;
       fup_held    <= fup_now;
       fdn_held    <= fdn_now;

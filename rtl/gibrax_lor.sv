@@ -1,11 +1,13 @@
 // Loss of reference, found in the div domain and held until acknowledged.
 module gibrax_lor #(
-  parameter int LIMIT = 6    // div cycles without a reference edge
+  parameter logic [2:0] LIMIT = 3'd6,    // div cycles without a reference edge
+  parameter logic [2:0] LOCKED_LIMIT = 3'd3
 ) (
   input  logic       clk_div,
   input  logic       rst_n,
   input  logic [2:0] ref_count,   // Gray count of reference cycles, synchronised into clk_div
   input  logic       ack,         // synchronised into clk_div
+  input  logic       injecting,   // synchronised into clk_div
   output logic       lor
 );
 
@@ -16,6 +18,12 @@ module gibrax_lor #(
   logic       seen;
 
   assign seen = ref_count != count_last;
+
+  // With injection on the ring runs at sixteen times the reference, so every
+  // div cycle sees a new count and the loss can be called sooner. During the
+  // band search the div clock can run 2.6 times the reference rate.
+  logic [2:0] limit;
+  assign limit = injecting ? LOCKED_LIMIT : LIMIT;
 
   always_ff @(posedge clk_div or negedge rst_n)
     if (!rst_n) begin
@@ -30,7 +38,7 @@ module gibrax_lor #(
         missing <= missing + 3'd1;
 
       // a new loss wins over an acknowledge that is still high
-      if (!seen && missing >= 3'(LIMIT - 1))
+      if (!seen && missing >= limit - 3'd1)
         lor <= 1'b1;
       else if (ack)
         lor <= 1'b0;

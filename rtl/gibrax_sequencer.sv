@@ -60,6 +60,7 @@ module gibrax_sequencer #(
   input  logic               trim_fail,
   input  logic               trim_lost,
   input  logic               trim_expect,
+  input  logic               trim_sure,
 
   // LOCK DETECTION
   output logic               lock_start,
@@ -307,7 +308,7 @@ module gibrax_sequencer #(
             expect_known <= 1'b0;
             enter(LOCKED);
           end else if (trim_done) begin
-            expect_known <= 1'b1;
+            expect_known <= trim_sure;
             expect_early <= trim_expect;
             enter(LOCKED);
           end else if (trim_fail) begin

@@ -14,7 +14,8 @@ module gibrax_trim_search #(
   output logic       done,
   output logic       fail,           // code at an end of the trim
   output logic       lost,           // too few valid votes
-  output logic       expect_early    // detector's side at the final code
+  output logic       expect_early,   // detector's side at the final code
+  output logic       expect_sure     // the balance is far enough from that code for the side to hold
 );
 
   typedef enum logic [2:0] {IDLE, VOTING, WAITING, RISING, SETTLING, RETURNING} phase_t;
@@ -40,7 +41,7 @@ module gibrax_trim_search #(
       3'd2:    return 4'd7;
       3'd3:    return 4'd10;
       3'd4:    return 4'd9;
-      default: return 4'd12;
+      default: return 4'd15;
     endcase
   endfunction
 
@@ -57,6 +58,7 @@ module gibrax_trim_search #(
   logic [1:0]  walks;
 
   logic [12:0] tau_3;
+  logic [12:0] tau_4;
   logic [12:0] fast_near;
   logic [12:0] fast_far;
   logic [12:0] step_cycles;
@@ -66,6 +68,7 @@ module gibrax_trim_search #(
   logic [4:0]  valid_total;
 
   assign tau_3       = 13'(tau) * 13'd3;
+  assign tau_4       = 13'(tau) * 13'd4;
   assign fast_near   = 13'(QUIET) + ((13'(tau) * 13'd3) >> 3);
   assign fast_far    = 13'(QUIET) + ((13'(tau) * 13'd7) >> 3);
   assign step_cycles = (13'(tau) * 13'(step_wait(step_index))) >> 2;
@@ -98,6 +101,7 @@ module gibrax_trim_search #(
       fail           <= 1'b0;
       lost           <= 1'b0;
       expect_early   <= 1'b0;
+      expect_sure    <= 1'b0;
     end else begin
       done <= 1'b0;
       fail <= 1'b0;
@@ -160,13 +164,17 @@ module gibrax_trim_search #(
           count <= count + 13'd1;
           if (count >= 13'(QUIET) && valid && early != side) begin
             first_crossing <= count;
+            // a quick or a slow crossing puts the balance close to one code,
+            // where the detector's side is a toss-up
             if (count < fast_near) begin
               trim         <= settled;
               expect_early <= side;
+              expect_sure  <= 1'b0;
               done         <= 1'b1;
               phase        <= IDLE;
             end else if (count > fast_far) begin
               expect_early <= !side;
+              expect_sure  <= 1'b0;
               done         <= 1'b1;
               phase        <= IDLE;
             end else begin
@@ -187,9 +195,10 @@ module gibrax_trim_search #(
           end
         end
 
+        // both crossings are timed from a loop settled to within 2% of a step
         SETTLING: begin
           count <= count + 13'd1;
-          if (count >= tau_3) begin
+          if (count >= tau_4) begin
             trim  <= settled;
             count <= '0;
             phase <= RETURNING;
@@ -202,10 +211,12 @@ module gibrax_trim_search #(
           if (count >= 13'(QUIET) && valid && early == side && count < first_crossing) begin
             trim         <= tested;
             expect_early <= !side;
+            expect_sure  <= 1'b1;
             done         <= 1'b1;
             phase        <= IDLE;
           end else if (count >= first_crossing) begin
             expect_early <= side;
+            expect_sure  <= 1'b1;
             done         <= 1'b1;
             phase        <= IDLE;
           end
