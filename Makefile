@@ -60,3 +60,33 @@ cost: $(BUILD)/tt/.spiceinit $(BUILD)/tt/header_tt.sp
 
 clean:
 	rm -rf $(BUILD)
+
+# CONTROLLER LOGIC BENCH AND RESET TEST
+# The bench is the controller's RTL closed around the block models, built by
+# Verilator with timing. The reset test runs the RTL alone in Icarus.
+LOGIC_RTL := $(sort $(wildcard rtl/*.sv))
+LOGIC_MODELS := models/gibrax_params.sv $(filter-out models/gibrax_params.sv,$(sort $(wildcard models/*.sv)))
+
+.PHONY: logic logic-bench logic-lint
+
+logic: $(BUILD)/logic/logic_bench $(BUILD)/logic/reset_test
+
+$(BUILD)/logic/logic_bench: $(LOGIC_RTL) $(LOGIC_MODELS) tb/logic_bench.sv
+	mkdir -p $(@D)
+	verilator --binary --timing -j 2 --timescale 1fs/1fs -Wno-fatal -Wno-lint -Wno-style \
+		--top-module logic_bench -Mdir $(BUILD)/logic/obj -o ../logic_bench \
+		$(LOGIC_MODELS) $(LOGIC_RTL) tb/logic_bench.sv > $(BUILD)/logic/verilator.log 2>&1 \
+		|| { tail -20 $(BUILD)/logic/verilator.log; exit 1; }
+
+$(BUILD)/logic/reset_test: $(LOGIC_RTL) tb/reset_test.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -o $@ tb/reset_test.sv $(LOGIC_RTL) > $(BUILD)/logic/iverilog.log 2>&1 \
+		|| { cat $(BUILD)/logic/iverilog.log; exit 1; }
+
+# every case at the three parameter sets, as signoff's logic bench runs it
+logic-bench: logic
+	python3 tb/run_logic.py
+
+logic-lint:
+	verilator --lint-only -Wall --top-module gibrax_ctrl $(LOGIC_RTL)
+	yosys -q -p "read_slang $(LOGIC_RTL) --top gibrax_ctrl; synth -top gibrax_ctrl; check -assert; select -assert-none t:\$$_DLATCH_* t:\$$dlatch"

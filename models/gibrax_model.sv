@@ -36,18 +36,24 @@ module gibrax_model (
   trim trim_pfd (.in(ref_pfd), .t(7'd64), .out(ref_pfd_t), .outb(ref_pfd_tb), .delay_ps(trim_mid_ps));
 
   // The bench's static offset moves the PFD's balance against the sign detector.
+  // Whichever path must come later is delayed, so no delay is negative.
+  logic ref_inj, ref_injb;
+  real  inj_shift_fs;
+
   initial begin
-    real up_ua, down_ua;
+    real up_ua, down_ua, shift;
     up_ua = get("cp_up_ua_0");
     down_ua = get("cp_dn_ua_0");
-    pfd_shift_fs = (get("loop_balance_ps") + knob("offset_ps", 0.0)) * 1.0e3
-                 - get("pfd_reset_ps") * 1.0e3 * (down_ua - up_ua) / up_ua;
-    if (pfd_shift_fs < 0.0)
-      violation("gibrax_model", "PFD reference would need a negative delay");
+    shift = (get("loop_balance_ps") + knob("offset_ps", 0.0)) * 1.0e3
+          - get("pfd_reset_ps") * 1.0e3 * (down_ua - up_ua) / up_ua;
+    pfd_shift_fs = shift > 0.0 ? shift : 0.0;
+    inj_shift_fs = shift > 0.0 ? 0.0 : -shift;
   end
 
   always @(posedge ref_pfd_t) ref_pfd_s <= #(pfd_shift_fs) 1'b1;
   always @(negedge ref_pfd_t) ref_pfd_s <= #(pfd_shift_fs) 1'b0;
+  always @(posedge ref_t) begin ref_inj <= #(inj_shift_fs) 1'b1; ref_injb <= #(inj_shift_fs) 1'b0; end
+  always @(negedge ref_t) begin ref_inj <= #(inj_shift_fs) 1'b0; ref_injb <= #(inj_shift_fs) 1'b1; end
 
   // OSCILLATOR
   real  vbn, vbp, vbn_cp, vbp_cp, preset_v;
@@ -58,7 +64,7 @@ module gibrax_model (
     .vctrl, .preset, .en, .icp, .vbn, .vbp, .vbn_cp, .vbp_cp, .preset_v);
 
   ring oscillator (
-    .ref_(ref_t), .refb(ref_tb), .sel, .selb, .vbn, .vbp, .b(band),
+    .ref_(ref_inj), .refb(ref_injb), .sel, .selb, .vbn, .vbp, .b(band),
     .p1, .n1, .p2, .n2, .p3, .n3);
 
   div16 divider (
@@ -71,7 +77,7 @@ module gibrax_model (
   cp pump (.up, .upb, .dn, .dnb, .vbn(vbn_cp), .vbp(vbp_cp), .preset_v, .vctrl);
 
   real sign_error_ps;
-  sign_det sign (.p(p3), .n(n3), .ref_(ref_t), .refb(ref_tb), .sel(win), .early, .valid,
+  sign_det sign (.p(p3), .n(n3), .ref_(ref_inj), .refb(ref_injb), .sel(win), .early, .valid,
                  .error_ps(sign_error_ps));
 
   // OUTPUT
@@ -88,6 +94,6 @@ module gibrax_model (
     if (win && inj_en)
       violation("band_bank", "band changed inside the window");
 
-  wire unused = ref_pfd_tb ^ (trim_ps > trim_mid_ps);
+  wire unused = ref_pfd_tb ^ ref_tb ^ (trim_ps > trim_mid_ps);
 
 endmodule

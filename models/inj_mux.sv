@@ -9,7 +9,8 @@ module inj_mux (
   input  logic selb,
   output real  shift_ps,   // move of the ring's phase from the last window, positive later
   output real  error_ps,   // ring minus reference before injection in that window
-  output logic injected    // toggles when a window has injected
+  output logic injected,   // toggles when a window has injected
+  output int   starved     // windows without any reference edge near them
 );
 
   import gibrax_params::*;
@@ -19,6 +20,7 @@ module inj_mux (
   real     neutral_ps;
   realtime ring_at;
   realtime ref_at;
+  realtime ref_last;
   logic    ring_seen;
   logic    ref_seen;
 
@@ -35,6 +37,8 @@ module inj_mux (
     shift_ps = 0.0;
     error_ps = 0.0;
     injected = 1'b0;
+    starved = 0;
+    ref_last = -1.0e12;
   end
 
   // S_c taken from the fitted cases at the step's size
@@ -53,19 +57,25 @@ module inj_mux (
       ring_at = $realtime;
     end
 
-  always @(posedge ref_)
+  always @(posedge ref_) begin
+    ref_last = $realtime;
     if (sel && !ref_seen) begin
       ref_seen = 1'b1;
       ref_at = $realtime;
     end
+  end
 
   // With no reference edge inside the window the injection leg sees a level and
-  // the model leaves the ring alone, which the select-margin benches rule out.
+  // the model leaves the ring alone. A reference that runs but misses the window
+  // is a fault. One that has stopped is counted, for the loss-of-reference case,
+  // since injection stays on until lor is found.
   always @(negedge sel)
     if (ring_seen && ref_seen) begin
       error_ps = (ring_at - ref_at) / 1.0e3;
       shift_ps = -coupling(error_ps - neutral_ps) * (error_ps - neutral_ps);
       injected = !injected;
+    end else if ($realtime - ref_last > 2.0 * ($realtime - ring_at) * 16.0) begin
+      starved++;
     end else begin
       violation("inj_mux", "window closed without both a ring and a reference edge");
     end

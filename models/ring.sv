@@ -23,6 +23,7 @@ module ring (
   real     shift_ps;
   real     error_ps;
   logic    injected;
+  int      starved;
   logic    injected_seen;
 
   real     supply;
@@ -38,7 +39,7 @@ module ring (
 
   inj_mux mux (
     .inp(p3), .inn(n3), .ref_, .refb, .sel, .selb,
-    .shift_ps, .error_ps, .injected);
+    .shift_ps, .error_ps, .injected, .starved);
 
   // A band that cannot reach a given frequency, for the TRACK recovery case. It
   // keeps to the side of that frequency where the band search first ran it.
