@@ -15,8 +15,8 @@ module inj_mux (
 
   import gibrax_params::*;
 
-  real     steps_ps[6];
-  real     couplings[6];
+  real     steps_ps[];
+  real     couplings[];
   real     neutral_ps;
   realtime ring_at;
   realtime ref_at;
@@ -25,6 +25,8 @@ module inj_mux (
   logic    ref_seen;
 
   initial begin
+    steps_ps = new[6];
+    couplings = new[6];
     for (int k = 0; k < 6; k++) begin
       steps_ps[k] = get(indexed("inj_step_ps", k, 1));
       couplings[k] = get(indexed("inj_sc", k, 1));

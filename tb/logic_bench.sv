@@ -225,6 +225,13 @@ module logic_bench;
     reset_release();
     wait_lock(40.0, locked, lock_us);
     figure("lock_time_us", lock_us);
+    figure("cycles_reset", state_cycles[RESET]);
+    figure("cycles_band", state_cycles[BAND]);
+    figure("cycles_track", state_cycles[TRACK]);
+    figure("cycles_align", state_cycles[ALIGN]);
+    figure("cycles_inject", state_cycles[INJECT]);
+    figure("cycles_trim", state_cycles[TRIM]);
+    figure("cycles_locked", state_cycles[LOCKED]);
     check("lock", locked, $sformatf("%.3f us", lock_us));
     check("lock_time", locked && lock_us < 10.0, $sformatf("%.3f us against 10 us", lock_us));
     if (!locked) begin
@@ -257,6 +264,51 @@ module logic_bench;
                     model.sign.error_ps - get("sd_flip_ps"), half_step_ps()));
     figure("static_error_ps", model.sign.error_ps - get("sd_flip_ps"));
     model_clean("lock");
+  endtask
+
+  // CASE: REGISTER READ-BACK AND A MANUAL START IN INJECT
+  task automatic case_registers();
+    bit   locked, relocked;
+    real  lock_us, relock_us;
+    logic [7:0] status, band_read, trim_read, icp_read, control;
+    logic [4:0] band_set;
+    logic [6:0] trim_set;
+    logic [2:0] icp_set;
+
+    reset_release();
+    wait_lock(40.0, locked, lock_us);
+    check("registers_lock", locked, $sformatf("%.3f us", lock_us));
+    if (!locked) begin
+      model_clean("registers");
+      return;
+    end
+    read_reg(STATUS, status);
+    read_reg(BAND_REG, band_read);
+    read_reg(TRIM_REG, trim_read);
+    read_reg(ICP_REG, icp_read);
+    check("registers_status", status == {2'b00, 1'b0, 1'b0, 1'b1, LOCKED},
+          $sformatf("STATUS 0x%02h, locked with no lor or cal_fail reads 0x%02h", status, {2'b00, 1'b0, 1'b0, 1'b1, LOCKED}));
+    check("registers_codes", band_read == 8'(band) && trim_read == 8'(trim) && icp_read == 8'(icp),
+          $sformatf("read %0d %0d %0d, in use %0d %0d %0d", band_read, trim_read, icp_read, band, trim, icp));
+
+    // the same band and icp by hand, the trim three codes off, started in INJECT
+    band_set = band;
+    trim_set = trim + 7'd3;
+    icp_set = icp;
+    write_reg(BAND_REG, 8'(band_set));
+    write_reg(TRIM_REG, 8'(trim_set));
+    write_reg(ICP_REG, 8'(icp_set));
+    write_reg(CONTROL, {1'b1, INJECT, 1'b0, 1'b1, 1'b1, 1'b1});
+    #(ref_period * 4.0);
+    read_reg(CONTROL, control);
+    check("registers_manual", band == band_set && trim == trim_set && icp == icp_set
+          && (dut.state == INJECT || dut.state == LOCKED),
+          $sformatf("codes %0d %0d %0d, state %0d, CONTROL reads 0x%02h", band, trim, icp, dut.state, control));
+    wait_lock(20.0, relocked, relock_us);
+    read_reg(STATUS, status);
+    check("registers_manual_lock", relocked && status[3] && trim == trim_set,
+          $sformatf("%.3f us after the manual start, STATUS 0x%02h, trim %0d", relock_us, status, trim));
+    model_clean("registers");
   endtask
 
   // CASE: NO BAND REACHES THE REFERENCE
@@ -478,6 +530,17 @@ module logic_bench;
                    dut.lock_detect.drift, dut.expect_known, dut.expect_early);
       end
 
+  // CYCLES IN EACH STATE
+  int state_cycles[8];
+
+  initial begin
+    for (int k = 0; k < 8; k++) state_cycles[k] = 0;
+    forever begin
+      @(posedge ref_clk);
+      if (rst_n && !lock) state_cycles[dut.state]++;
+    end
+  end
+
   // WATCHDOG
   // A case that has not finished in 100 us of simulated time has hung, which fails it.
   initial begin
@@ -516,6 +579,7 @@ module logic_bench;
     $display("case %s, parameters %s, reference %.1f MHz", case_name, source, knob("ref_mhz", 250.0));
     unique case (case_name)
       "lock":        case_lock();
+      "registers":   case_registers();
       "unreachable": case_unreachable();
       "illegal":     case_illegal();
       "align":       case_align();

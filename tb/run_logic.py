@@ -106,6 +106,7 @@ def first_runs(sets):
         params = str(path)
         for ref in (200.0, 250.0, 300.0):
             runs.append(Run(corner, "lock", ref, params=params))
+        runs.append(Run(corner, "registers", 250.0, params=params))
         for ref in (80.0, 600.0):
             runs.append(Run(corner, "unreachable", ref, params=params))
         for state in ILLEGAL_STATES:
