@@ -211,7 +211,7 @@ module gibrax_ctrl (
       trim        <= trim_now;
       icp         <= icp_now;
       preset      <= preset_now;
-      inj_en_held <= inj_en_now || (state == 3'd3 && align_crossing);
+      inj_en_held <= inj_en_now || (state == 3'd3 && (align_crossing || align_done));
       pen_held    <= pen_now;
       fup_held    <= fup_now;
       fdn_held    <= fdn_now;

@@ -183,7 +183,7 @@ module logic_bench;
   initial #1 rst_n = 1'b0;
 
   task automatic reset_release();
-    rst_n = 1'b0;
+    wait (!rst_n);
     #(ref_period * 5.0);
     @(negedge ref_clk);
     rst_n = 1'b1;
