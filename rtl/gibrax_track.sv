@@ -34,6 +34,7 @@ module gibrax_track #(
   logic               gain_known;
   logic               counted;        // first_error holds the first count at this icp
   logic               away_down;      // direction of the move that measures the gain
+  logic [1:0]         excursions;     // moves made while the gain is unknown, each twice the last
   logic [11:0]        cycles;
   logic signed [11:0] error;
   logic signed [11:0] first_error;
@@ -87,6 +88,7 @@ module gibrax_track #(
       gain_known   <= 1'b0;
       counted      <= 1'b0;
       away_down    <= 1'b0;
+      excursions   <= '0;
       cycles       <= '0;
       error        <= '0;
       first_error  <= '0;
@@ -126,6 +128,7 @@ module gibrax_track #(
             gain        <= GAIN_START;
             gain_known  <= 1'b0;
             counted     <= 1'b0;
+            excursions  <= '0;
             fine        <= icp_hold;
             cycles      <= '0;
             moved       <= '0;
@@ -185,11 +188,13 @@ module gibrax_track #(
             scaled_gain <= 12'(gain);
             phase <= SELECTING;
           end else begin
-            // three quarters of the way while the gain is a guess, the whole way at icp
-            if (fine)
+            if (!gain_known && excursions != 2'd2)
+              excursions <= excursions + 2'd1;
+            // three quarters of the way while the gain is a guess, the whole way once known
+            if (gain_known)
               target <= {magnitude(error), 6'd0};
-            else if (!gain_known && magnitude(error) < 12'd32)
-              target <= {12'd24, 6'd0};
+            else if (magnitude(error) < 12'd32)
+              target <= {12'd24 << excursions, 6'd0};
             else
               target <= {magnitude(error) - (magnitude(error) >> 2), 6'd0};
             phase <= STEPPING;

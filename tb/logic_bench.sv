@@ -564,6 +564,7 @@ module logic_bench;
       forever begin
         @(posedge dut.track.meter_done);
         @(posedge ref_clk);
+        #1000;
         $display("trace %9.3f us track error %0d gain %0d icp %0d fine %0d moved %0d vctrl %.4f",
                  $realtime / 1.0e9, dut.track.error, dut.track.gain, dut.track.icp, dut.track.fine,
                  dut.track.moved, model.vctrl);
