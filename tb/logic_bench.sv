@@ -411,6 +411,7 @@ module logic_bench;
     first_error = model.oscillator.mux.error_ps - get("inj_neutral_ps");
     period_ps = 1.0e3 / target_ghz;
     figure("align_first_error_ps", first_error);
+    figure("cycles_align", state_cycles[ALIGN]);
     check("align_phase", first_error < period_ps / 8.0 && first_error > -period_ps / 8.0,
           $sformatf("%.1f ps at the first injected window, T/8 is %.1f ps", first_error, period_ps / 8.0));
     repeat (40) @(posedge ref_clk);
