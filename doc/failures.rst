@@ -83,3 +83,13 @@ Whole loop
 - The dummy legs' gates floated between windows, left at the level they had when the previous window closed. When sel rose they shared that charge onto p3, which rose 27 mV just before its edge and came 2.3 ps early in the selected cycle. On the whole top the neutral point sat 6.5 ps from the mid-supply crossing (ring first), although the mux bench, with its own sel source, showed 0.6 ps. At ff and −40 °C the floating gates also left the ring bench without an operating point. Each dummy gate now has a 2-fin clamp that holds it at the level its ring input has when the window opens (p3 low, n3 high).
 - The lock bench placed its first reference edge from a run with injection off and started at 13.9 ps instead of 20 ps, because with sel high the injection leg loads ref_inj and delays it. Short placement runs, which are the lock run cut after its first window, now move the reference until the start error is within 0.5 ps of 20 ps.
 - With the clamps in, the neutral point on the top at band 11 was still 1.9 ps from p3's mid-supply crossing (ring first), while a run with an ideal copy of p3 and n3 as the reference moved the ring by only 0.24 ps. The reference pair leaves the shaper with ref_injb falling 9.2 ps before ref_inj rises, against 4.2 ps between n3 and p3, so the n leg is injected earlier than the p leg. Measured at the pairs' differential crossings, which is what the mux injects, the neutral point is +0.9 ps and S_c 0.47. The lock bench now measures the error at the differential crossings and prints p3 against ref_inj beside it. The shaper's pair skew is not fixed yet.
+
+Controller
+----------
+
+- The loss-of-reference detector first saw the reference as one toggling bit sampled by div. During the band search at ss with 300 MHz in, div ran near half the reference rate, the sample aliased, and lor rose and fell every few cycles. A three-bit Gray count of reference cycles is compared instead.
+- TRACK's first moves, which measure the pump's gain, went toward zero each time, so at ss they returned to where they started, the count never changed by 16 and TRACK ran to its timeout. Moves now go one way, each twice the last, until the gain is known.
+- Injection started four windows after ALIGN saw the sign change, with a gap of one window at the handover, and the ring was up to 47 ps past the reference at the first injected window against T/8 (31 ps at 4 GHz). Injection now starts on the falling edge after the change is seen and stays on through the handover, and the ALIGN offset is 2.5 counts, which leaves 24 ps at most.
+- The half-step test stepped back before the loop had settled and froze 0.252 ps from balance against a half step of 0.243 ps (tt, 300 MHz, −7.3 ps of offset). The last search step now waits 3.75 S_c/K_i and the test 4.
+- Lock qualification expected the detector's side at the final code even when the balance lay on that code, so it failed four times and set cal_fail (ff, +10 ps of offset). The side is checked only where the half-step test put the balance far enough from the code.
+- With lor called after six div cycles, eight windows were injected with no reference edge. While injecting, three div cycles are enough, which leaves five.

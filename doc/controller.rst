@@ -1,0 +1,318 @@
+Controller
+==========
+
+The controller (``rtl/``, top ``gibrax_ctrl``) runs on ref_clk. It finds the band with vctrl preset, brings the ring onto sixteen times the reference with the pump and injection off, restarts div16 on a reference edge and lets a small frequency offset carry the ring onto the reference, switches injection and the PFD on, and trims the static phase error by the sign detector's votes. Loss of reference is found in the div domain, where a clock still runs.
+
+Every control output leaves a falling-edge flop, half a reference cycle away from the window, except align, which is released on a rising edge so that the count restarts on a reference edge. lor gates pen, inj_en, fup, fdn and lock directly.
+
+Structure
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Module
+     - Function
+   * - gibrax_ctrl
+     - Top: synchronisers, reset synchronisers, output flops, lor gating
+   * - gibrax_sequencer
+     - State machine RESET, BAND, TRACK, ALIGN, INJECT, TRIM, LOCKED, FAILED; manual codes and restarts
+   * - gibrax_band_search
+     - Binary search of the 5-bit band at the preset level, then the nearer of the two bands it ends between
+   * - gibrax_track
+     - Frequency loop on fup and fdn, measurement of the pump gain, choice of icp, S_c/K_i
+   * - gibrax_align
+     - Restart of div16 and the drift onto the reference
+   * - gibrax_trim_search
+     - Redundant sign search of the 7-bit trim and the half-step test
+   * - gibrax_lock_detect
+     - Lock qualification and loss of lock
+   * - gibrax_freq_meter
+     - Ring cycles over 32, 64 or 128 reference cycles, in counts per 128 cycles
+   * - gibrax_ring_count
+     - Johnson state to ring cycles gained per reference cycle, div count from Gray
+   * - gibrax_div_count, gibrax_lor
+     - div domain: Gray count of div cycles, loss of reference
+   * - gibrax_regs
+     - Register block (see the register map)
+   * - gibrax_sync, gibrax_reset_sync, gibrax_divider
+     - Two-flop synchroniser, reset synchroniser, sequential divider
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - Port
+     - Direction
+     - Use
+   * - clk_ref
+     - in
+     - ref_clk from ref_buf
+   * - clk_div
+     - in
+     - div from div16 (ring/16), stopped while align is high
+   * - rst_n
+     - in
+     - Asynchronous reset, released to each domain through two flops
+   * - early, valid
+     - in
+     - sign_det, through two flops, the first on the falling edge
+   * - q[7:0]
+     - in
+     - div16's Johnson state, through two flops on each reference edge
+   * - reg_addr[3:0], reg_wdata[7:0], reg_we, reg_rdata[7:0]
+     - in, out
+     - Register port on clk_ref, read data registered
+   * - band[4:0], trim[6:0], icp[2:0]
+     - out
+     - Codes, changed on the falling edge
+   * - align
+     - out
+     - div16 clear, high from reset through RESET
+   * - inj_en, pen, fup, fdn
+     - out
+     - Injection, PFD enable and window-long pump steps, dropped by lor
+   * - preset
+     - out
+     - vctrl held at its preset level in RESET and BAND
+   * - lock, lor, cal_fail
+     - out
+     - Status
+
+Normal operation
+----------------
+
+A count is the number of ring cycles over 128 reference cycles less 2048, so one count is 0.05% of frequency. q is sampled on every reference edge and a Johnson sample is wrong by at most one ring cycle, so a count over 128 cycles is good to one. Where the ring is more than a quarter off sixteen times the reference the div count takes over, because the Johnson difference aliases beyond eight ring cycles a reference cycle.
+
+- RESET holds align and preset for 16 cycles after reset is released, so div16 is cleared whatever state it powered up in.
+- BAND tries bits 4 to 0 with 32-cycle counts and keeps a bit when the ring is fast. The last trial and its neighbour are counted over 64 cycles and the nearer band is kept, with its count passed to TRACK.
+- TRACK starts at icp 7. Until a move has changed the count by 16, moves go one way (24, 48 and 96 steps from a small error, three quarters of the error otherwise), and the gain is the total change over the total steps. Whole Newton moves follow until the error is within 8. icp is then the code whose gain, taken as (icp + 1)/8 of the gain at 7, is nearest GAIN_TARGET, and Newton moves at that icp with 128-cycle counts end TRACK within 2 counts (0.1%). S_c/K_i is 0.39 times 64 over the gain, and the vote wait is three times that.
+- ALIGN pulses align and releases it on a reference edge. After restart the replaced edge is within about one and a half output periods of the reference. The side of the first window's vote gives the direction, and steps set the ring off by 2.5 counts in that direction after the residual TRACK measured, so the drift carries the ring onto the reference whatever the residual's sign. Injection starts on the falling edge after the sign is seen to change with valid high, since each window of delay lets the ring drift further past.
+- INJECT switches inj_en and pen on, takes back ALIGN's steps and waits the longer of 128 cycles and three S_c/K_i.
+- TRIM votes over 16 cycles at code 64, then steps 24, 16, 10, 6, 4 and 2 codes toward the balance. Each step is smaller than the sum of those after it, so a vote spoiled by the unsettled end of a large step is made good later, and each wait (1.25, 1.5, 1.75, 2.5, 2.25 and 3.75 S_c/K_i) leaves a remainder that fits that redundancy.
+- The half-step test steps one code toward the balance and times the detector's change of sign. A quick change puts the balance near the first code and a slow one near the second. In between, the loop settles for 4 S_c/K_i, steps back, and the code whose change came later is the nearer, since the two steps are mirror images of one linear response. If no change comes within 3 S_c/K_i the search walks one code on, at most twice.
+- LOCKED qualifies lock over 64 cycles: valid in every cycle, no count more than one off, and early on the expected side in at least half of them where the half-step test has put the balance far enough from the code for that side to hold. Lock is dropped after four cycles without valid or a count two off, and the sequence goes back to TRACK with the band kept.
+
+Special cases
+-------------
+
+- cal_fail is set, with injection and the pump off, when the band search ends at band 0 or 31 more than 10% off, when TRACK times out after 2048 cycles twice (the second time one band over, toward the target, from the preset level), when ALIGN sees no sign change in 256 cycles after four restarts, when the trim search needs a code beyond 0 or 127, or when lock fails to qualify four times. FAIL_CAUSE tells which.
+- lor is set in the div domain when the reference's Gray count has not changed for six div cycles, or three while injecting. It drops pen, inj_en, fup and fdn at once and stays set until the reference domain acknowledges it. The sequence then goes back to TRACK with the band kept, or to BAND if the search was under way.
+- A restart written to CONTROL aborts every search and enters the start state. With the manual bits set, band, trim or icp come from their registers, so a bench can start in INJECT with given codes. A manual trim skips TRIM, and a manual band skips BAND.
+
+Cycle budget
+------------
+
+Lock from reset must fit 10 µs at 200 MHz in, under 2000 reference cycles. TRIM and INJECT scale with S_c/K_i, which is 34 to 38 cycles at 200 MHz in the bench's sets. The last column is the longest seen in the logic bench's lock and align cases (model, hand-written parameter sets, 2026-12-20).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 46 20 20
+
+   * - State
+     - Length
+     - Bound at 200 MHz
+     - Longest seen at 200 MHz
+   * - RESET
+     - 16 cycles and two reset-synchroniser cycles
+     - 18
+     - 18
+   * - BAND
+     - Four 32-cycle trials and two 64-cycle counts, each after 5 settling cycles
+     - 312
+     - 312
+   * - TRACK
+     - Set by its loop; the only hard bound is the 2048-cycle timeout
+     - 2048
+     - 410
+   * - ALIGN
+     - Restart, steps and drift; 256 cycles a restart
+     - 265
+     - 227
+   * - INJECT
+     - Longer of 128 and 3 S_c/K_i
+     - 129
+     - 129
+   * - TRIM
+     - 13 S_c/K_i of waits, seven 16-cycle votes, half-step test up to 4.9 S_c/K_i, and 3 S_c/K_i a walk
+     - 802 (no walk)
+     - 634
+   * - Qualify
+     - 64 cycles, again on a failed qualification
+     - 65
+     - 65
+   * - Total
+     -
+     - 1963 with TRACK and ALIGN as seen
+     - 1549 (7.74 µs)
+
+TRACK has no proven bound under its timeout, which is a failure path. The total above counts it at the longest seen.
+
+Block models
+------------
+
+Each block of ``circuits/`` has a real-number model in ``models/`` with the subcircuit's ports where they mean the same. ``ref`` is a keyword, so that port is ``ref_``. The bias model passes the share of the fine range and the pump currents as reals, and the band bank passes its band's frequency range. Every parameter comes from the file given by ``+params=FILE`` at run time. The ring schedules one p3 edge at a time from its period (band, vctrl through the bias model, and K_s times any supply ripple). When a window has both edges, the mux model moves the ring's following edges by S_c times the error from the neutral point, with S_c taken from the fitted cases at the error's size. Random jitter would enter the ring model in ``edge_noise_fs``, which returns zero.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Model
+     - Assertion
+   * - div16
+     - One window every 16 ring cycles after a clear
+   * - inj_mux
+     - A ring and a reference edge inside every window while the reference runs; S_c inside 0 to 1
+   * - pfd
+     - No pump pulse outside the window
+   * - gibrax_model
+     - vctrl inside 0.15 to 0.50 V while pen is high; no band change inside a window with injection on
+   * - trim
+     - Delay rising with code; no code change within 200 ps of a reference edge
+   * - band_bank, bias
+     - Each band faster at 0.50 V than at 0.15 V; tuning curve of six points or more, rising
+   * - every model
+     - Every parameter present in the file
+
+Logic bench
+-----------
+
+``make logic`` builds ``build/logic/logic_bench`` (Verilator) and ``build/logic/reset_test`` (Icarus). ``tb/run_logic.py`` builds both, runs the cases below at the tt, ss and ff parameter sets, lints and synthesises the RTL, runs the reset test and prints ``failures`` and ``reset_unknowns``. signoff runs it as bench ``logic``. It takes the fitted sets ``models/params/{tt,ss,ff}.txt`` when all three exist and the hand-written sets ``tests/cases/params_*_like.txt`` until then, and says which it used.
+
+One lock from reset can be run alone, as ``build/logic/logic_bench +case=lock +params=FILE +ref_mhz=250``. It prints ``lock_time_us``, ``band``, ``trim``, ``icp``, ``ki_per_cycle`` (from the model at the locked point) and ``vote_wait`` (three S_c/K_i as the controller measured it).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 54 30
+
+   * - Case
+     - What it checks
+     - Runs at each set
+   * - lock
+     - Lock from reset under 10 µs, band nearest at the preset level, lock held 2 µs, vote wait within 1.5 times the model's, static error within half a trim step
+     - 200, 250, 300 MHz
+   * - registers
+     - STATUS and codes read back in lock; manual band, trim and icp with a restart in INJECT, lock again with the manual trim
+     - 250 MHz
+   * - unreachable
+     - cal_fail from the band search, before TRACK, with inj_en and pen never high
+     - 80 and 600 MHz
+   * - illegal
+     - div16 started in an illegal state: only Johnson states after RESET, one window every 16 cycles, the nearest band found
+     - 0x55, 0xA5, 0x24 at 250 MHz
+   * - align
+     - ALIGN after a reference phase step of 0 to 7 eighths of an output period, with the ring one count faster or slower than TRACK measured: first injected window within T/8, offset after the steps are taken back within S_c/128
+     - 8 phases, both signs, 200, 250, 300 MHz
+   * - retry
+     - The band that the search picks cannot reach the target: TRACK times out, takes the next band over and locks
+     - 250 MHz
+   * - trim
+     - Static offsets of −20, −13.7, −7.3, −2.1, 0, 3.9, 10.6, 16.2 and 20 ps between the PFD's balance and the detector's: frozen within half a trim step
+     - 300 MHz
+   * - lor
+     - Reference stopped for 10 cycles: lor within eight reference periods, pen and inj_en down with it, lor held while the reference is away, vctrl within 14 mV, lock again within 10 µs of its return
+     - 200, 250 MHz
+   * - ki_spread
+     - K_i of every lock run within a factor 1.5 over sets and references
+     - across the lock runs
+   * - rtl_lint, rtl_synthesis
+     - Verilator ``--lint-only -Wall`` clean; Yosys ``synth`` with no latch
+     - once
+
+Every run also fails on any model assertion or missing parameter, and a run that does not finish fails.
+
+Results
+-------
+
+From ``signoff sim signoff/gibrax.toml logic`` on 2026-12-20, model, on the hand-written parameter sets (the fitted sets are not there yet). Every check passed but the spread of K_i.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 14 10 10 10 14 14
+
+   * - Set
+     - MHz
+     - Lock (µs)
+     - Band
+     - Trim
+     - icp
+     - K_i
+     - Vote wait
+   * - tt
+     - 200
+     - 6.85
+     - 18
+     - 66
+     - 3
+     - 0.0126
+     - 102
+   * - tt
+     - 250
+     - 5.36
+     - 11
+     - 66
+     - 4
+     - 0.0122
+     - 90
+   * - tt
+     - 300
+     - 4.57
+     - 6
+     - 66
+     - 5
+     - 0.0118
+     - 96
+   * - ss
+     - 200
+     - 7.74
+     - 10
+     - 66
+     - 7
+     - 0.0078
+     - 108
+   * - ss
+     - 250
+     - 7.76
+     - 5
+     - 66
+     - 7
+     - 0.0061
+     - 180
+   * - ss
+     - 300
+     - 5.84
+     - 1
+     - 66
+     - 7
+     - 0.0076
+     - 168
+   * - ff
+     - 200
+     - 6.43
+     - 31
+     - 66
+     - 2
+     - 0.0127
+     - 96
+   * - ff
+     - 250
+     - 5.33
+     - 20
+     - 66
+     - 3
+     - 0.0133
+     - 90
+   * - ff
+     - 300
+     - 4.54
+     - 13
+     - 66
+     - 4
+     - 0.0137
+     - 90
+
+K_i spreads 2.25 times (ss at 250 MHz against ff at 300 MHz), against 1.5. At ss the pump is at its top code and still short: in band 5 K_v is 1.08 GHz/V, and 25 µA into 4.8 pF gives K_i of 0.0061 against 0.012.
