@@ -96,6 +96,10 @@ module ring (
         wait (vbn >= 0.0);
         rise_at = $realtime + period_fs;
       end
+      if (!(frequency_ghz(vbn, $realtime) > 0.1 && frequency_ghz(vbn, $realtime) < 100.0)) begin
+        violation("ring", $sformatf("frequency of %g GHz", frequency_ghz(vbn, $realtime)));
+        wait (1'b0);
+      end
       period_fs = 1.0e6 / frequency_ghz(vbn, $realtime);
       if (rise_at < $realtime + period_fs / 4.0)
         rise_at = $realtime + period_fs / 4.0 + 1.0;

@@ -579,6 +579,12 @@ module logic_bench;
     load();
     target_ghz = 16.0 * knob("ref_mhz", 250.0) / 1.0e3;
     $display("case %s, parameters %s, reference %.1f MHz", case_name, source, knob("ref_mhz", 250.0));
+    #2;
+    if (missing > 0) begin
+      check("parameters", 1'b0, $sformatf("%0d parameters missing or unreadable in %s", missing, source));
+      $display("run_failures = %0d", failures);
+      $finish;
+    end
     unique case (case_name)
       "lock":        case_lock();
       "registers":   case_registers();
