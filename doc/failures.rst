@@ -105,3 +105,13 @@ Model
 - The pump run's operating point at ff failed at icp 3 once the current measurements were moved out from between the transients. The shunt fixed that too.
 - Operating points took 16 of the pump run's 23 s at ff. The currents are read from DC sweeps of icp0 and icp1 at each level of icp2, each point starting from the last, which brought the run to 12 s.
 - In an ngspice control block, ``let const.name = ...`` creates nothing unless the vector is already in the const plot, and a vector named ``c`` reads as the speed of light. The pump deck declares every vector it keeps before the first analysis.
+
+Controller
+----------
+
+- The loss-of-reference detector first saw the reference as one toggling bit sampled by div. During the band search at ss with 300 MHz in, div ran near half the reference rate, the sample aliased, and lor rose and fell every few cycles. A three-bit Gray count of reference cycles is compared instead.
+- TRACK's first moves, which measure the pump's gain, went toward zero each time, so at ss they returned to where they started, the count never changed by 16 and TRACK ran to its timeout. Moves now go one way, each twice the last, until the gain is known.
+- Injection started four windows after ALIGN saw the sign change, with a gap of one window at the handover, and the ring was up to 47 ps past the reference at the first injected window against T/8 (31 ps at 4 GHz). Injection now starts on the falling edge after the change is seen and stays on through the handover, and the ALIGN offset is 2.5 counts, which leaves 24 ps at most.
+- The half-step test stepped back before the loop had settled and froze 0.252 ps from balance against a half step of 0.243 ps (tt, 300 MHz, −7.3 ps of offset). The last search step now waits 3.75 S_c/K_i and the test 4.
+- Lock qualification expected the detector's side at the final code even when the balance lay on that code, so it failed four times and set cal_fail (ff, +10 ps of offset). The side is checked only where the half-step test put the balance far enough from the code.
+- With lor called after six div cycles, eight windows were injected with no reference edge. While injecting, three div cycles are enough, which leaves five.
