@@ -1,8 +1,8 @@
 .subckt outbuf inp inn out vdd vss
 
 * LOADS
-Cinp inp vss {8*tap_fin_cap}
-Cinn inn vss {8*tap_fin_cap}
+Cinp inp vss {8*fin_cap}
+Cinn inn vss {8*fin_cap}
 Cw_out out vss {1f*wire_scale}
 
 * DELAY RAMP

@@ -1,16 +1,16 @@
 .subckt ring_stage inp inn outp outn vbn vbp vdd vss
 
 * LOADS
-Cinp inp vss {ring_cap_in}
-Cinn inn vss {ring_cap_in}
-Coutp outp vss {ring_cap_out}
-Coutn outn vss {ring_cap_out}
+Cinp inp vss {27*fin_cap} ; 15 p and 12 n gate fins
+Cinn inn vss {27*fin_cap}
 Cw_outp outp vss {0.15f*wire_scale}
 Cw_outn outn vss {0.15f*wire_scale}
 
 * STARVING CURRENTS
-Bup up vss v = ring_current_up*max(1 + ring_gain_up*(ring_vbp_mid - v(vbp)), 0.05)
-Bdn dn vss v = ring_current_dn*max(1 + ring_gain_dn*(v(vbn) - ring_vbn_mid), 0.05)
+* Each follows the ring bench's tuning curve through its own bias line, and both fall to
+* zero with the bias, as when en is low.
+Bup up vss v = ring_current*ring_up_share(v(vbp,vss))
+Bdn dn vss v = ring_current*ring_dn_share(v(vbn,vss))
 
 * DRIVE
 * The drive follows the input difference through a wide knee, as a leg does while its input

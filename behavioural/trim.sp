@@ -13,13 +13,12 @@ Bcode code vss v = (v(t0) > v(half) ? 1 : 0) + 2*(v(t1) > v(half) ? 1 : 0)
 + + 64*(v(t6) > v(half) ? 1 : 0)
 
 * DELAY RAMP
-* The ramp keeps one slope for every code and the code widens its swing
-* instead, so the output stage sees the same edge and the step stays linear.
-* At code 0 the ramp takes the delay less half of the output ramp, whose
-* full swing lasts trim_edge/0.6.
+* The ramp keeps one slope for every code and the code widens its swing, so the step
+* follows the trim bench's table exactly. At code 0 the ramp takes the delay less half
+* of the output ramp, whose full swing lasts trim_edge/0.6.
 Cramp ramp vss {model_cap}
 Bdecide decide vss v = 0.5 + 0.5*tanh((v(in) - v(half))/edge_knee)
-Bextra extra vss v = v(vdd,vss)*trim_step*v(code)/(2*(trim_delay - trim_edge/1.2))
+Bextra extra vss v = v(vdd,vss)*trim_table(v(code))/(2*(trim_delay - trim_edge/1.2))
 Bramp vss ramp i = model_cap*v(vdd,vss)/(2*(trim_delay - trim_edge/1.2))
 + *tanh((v(vss) - v(extra) + (v(vdd,vss) + 2*v(extra))*v(decide) - v(ramp))/edge_knee)
 
@@ -28,13 +27,7 @@ Cedge edge vss {model_cap}
 Bdecide_edge decide_edge vss v = 0.5 + 0.5*tanh((v(ramp) - v(half))/edge_knee)
 Bedge vss edge i = model_cap*v(vdd,vss)*0.6/trim_edge
 + *tanh((v(vss) + v(vdd,vss)*v(decide_edge) - v(edge))/edge_knee)
-
-* OUTPUT DRIVERS
-* The drivers have a finite output resistance into the shaper's input, which sets the
-* edge that the shaper sees.
-Bdrive drive vss v = v(edge,vss)
-Bdriveb driveb vss v = v(vdd,vss) - v(edge,vss)
-Rout drive out {trim_out_res}
-Routb driveb outb {trim_out_res}
+Bout out vss v = v(edge,vss)
+Boutb outb vss v = v(vdd,vss) - v(edge,vss)
 
 .ends trim
