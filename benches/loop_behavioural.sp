@@ -1,6 +1,7 @@
-Gibrax loop on behavioural blocks, tt, 250 MHz reference, 4.0 GHz output
+Gibrax loop on behavioural blocks with the controller in d_cosim, tt, 250 MHz reference, 4.0 GHz output
 
-.include behavioural/fit_tt.inc
+.include behavioural/model.inc
+.include build/behavioural/tt/fit.inc
 .include behavioural/ref_buf.sp
 .include behavioural/trim.sp
 .include behavioural/pfd.sp
@@ -20,80 +21,101 @@ Gibrax loop on behavioural blocks, tt, 250 MHz reference, 4.0 GHz output
 
 * RUN SETTINGS
 .func bit(code, k) {floor(code/2^k) - 2*floor(code/2^(k+1))}
-.param band=10 trim_code=64 icp=1 vctrl_start=0.3
-.param ref_delay=1n inject_start=1 inject_on=0 pump_on=0
-.param ref_period=4n ref_edge=30p
+.param vctrl_run={vctrl_start} en_time=0 manual=1
+.param ref_period=4n ref_edge=30p ref_delay=9n
+.param setup_period=1n ; reference while the registers are written and the ring stands still
+.param reset_rise=1.25n ; after the first falling edge, so every flop has seen reset
+.param ctrl_delay=40p ; ref_clk to the controller's outputs, taken as a flop and a buffer of the standard cells
+.param ctrl_edge=20p ; controller output edge, 0 to 100 %
 
 * FIT VALUES FOR THE CONTROL SCRIPT
 .csparam vdd={vdd}
 .csparam ref_period={ref_period}
-.csparam trim_step={trim_step}
-.csparam pump_cap={pump_cap*cap_scale}
-.csparam pump_vctrl_ref={pump_vctrl_ref}
-.csparam pump_headroom={pump_headroom}
-.csparam pump_current0={pump_current0}
-.csparam pump_current1={pump_current1}
-.csparam pump_current2={pump_current2}
-.csparam pump_current3={pump_current3}
-.csparam pump_current4={pump_current4}
-.csparam pump_current5={pump_current5}
-.csparam pump_current6={pump_current6}
-.csparam pump_current7={pump_current7}
-.csparam band_cap_b0={band_cap_b0}
-.csparam band_cap_b1={band_cap_b1}
-.csparam band_cap_b2={band_cap_b2}
-.csparam band_cap_b3={band_cap_b3}
-.csparam band_cap_b4={band_cap_b4}
-.csparam bias_tune_onset={bias_tune_onset}
-.csparam bias_tune_slope={bias_tune_slope}
-.csparam bias_tune_gain={bias_tune_gain}
+.csparam ref_delay={ref_delay}
+.csparam vctrl_start={vctrl_start}
+.csparam ring_node_cap={ring_node_cap}
+.csparam band_fixed_share={band_fixed_share}
+.csparam ring_known_cap={ring_known_cap}
+.csparam band_start={band_start}
+.csparam trim_start={trim_start}
+.csparam icp_start={icp_start}
+.csparam mux_share={mux_share}
+.csparam mux_ref_lag={mux_ref_lag}
+.csparam pfd_ref_gate={pfd_ref_gate}
+.csparam trim_delay={trim_delay}
+.csparam target_sc={target_sc}
+.csparam target_neutral={target_neutral}
+.csparam target_balance={target_balance}
+.csparam target_latency={target_latency}
+.csparam target_kv={target_kv}
+.csparam trim_shift={trim_table(trim_start) - trim_table(64)}
+.csparam pump_up_now={pump_up(icp_start)}
+.csparam pump_dn_now={pump_dn(icp_start)}
 
 * SUPPLY AND REFERENCE
+* The reference runs at 1 GHz for the controller's reset and register writes, eight
+* cycles, and at 250 MHz from ref_delay on. The ring stands still until en, so the fast
+* cycles only shorten every run, by about 23 ns.
 Vdd vdd 0 {vdd}
-Vref ref_source 0 pulse(0 {vdd} {ref_delay} {ref_edge} {ref_edge} {ref_period/2-ref_edge} {ref_period})
+Vsetup setup_clock 0 pulse(0 {vdd} 0.5n {ref_edge} {ref_edge} {setup_period/2-ref_edge} {setup_period})
+Vslow slow_clock 0 pulse(0 {vdd} {ref_delay} {ref_edge} {ref_edge} {ref_period/2-ref_edge} {ref_period})
+Bref ref_source 0 v = time < ref_delay - setup_period/2 ? v(setup_clock) : v(slow_clock)
 Rref ref_source ref_in 50
 
-* CONTROLLER LEVELS
+* BENCH LEVELS
 Vlow low_source 0 0
 Rlow low_source low 1k
 Vhigh high_source 0 {vdd}
 Rhigh high_source high 1k
-Vb0 b0_source 0 {vdd*bit(band,0)}
-Rb0 b0_source b0 1k
-Vb1 b1_source 0 {vdd*bit(band,1)}
-Rb1 b1_source b1 1k
-Vb2 b2_source 0 {vdd*bit(band,2)}
-Rb2 b2_source b2 1k
-Vb3 b3_source 0 {vdd*bit(band,3)}
-Rb3 b3_source b3 1k
-Vb4 b4_source 0 {vdd*bit(band,4)}
-Rb4 b4_source b4 1k
-Vt0 t0_source 0 {vdd*bit(trim_code,0)}
-Rt0 t0_source t0 1k
-Vt1 t1_source 0 {vdd*bit(trim_code,1)}
-Rt1 t1_source t1 1k
-Vt2 t2_source 0 {vdd*bit(trim_code,2)}
-Rt2 t2_source t2 1k
-Vt3 t3_source 0 {vdd*bit(trim_code,3)}
-Rt3 t3_source t3 1k
-Vt4 t4_source 0 {vdd*bit(trim_code,4)}
-Rt4 t4_source t4 1k
-Vt5 t5_source 0 {vdd*bit(trim_code,5)}
-Rt5 t5_source t5 1k
-Vt6 t6_source 0 {vdd*bit(trim_code,6)}
-Rt6 t6_source t6 1k
-Vicp0 icp0_source 0 {vdd*bit(icp,0)}
-Ricp0 icp0_source icp0 1k
-Vicp1 icp1_source 0 {vdd*bit(icp,1)}
-Ricp1 icp1_source icp1 1k
-Vicp2 icp2_source 0 {vdd*bit(icp,2)}
-Ricp2 icp2_source icp2 1k
-Vinj_en inj_en_source 0 pwl(0 0 {inject_start} 0 {inject_start+20p} {vdd*inject_on})
-Rinj_en inj_en_source inj_en 1k
-Vpen pen_source 0 pwl(0 0 {inject_start} 0 {inject_start+20p} {vdd*pump_on})
-Rpen pen_source pen 1k
-Ven en_source 0 {vdd}
+Ven en_source 0 pwl(0 0 {en_time+1p} 0 {en_time+21p} {vdd})
 Ren en_source en 1k
+Vrst rst_source 0 pwl(0 0 {reset_rise} 0 {reset_rise+20p} {vdd})
+Rrst rst_source rst_n 1k
+Vmanual manual_source 0 {vdd*manual}
+Rmanual manual_source manual 1k
+Vband4 band4_source 0 {vdd*bit(band_start,4)}
+Vband3 band3_source 0 {vdd*bit(band_start,3)}
+Vband2 band2_source 0 {vdd*bit(band_start,2)}
+Vband1 band1_source 0 {vdd*bit(band_start,1)}
+Vband0 band0_source 0 {vdd*bit(band_start,0)}
+Vtrim6 trim6_source 0 {vdd*bit(trim_start,6)}
+Vtrim5 trim5_source 0 {vdd*bit(trim_start,5)}
+Vtrim4 trim4_source 0 {vdd*bit(trim_start,4)}
+Vtrim3 trim3_source 0 {vdd*bit(trim_start,3)}
+Vtrim2 trim2_source 0 {vdd*bit(trim_start,2)}
+Vtrim1 trim1_source 0 {vdd*bit(trim_start,1)}
+Vtrim0 trim0_source 0 {vdd*bit(trim_start,0)}
+Vicp2 icp2_source 0 {vdd*bit(icp_start,2)}
+Vicp1 icp1_source 0 {vdd*bit(icp_start,1)}
+Vicp0 icp0_source 0 {vdd*bit(icp_start,0)}
+
+* VCTRL AT ITS START VALUE
+* While the controller holds preset the testbench holds vctrl through 0.1 ohm, which overrides
+* the preset level, so the loop starts from the fitted vctrl as the lock runs start.
+Bhold vctrl 0 i = (v(preset) > vdd/2 ? 1 : 0)*(v(vctrl) - vctrl_run)/0.1
+
+* CONTROLLER
+* The register writes inside the wrapper set band, trim and icp by hand and restart in INJECT.
+* Every input crosses at mid-supply after 1 ps, and the outputs follow ref_clk by ctrl_delay.
+Actrl_in [ref_clk div rst_n early valid q7 q6 q5 q4 q3 q2 q1 q0 manual
++ band4_source band3_source band2_source band1_source band0_source
++ trim6_source trim5_source trim4_source trim3_source trim2_source trim1_source trim0_source
++ icp2_source icp1_source icp0_source]
++ [clk_d div_d rst_d early_d valid_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d manual_d
++ band4_d band3_d band2_d band1_d band0_d trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d
++ icp_start2_d icp_start1_d icp_start0_d] to_controller
+Actrl [clk_d div_d rst_d early_d valid_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d manual_d
++ band4_d band3_d band2_d band1_d band0_d trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d
++ icp_start2_d icp_start1_d icp_start0_d]
++ [b4_d b3_d b2_d b1_d b0_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d icp2_d icp1_d icp0_d
++ align_d inj_en_d pen_d fup_d fdn_d preset_d lock_d lor_d cal_fail_d state2_d state1_d state0_d] controller
+Actrl_out [b4_d b3_d b2_d b1_d b0_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d icp2_d icp1_d icp0_d
++ align_d inj_en_d pen_d fup_d fdn_d preset_d lock_d lor_d cal_fail_d state2_d state1_d state0_d]
++ [b4 b3 b2 b1 b0 t6 t5 t4 t3 t2 t1 t0 icp2 icp1 icp0
++ align inj_en pen fup fdn preset lock lor cal_fail state2 state1 state0] from_controller
+.model to_controller adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+.model controller d_cosim simulation="build/cosim/gibrax_cosim.so" delay={ctrl_delay}
+.model from_controller dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise={ctrl_edge} t_fall={ctrl_edge})
 
 * REFERENCE PATH
 Xref_buf ref_in ref_pfd ref_trim ref_clk vdd 0 ref_buf
@@ -101,13 +123,13 @@ Xtrim ref_trim t0 t1 t2 t3 t4 t5 t6 ref_t ref_tb vdd 0 trim
 Xshape ref_t ref_tb ref_inj ref_injb vbn vbp b0 b1 b2 b3 b4 vdd 0 ref_shaper
 Xtrim_pfd ref_pfd low low low low low low high ref_pfd_t ref_pfd_tb vdd 0 trim
 Xshape_pfd ref_pfd_t ref_pfd_tb ref_pfd_s ref_pfd_sb vbn vbp b0 b1 b2 b3 b4 vdd 0 ref_shaper
-Cdummy_pfd ref_pfd_s 0 {15*fin_cap}
+Cdummy_pfd ref_pfd_s 0 {15*fin_cap} ; ref_inj's mux and detector gates
 Cdummy_pfdb ref_pfd_sb 0 {19*fin_cap}
 
 * PUMP
-Xpfd ref_pfd_s fb winb pen low low up upb dn dnb vdd 0 pfd
+Xpfd ref_pfd_s fb winb pen fup fdn up upb dn dnb vdd 0 pfd
 Xcp up upb dn dnb vbn_cp vbp_cp vctrl vdd 0 cp
-Xbias vctrl low en icp0 icp1 icp2 vbn vbp vbn_cp vbp_cp vdd 0 bias
+Xbias vctrl preset en icp0 icp1 icp2 vbn vbp vbn_cp vbp_cp vdd 0 bias
 
 * RING
 Xmux p3 n3 ref_inj ref_injb sel selb p0 n0 vbn vbp vdd 0 inj_mux
@@ -122,33 +144,20 @@ Xband_p2 p2 b0 b1 b2 b3 b4 vdd 0 band_bank
 Xband_n2 n2 b0 b1 b2 b3 b4 vdd 0 band_bank
 Xband_p3 p3 b0 b1 b2 b3 b4 vdd 0 band_bank
 Xband_n3 n3 b0 b1 b2 b3 b4 vdd 0 band_bank
-Cdummy_p0 p0 0 {tap_cap}
-Cdummy_n0 n0 0 {tap_cap}
+Cdummy_p0 p0 0 {8*fin_cap+0.3f*wire_scale} ; tap dummies, as on the other nodes
+Cdummy_n0 n0 0 {8*fin_cap+0.3f*wire_scale}
 
 * TAPS
-Xdiv16 p3 n3 p1 n1 low inj_en sel selb win winb fb div q0 q1 q2 q3 q4 q5 q6 q7 vdd 0 div16
+Xdiv16 p3 n3 p1 n1 align inj_en sel selb win winb fb div q0 q1 q2 q3 q4 q5 q6 q7 vdd 0 div16
 Xsign_det p3 n3 ref_inj ref_injb win early valid vdd 0 sign_det
 Xoutbuf p2 n2 clk_out vdd 0 outbuf
-Csample clk_out 0 {64*fin_cap}
-
-* CONTROLLER INPUT LOADS
-Cref_clk ref_clk 0 1f
-Cdiv div 0 1f
-Cq0 q0 0 1f
-Cq1 q1 0 1f
-Cq2 q2 0 1f
-Cq3 q3 0 1f
-Cq4 q4 0 1f
-Cq5 q5 0 1f
-Cq6 q6 0 1f
-Cq7 q7 0 1f
-Cearly early 0 1f
-Cvalid valid 0 1f
+Csample clk_out 0 {64*fin_cap} ; the converter's sampling switch
 
 * START
-* One edge travels the ring from the start, so it cannot come up on a harmonic.
+* One edge travels the ring from the start, so it cannot come up on a harmonic. The ring
+* stands still until en rises.
 .ic v(p0)={vdd} v(n0)=0 v(p1)={vdd} v(n1)=0 v(p2)=0 v(n2)={vdd} v(p3)=0 v(n3)={vdd}
-.ic v(vctrl)={vctrl_start}
+.ic v(vctrl)={vctrl_run}
 
 .control
 set noaskquit
@@ -156,395 +165,364 @@ set num_threads=1
 
 * TARGETS
 let f_target = 4e9
-let ki_target = 0.012
-let bandwidth_limit = 2e6
+let t_out = 1/f_target
 let lock_limit = 2e-12
 let phase_step = 20e-12
-let neutral_probe = 15e-12
-let check_cycles = 4
 let freq_step = 1e-3
+let probe_start = -15e-12
+let probe_step = 30e-12
+let place_limit = 1e-12
 let half = vdd/2
-let t_out = 1/f_target
+let ring_lead = 2e-9
+let check_cycles = 4
 
 * KEPT ACROSS RUNS
-* Each kept value is element 0 of a two-element vector in the const plot,
-* because ngspice will not index a scalar and a plain let in a later run
-* makes a new vector in that run's plot.
-let f_corner = vector(4)
-let f_range = vector(4)
-let band_try = vector(2)
-let band_code = vector(2)
-let band_ends = vector(2)
-let v_near = vector(2)
-let f_near = vector(2)
-let kv = vector(2)
-let vctrl_lock = vector(2)
-let f_lock = vector(2)
-let window_open = vector(2)
-let selected = vector(2)
+* Each kept value is an element of a vector in the const plot, because ngspice will not
+* index a scalar and a plain let in a later run makes a new vector in that run's plot.
+* Errors at the mux and pulse widths are taken with trig and targ, not as differences of
+* two times, because meas keeps seven digits and a time near 300 ns would lose 0.1 ps.
+let scales = vector(3)
+let periods = vector(3)
+let en_base = vector(2)
+let error_base = vector(2)
+let release = vector(2)
+let probe = vector(2)
+let probe_en = vector(2)
+let shift = vector(2)
+let charge = vector(2)
 let latency = vector(2)
-let base_delay = vector(2)
-let base_error = vector(2)
-let offset = vector(2)
-let trim_setting = vector(2)
-let icp_code = vector(2)
-let ki = vector(2)
-let run_vctrl = vector(2)
-let run_delay = vector(2)
-let run_select = vector(2)
+let window_time = vector(2)
+let previous = vector(4)
+let goals = vector(4)
+let knobs = vector(4)
+let figures = vector(4)
+let changed = vector(4)
+let run_en = vector(2)
 let run_stop = vector(2)
-let base_edge = vector(2)
-let probe_error = vector(2)
-let probe_shift = vector(2)
-let coupling = vector(2)
-let neutral = vector(2)
+let run_values = vector(3)
+let run_slope = vector(2)
 let failures = vector(2)
 let unlocked = vector(2)
 
-* BAND LAW FROM THE END BANDS
-* 1/f is taken as linear in the switched capacitance between bands 0 and 31.
-foreach k 0 1 2 3
-  let setting = 31*floor($k/2)
-  alterparam band=$&setting
-  let setting = 0.15 + 0.35*($k - 2*floor($k/2))
-  alterparam vctrl_start=$&setting
-  reset
-  save v(p3)
-  tran 1p 4.6n 0 1p uic
-  let period4 = -1
-  meas tran period4 trig v(p3) val=$&half rise=3 targ v(p3) val=$&half rise=7 > /dev/null
-  if period4 > 0
-    let f_corner[$k] = 4/period4
-  else
-    let failures[0] = failures[0] + 1
-  end
-end
-let cap_total = band_cap_b0 + band_cap_b1 + band_cap_b2 + band_cap_b3 + band_cap_b4
-let best_error = 1e9
-let candidate = 0
-while candidate < 32
-  let share = (candidate - 2*floor(candidate/2))*band_cap_b0 + (floor(candidate/2) - 2*floor(candidate/4))*band_cap_b1
-  let share = share + (floor(candidate/4) - 2*floor(candidate/8))*band_cap_b2 + (floor(candidate/8) - 2*floor(candidate/16))*band_cap_b3
-  let share = (share + floor(candidate/16)*band_cap_b4)/cap_total
-  let f_slow = 1/(1/f_corner[0] + share*(1/f_corner[2] - 1/f_corner[0]))
-  let f_fast = 1/(1/f_corner[1] + share*(1/f_corner[3] - 1/f_corner[1]))
-  let band_error = abs(ln(sqrt(f_slow*f_fast)/f_target))
-  if band_error < best_error
-    let best_error = band_error
-    let band_try[0] = candidate
-  end
-  let candidate = candidate + 1
-end
-
-* BAND WHOSE FINE RANGE IS CENTRED NEAREST 4 GHZ
-* The chosen band and its neighbour towards 4 GHz are measured at both ends of vctrl,
-* and the one whose range has its geometric centre nearest 4 GHz is kept.
-foreach k 0 1 2 3
-  let setting = band_try[0]
-  if $k = 2
-    let centre = sqrt(f_range[0]*f_range[1])
-    let band_try[1] = band_try[0] - 1 + 2*(centre gt f_target)
-    if (band_try[1] < 0) | (band_try[1] > 31)
-      let band_try[1] = band_try[0]
-    end
-  end
-  if $k > 1
-    let setting = band_try[1]
-  end
-  alterparam band=$&setting
-  let setting = 0.15 + 0.35*($k - 2*floor($k/2))
-  alterparam vctrl_start=$&setting
-  reset
-  save v(p3)
-  tran 1p 4.6n 0 1p uic
-  let period4 = -1
-  meas tran period4 trig v(p3) val=$&half rise=3 targ v(p3) val=$&half rise=7 > /dev/null
-  if period4 > 0
-    let f_range[$k] = 4/period4
-  else
-    let failures[0] = failures[0] + 1
-  end
-end
-let band_code[0] = band_try[0]
-let band_ends[0] = f_range[0]
-let band_ends[1] = f_range[1]
-if abs(ln(sqrt(f_range[2]*f_range[3])/f_target)) < abs(ln(sqrt(f_range[0]*f_range[1])/f_target))
-  let band_code[0] = band_try[1]
-  let band_ends[0] = f_range[2]
-  let band_ends[1] = f_range[3]
-end
-let setting = band_code[0]
-alterparam band=$&setting
-
-* VCTRL FOR 4.000 GHZ
-* The first guess inverts the bias tuning curve, on which the ring frequency is close
-* to linear. Two runs 10 mV apart then give the local gain, and a third checks the result.
-let tune_low = bias_tune_gain*ln(1 + exp((0.15 - bias_tune_onset)/bias_tune_slope))^2
-let tune_low = tune_low/(1 + tune_low)
-let tune_high = bias_tune_gain*ln(1 + exp((0.5 - bias_tune_onset)/bias_tune_slope))^2
-let tune_high = tune_high/(1 + tune_high)
-let tune = tune_low + (f_target - band_ends[0])/(band_ends[1] - band_ends[0])*(tune_high - tune_low)
-let v_near[0] = bias_tune_onset + bias_tune_slope*ln(exp(sqrt(tune/(1 - tune)/bias_tune_gain)) - 1)
-let v_near[1] = v_near[0] + 0.01
-foreach k 0 1 2
-  if $k < 2
-    let setting = v_near[$k]
-  else
-    let kv[0] = (f_near[1] - f_near[0])/(v_near[1] - v_near[0])
-    let vctrl_lock[0] = v_near[0] + (f_target - f_near[0])/kv[0]
-    let setting = vctrl_lock[0]
-  end
-  alterparam vctrl_start=$&setting
-  reset
-  save v(p3)
-  tran 1p 3.4n 0 1p uic
-  let period8 = -1
-  meas tran period8 trig v(p3) val=$&half rise=3 targ v(p3) val=$&half rise=11 > /dev/null
-  if period8 > 0
-    if $k < 2
-      let f_near[$k] = 8/period8
-    else
-      let f_lock[0] = 8/period8
-    end
-  else
-    let failures[0] = failures[0] + 1
-  end
-end
-let setting = vctrl_lock[0]
-alterparam vctrl_start=$&setting
-
-* A failed measure keeps its old value, so nothing is computed past one.
-if failures[0] > 0
-  let figure = failures[0]
-  echo "failed_measures = $&figure"
-  quit 1
-end
-
-* WINDOW WITH INJECTION OFF
-alterparam trim_code=64
-alterparam ref_delay=1n
-alterparam inject_on=0
-alterparam pump_on=0
-reset
-save v(p3) v(win) v(ref_inj)
-tran 1p 7.5n 0 1p uic
-let opened = -1
-meas tran opened when v(win)=$&half rise=1 td=3n > /dev/null
-let picked = -1
-meas tran picked when v(p3)=$&half rise=1 td=$&opened > /dev/null
-let search = picked - ref_period/2
-let reference = -1
-meas tran reference when v(ref_inj)=$&half rise=1 td=$&search > /dev/null
-let search = picked + (check_cycles - 0.5)*t_out
-let free_edge = -1
-meas tran free_edge when v(p3)=$&half rise=1 td=$&search > /dev/null
-let window_open[0] = opened
-let selected[0] = picked
-let base_edge[0] = free_edge
-if (opened < 0) | (picked < 0) | (reference < 0) | (free_edge < 0)
-  let failures[0] = failures[0] + 1
-  let figure = failures[0]
-  echo "failed_measures = $&figure"
-  quit 1
-end
-let latency[0] = reference - 1e-9
-
-* GATE OFFSET AND NEUTRAL POINT WITH INJECTION ON
-* Two windows with the pump off, the reference first on the selected ring edge and then
-* neutral_probe later. In the first the pfd balances when the ring edge leads ref_inj by the
-* replica path's lead at the pfd, the gate delays included. The shift of a ring edge a few
-* cycles on gives S_c and the error at which injection moves the ring not at all.
-let base_delay[0] = selected[0] - latency[0]
-if base_delay[0] < 0.2e-9
-  let base_delay[0] = base_delay[0] + ref_period
-end
-let setting = window_open[0] - t_out
-alterparam inject_start=$&setting
-alterparam inject_on=1
+* RING NODE CAPACITANCE AND PLACEMENT
+* The controller releases align on a reference edge, so the first window is set by where the
+* ring stands then. The ring starts at en_time from a fixed state, ring_lead before the
+* release. Two runs at two node capacitances give the ring's period before the window, which
+* is linear in the capacitance with an offset from the mux's fixed lag, and so the
+* capacitance for 4.000 GHz. The whole ring waveform stretches with its period, which
+* predicts where the window falls at that capacitance.
+let en_base[0] = ref_delay + ref_period - ring_lead
+let scales[0] = ring_node_cap
 foreach k 0 1
-  let setting = base_delay[0] + $k*neutral_probe
-  alterparam ref_delay=$&setting
+  let setting = scales[$k]
+  alterparam ring_node_cap=$&setting
+  let setting = en_base[0]
+  alterparam en_time=$&setting
   reset
-  save v(p3) v(win) v(fb) v(ref_inj) v(ref_pfd_s) v(xpfd.edge)
-  let setting = selected[0] + (check_cycles + 1)*t_out
+  save v(p3) v(n3) v(ref_inj) v(ref_injb) v(win) v(align)
+  let setting = ref_delay + ref_period + 24*t_out
   tran 1p $&setting 0 1p uic
-  let search = window_open[0] - 10e-12
+  let ring_pair = v(p3) - v(n3)
+  let ref_pair = v(ref_inj) - v(ref_injb)
+  let released = -1
+  let opened = -1
+  let first = -1
+  let before = -1
   let ring = -1
-  let gated_fb = -1
-  let replica = -1
-  let gated_ref = -1
   let reference = -1
-  let moved_edge = -1
-  meas tran ring when v(p3)=$&half rise=1 td=$&search > /dev/null
-  meas tran gated_fb when v(fb)=$&half rise=1 td=$&search > /dev/null
-  meas tran replica when v(ref_pfd_s)=$&half rise=1 td=$&search > /dev/null
-  meas tran gated_ref when v(xpfd.edge)=$&half rise=1 td=$&search > /dev/null
-  meas tran reference when v(ref_inj)=$&half rise=1 td=$&search > /dev/null
-  let search = selected[0] + (check_cycles - 0.5)*t_out
-  meas tran moved_edge when v(p3)=$&half rise=1 td=$&search > /dev/null
-  if (ring < 0) | (gated_fb < 0) | (replica < 0) | (gated_ref < 0) | (reference < 0) | (moved_edge < 0)
-    let failures[0] = failures[0] + 1
-    let figure = failures[0]
-    echo "failed_measures = $&figure"
+  meas tran released when v(align)=$&half fall=1 > /dev/null
+  meas tran opened when v(win)=$&half rise=1 > /dev/null
+  let search = opened - 9*t_out
+  meas tran first when ring_pair=0 rise=1 td=$&search > /dev/null
+  meas tran before when ring_pair=0 rise=8 td=$&search > /dev/null
+  meas tran ring when ring_pair=0 rise=1 td=$&opened > /dev/null
+  if (released < 0) | (opened < 0) | (first < 0) | (before < 0) | (ring < 0)
+    echo "placement run $k: no window"
     quit 1
   end
-  let probe_error[$k] = ring - reference
-  let probe_shift[$k] = moved_edge - base_edge[0]
+  let periods[$k] = (before - first)/7
+  let release[0] = released
+  let window_time[$k] = ring - en_base[0]
   if $k = 0
-    let base_error[0] = ring - reference
-    let offset[0] = (gated_ref - replica) - (gated_fb - ring) - (reference - replica)
+    let scales[1] = scales[0]*t_out/periods[0]
+  else
+    let ring = en_base[0] + window_time[1]*t_out/periods[1]
+    let search = ring - ref_period/2
+    meas tran reference when ref_pair=0 rise=1 td=$&search > /dev/null
+    if reference < 0
+      echo "placement run: no reference edge near the window"
+      quit 1
+    end
+    let error_base[0] = ring - reference
   end
 end
-
-* TRIM
-* Injection pulls the error to the neutral point within a few cycles and the pump, far more
-* slowly, to the pfd balance. The trim puts the balance on the neutral point rather than on
-* the mid-supply crossing, so the two do not pull against each other.
-let coupling[0] = -(probe_shift[1] - probe_shift[0])/(probe_error[1] - probe_error[0])
-let neutral[0] = probe_error[0] + probe_shift[0]/coupling[0]
-let trim_setting[0] = 64 + floor((offset[0] - neutral[0])/trim_step + 0.5)
-if trim_setting[0] < 0
-  let trim_setting[0] = 0
-end
-if trim_setting[0] > 127
-  let trim_setting[0] = 127
-end
-let setting = trim_setting[0]
-alterparam trim_code=$&setting
-
-* PUMP CODE FOR THE INTEGRAL GAIN
-* K_i = T_out K_v I_cp T_ref / C per reference cycle, nearest 0.012 on a log scale and
-* no higher than the gain of a 2 MHz tracking bandwidth, about 2 pi 2 MHz S_c T_ref.
-let droop = tanh(vctrl_lock[0]/pump_headroom)/tanh(pump_vctrl_ref/pump_headroom)
-let currents = vector(8)
-let currents[0] = pump_current0
-let currents[1] = pump_current1
-let currents[2] = pump_current2
-let currents[3] = pump_current3
-let currents[4] = pump_current4
-let currents[5] = pump_current5
-let currents[6] = pump_current6
-let currents[7] = pump_current7
-let ki_limit = 2*pi*bandwidth_limit*coupling[0]*ref_period
-let best_error = 1e9
-let k = 0
-while k < 8
-  let gain = t_out*kv[0]*currents[k]*droop*ref_period/pump_cap
-  if (abs(ln(gain/ki_target)) < best_error) & (gain <= ki_limit)
-    let best_error = abs(ln(gain/ki_target))
-    let icp_code[0] = k
-    let ki[0] = gain
-  end
-  let k = k + 1
-end
-if best_error > 1e8
-  echo "no pump code meets the bandwidth limit"
+let slope = (periods[1] - periods[0])/(scales[1] - scales[0])
+let scales[2] = scales[1] + (t_out - periods[1])/slope
+let setting = scales[2]
+alterparam ring_node_cap=$&setting
+let figure = scales[2]*1e15
+echo "ring_node_cap_ff = $&figure"
+if scales[2]*band_fixed_share < ring_known_cap
+  let figure = ring_known_cap*1e15
+  echo "the fitted node capacitance leaves no fixed part beyond the $&figure fF that the loads place"
   quit 1
 end
-let setting = icp_code[0]
-alterparam icp=$&setting
 
-* CODES
-let figure = band_code[0]
-echo "band = $&figure"
-let figure = trim_setting[0]
-echo "trim = $&figure"
-let figure = icp_code[0]
-echo "icp = $&figure"
-let figure = vctrl_lock[0]
-echo "vctrl_v = $&figure"
-let figure = band_ends[0]/1e9
-echo "band_low_ghz = $&figure"
-let figure = band_ends[1]/1e9
-echo "band_high_ghz = $&figure"
-let figure = f_lock[0]/1e9
-echo "f_start_ghz = $&figure"
-let figure = kv[0]/1e9
-echo "kv_ghz_per_v = $&figure"
-let figure = ki[0]
-echo "ki_per_cycle = $&figure"
-let figure = ki[0]/(2*pi*coupling[0]*ref_period)/1e6
-echo "bandwidth_mhz = $&figure"
-let figure = offset[0]*1e12
-echo "gate_offset_ps = $&figure"
-let figure = neutral[0]*1e12
+* PROBES AND FIT
+* Each pass places two windows, at probe_start and probe_step later. The shift of a ring edge
+* check_cycles later, against the edges before the window, gives S_c and the neutral point,
+* the pump's pulses give the pfd balance, and ref_in to ref_inj gives the path's latency.
+* mux_share scales S_c, and the reference lag, the pfd's reference gate and the trim's base
+* delay move the other three nearly one for one. Two passes correct by those rules, and a
+* third measures what the loop runs use. The offset runs took the balance and the latency at
+* trim code 64, and the probes run at trim_start, so both goals move by the trim's step.
+let en_base[1] = en_base[0]
+let goals[0] = target_sc
+let goals[1] = target_neutral
+let goals[2] = target_balance - trim_shift
+let goals[3] = target_latency + trim_shift
+let knobs[0] = mux_share
+let knobs[1] = mux_ref_lag
+let knobs[2] = pfd_ref_gate
+let knobs[3] = trim_delay
+foreach pass 0 1 2
+  foreach k 0 1
+    if $k = 0
+      let wanted = probe_start - error_base[0]
+    else
+      let wanted = probe[0] + probe_step - error_base[0]
+    end
+    let wanted = wanted - t_out*floor(wanted/t_out + 0.5)
+    let run_en[0] = en_base[1] + wanted
+    let setting = run_en[0]
+    alterparam en_time=$&setting
+    reset
+    save v(p3) v(n3) v(ref_inj) v(ref_injb) v(ref_in) v(win) v(up) v(dn)
+    let setting = release[0] + 17*t_out + check_cycles*t_out
+    tran 1p $&setting 0 1p uic
+    let ring_pair = v(p3) - v(n3)
+    let ref_pair = v(ref_inj) - v(ref_injb)
+    let opened = -1
+    let closed = -1
+    let ring = -1
+    let reference = -1
+    let source = -1
+    let before = -1
+    let first = -1
+    let moved = -1
+    let error_now = -1
+    let latency_now = -1
+    let up_width = -1
+    let dn_width = -1
+    meas tran opened when v(win)=$&half rise=1 > /dev/null
+    meas tran closed when v(win)=$&half fall=1 td=$&opened > /dev/null
+    meas tran ring when ring_pair=0 rise=1 td=$&opened > /dev/null
+    let search = ring - t_out/2
+    meas tran reference when ref_pair=0 rise=1 td=$&search > /dev/null
+    let search_ref = reference - ref_period/2
+    meas tran source when v(ref_in)=$&half rise=1 td=$&search_ref > /dev/null
+    meas tran error_now trig ref_pair val=0 rise=1 td=$&search targ ring_pair val=0 rise=1 td=$&opened > /dev/null
+    meas tran latency_now trig v(ref_in) val=$&half rise=1 td=$&search_ref targ ref_pair val=0 rise=1 td=$&search > /dev/null
+    let search = opened - 9*t_out
+    meas tran first when ring_pair=0 rise=1 td=$&search > /dev/null
+    meas tran before when ring_pair=0 rise=8 td=$&search > /dev/null
+    let search = ring + (check_cycles - 0.5)*t_out
+    meas tran moved when ring_pair=0 rise=1 td=$&search > /dev/null
+    meas tran up_width trig v(up) val=$&half rise=1 td=$&opened targ v(up) val=$&half fall=1 td=$&opened > /dev/null
+    meas tran dn_width trig v(dn) val=$&half rise=1 td=$&opened targ v(dn) val=$&half fall=1 td=$&opened > /dev/null
+    if (opened < 0) | (closed < 0) | (ring < 0) | (reference < 0) | (source < 0) | (first < 0) | (before < 0) | (moved < 0)
+      let failures[0] = failures[0] + 1
+    end
+    if (latency_now < 0) | (up_width < 0) | (dn_width < 0) | (ring + up_width > closed) | (ring + dn_width > closed)
+      let failures[0] = failures[0] + 1
+    end
+    if failures[0] > 0
+      echo "probe pass $pass, window $k: a measure failed"
+      quit 1
+    end
+    let period = (before - first)/7
+    let probe[$k] = error_now
+    let shift[$k] = moved - (before + floor((moved - before)/period + 0.5)*period)
+    let charge[$k] = pump_up_now*up_width - pump_dn_now*dn_width
+    let latency[$k] = latency_now
+    let probe_en[$k] = run_en[0]
+    if $k = 0
+      let en_base[1] = run_en[0]
+      let error_base[0] = probe[0]
+    end
+  end
+  let figures[0] = -(shift[1] - shift[0])/(probe[1] - probe[0])
+  let figures[1] = probe[0] + shift[0]/figures[0]
+  let figures[2] = probe[0] - charge[0]*(probe[1] - probe[0])/(charge[1] - charge[0])
+  let figures[3] = (latency[0] + latency[1])/2
+
+  * NEXT PARAMETERS
+  if $pass < 2
+    let i = 0
+    while i < 4
+      let rate = 1
+      if i = 0
+        let rate = knobs[0]/figures[0]
+      end
+      let changed[i] = knobs[i] + rate*(goals[i] - figures[i])
+      let i = i + 1
+    end
+    let i = 0
+    while i < 4
+      let previous[i] = knobs[i]
+      let knobs[i] = changed[i]
+      let i = i + 1
+    end
+    if knobs[1] < 1e-12
+      let figure = knobs[1]*1e12
+      echo "the reference lag for the neutral point would be $&figure ps, under 1 ps"
+      quit 1
+    end
+    let setting = knobs[0]
+    alterparam mux_share=$&setting
+    let setting = knobs[1]
+    alterparam mux_ref_lag=$&setting
+    let setting = knobs[2]
+    alterparam pfd_ref_gate=$&setting
+    let setting = knobs[3]
+    alterparam trim_delay=$&setting
+
+    * The new base delay moves ref_inj, and so the error at a given en_time.
+    let error_base[0] = error_base[0] - (knobs[3] - previous[3])
+  end
+end
+let figure = period*1e12
+echo "period_ps = $&figure"
+let figure = figures[0]
+echo "sc = $&figure"
+let figure = goals[0]
+echo "sc_goal = $&figure"
+let figure = figures[1]*1e12
 echo "neutral_ps = $&figure"
-let figure = coupling[0]
-echo "coupling = $&figure"
+let figure = goals[1]*1e12
+echo "neutral_goal_ps = $&figure"
+let figure = figures[2]*1e12
+echo "balance_ps = $&figure"
+let figure = goals[2]*1e12
+echo "balance_goal_ps = $&figure"
+let figure = figures[3]*1e12
+echo "latency_ps = $&figure"
+let figure = goals[3]*1e12
+echo "latency_goal_ps = $&figure"
+let figure = knobs[0]
+echo "mux_share = $&figure"
+let figure = knobs[1]*1e12
+echo "mux_ref_lag_ps = $&figure"
+let figure = knobs[2]*1e12
+echo "pfd_ref_gate_ps = $&figure"
+let figure = knobs[3]*1e12
+echo "trim_delay_ps = $&figure"
 
 * CLOSED LOOP
-* Run 1 starts on frequency with the ring 20 ps late at the mux, run 2 starts in phase
-* and 0.1 % fast. The reference is placed from the window run with injection on, moved
-* by the trim, and in run 2 also by the earlier ring edge of the faster start.
+* Run 1 starts on frequency with the ring 20 ps late at the mux, run 2 in phase and 0.1 %
+* fast. Both start in INJECT with the fitted codes, as the controller's registers set them.
+* en_time is drawn through the last pass's two windows, since the reference's edge also
+* moves a little with the window around it.
 foreach run 1 2
   if $run = 1
     set name_start = start_error_ps
     set name_settle = settle_ns
     set name_final = final_error_ps
-    set name_neutral = final_from_neutral_ps
+    set name_balance = final_from_balance_ps
     set name_worst = worst_error_ps
     set name_vctrl = vctrl_shift_mv
     set name_locked = locked
-    let run_vctrl[0] = vctrl_lock[0]
-    let target = phase_step
+    let run_values[0] = vctrl_start
+    let run_values[1] = phase_step
     set cycles = 20
-    let early = 0
+    let run_values[2] = 0
   else
     set name_start = freq_start_error_ps
     set name_settle = freq_settle_ns
     set name_final = freq_final_error_ps
-    set name_neutral = freq_final_from_neutral_ps
+    set name_balance = freq_final_from_balance_ps
     set name_worst = freq_worst_error_ps
     set name_vctrl = freq_vctrl_shift_mv
     set name_locked = freq_locked
-    let run_vctrl[0] = vctrl_lock[0] + freq_step*f_target/kv[0]
-    let target = 0
+    let run_values[0] = vctrl_start + freq_step*f_target/target_kv
+    let run_values[1] = 0
     set cycles = 80
-    let early = selected[0]*freq_step/(1 + freq_step)
+    let run_values[2] = (release[0] + 16*t_out - en_base[1])*freq_step/(1 + freq_step)
   end
-  let run_select[0] = selected[0] - early
-  let run_delay[0] = base_delay[0] + base_error[0] - target - (trim_setting[0] - 64)*trim_step - early
-  let setting = run_vctrl[0]
-  alterparam vctrl_start=$&setting
-  let setting = run_delay[0]
-  alterparam ref_delay=$&setting
-  let setting = window_open[0] - early - t_out
-  alterparam inject_start=$&setting
-  alterparam inject_on=1
-  alterparam pump_on=1
+  let run_slope[0] = (probe[1] - probe[0])/(probe_en[1] - probe_en[0])
+  let run_en[0] = probe_en[0] + (run_values[1] - probe[0] + run_values[2])/run_slope[0]
+  let setting = run_values[0]
+  alterparam vctrl_run=$&setting
+
+  * PLACEMENT CHECK
+  * A run cut after the first window corrects en_time once more, since a window's placement
+  * carries about 0.5 ps of the ring's start from run to run.
+  let setting = run_en[0]
+  alterparam en_time=$&setting
   reset
-  save v(p3) v(ref_inj) v(clk_out) v(vctrl)
-  let run_stop[0] = run_select[0] + ($cycles + 0.5)*ref_period
+  save v(p3) v(n3) v(ref_inj) v(ref_injb) v(win)
+  let setting = release[0] + 18*t_out
+  tran 1p $&setting 0 1p uic
+  let ring_pair = v(p3) - v(n3)
+  let ref_pair = v(ref_inj) - v(ref_injb)
+  let opened = -1
+  let error_now = -1e-9
+  meas tran opened when v(win)=$&half rise=1 > /dev/null
+  let search = opened + t_out/4 - t_out/2
+  meas tran error_now trig ref_pair val=0 rise=1 td=$&search targ ring_pair val=0 rise=1 td=$&opened > /dev/null
+  if (opened < 0) | (error_now < -0.5*t_out)
+    echo "run $run: placement run has no window"
+    quit 1
+  end
+  let run_en[0] = run_en[0] + (run_values[1] - error_now)/run_slope[0]
+  let setting = run_en[0]
+  alterparam en_time=$&setting
+  reset
+  save v(p3) v(n3) v(ref_inj) v(ref_injb) v(clk_out) v(vctrl) v(win)
+  save v(b0) v(b1) v(b2) v(b3) v(b4) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(icp0) v(icp1) v(icp2)
+  save v(state0) v(state1) v(state2) v(cal_fail)
+  let run_stop[0] = release[0] + 17*t_out + ($cycles + 0.5)*ref_period
   let setting = run_stop[0]
   tran 1p $&setting 0 1p uic
+  let ring_pair = v(p3) - v(n3)
+  let ref_pair = v(ref_inj) - v(ref_injb)
   let stop_time = run_stop[0]
 
   * FREE-RUNNING FREQUENCY BEFORE THE FIRST WINDOW
-  let free_period = -1
-  meas tran free_period trig v(p3) val=$&half rise=3 targ v(p3) val=$&half rise=11 > /dev/null
-  if free_period < 0
+  let opened = -1
+  let first = -1
+  let before = -1
+  meas tran opened when v(win)=$&half rise=1 > /dev/null
+  let search = opened - 9*t_out
+  meas tran first when ring_pair=0 rise=1 td=$&search > /dev/null
+  meas tran before when ring_pair=0 rise=8 td=$&search > /dev/null
+  if (opened < 0) | (first < 0) | (before < 0)
     let failures[0] = failures[0] + 1
   end
+  let free_period = (before - first)/7
 
   * ERROR AT THE MUX
+  * Ring pair crossing minus reference pair crossing, positive when the ring is late.
   let edges = $cycles + 1
   let ref_edge = vector(edges)
   let error = vector(edges)
   let missing = 0
   let k = 0
   while k < edges
-    let search = run_select[0] + k*ref_period - ref_period/2
-    let reference = -1
-    meas tran reference when v(ref_inj)=$&half rise=1 td=$&search > /dev/null
-    let search = reference - 0.5*t_out
+    let search = opened + k*ref_period
     let ring = -1
-    meas tran ring when v(p3)=$&half rise=1 td=$&search > /dev/null
-    if (reference < 0) | (ring < 0)
+    meas tran ring when ring_pair=0 rise=1 td=$&search > /dev/null
+    let search_ref = ring - t_out/2
+    let reference = -1
+    let error_now = -1e-9
+    meas tran reference when ref_pair=0 rise=1 td=$&search_ref > /dev/null
+    meas tran error_now trig ref_pair val=0 rise=1 td=$&search_ref targ ring_pair val=0 rise=1 td=$&search > /dev/null
+    if (reference < 0) | (ring < 0) | (error_now < -0.5*t_out)
       let failures[0] = failures[0] + 1
     end
     let ref_edge[k] = reference
-    let error[k] = ring - reference
-    if ring - reference > 0.5*t_out
+    let error[k] = error_now
+    if error_now > 0.5*t_out
       let missing = missing + 1
     end
     let k = k + 1
@@ -573,7 +551,7 @@ foreach run 1 2
   * THE RUN MUST REACH ITS LAST NANOSECOND
   let search = stop_time - 1e-9
   let last_edge = -1
-  meas tran last_edge when v(p3)=$&half rise=1 td=$&search > /dev/null
+  meas tran last_edge when ring_pair=0 rise=1 td=$&search > /dev/null
   let search = stop_time - 0.1e-9
   let vctrl_end = -1
   meas tran vctrl_end find v(vctrl) at=$&search > /dev/null
@@ -581,11 +559,47 @@ foreach run 1 2
     let failures[0] = failures[0] + 1
   end
 
+  * CODES THE CONTROLLER HELD
+  let codes = vector(4)*0
+  let k = 0
+  while k < 15
+    if k < 5
+      let level = -1
+      meas tran level find v(b$&k) at=$&search > /dev/null
+      let codes[0] = codes[0] + (level gt half)*2^k
+    end
+    if (k >= 5) & (k < 12)
+      let bit = k - 5
+      let level = -1
+      meas tran level find v(t$&bit) at=$&search > /dev/null
+      let codes[1] = codes[1] + (level gt half)*2^bit
+    end
+    if k >= 12
+      let bit = k - 12
+      let level = -1
+      meas tran level find v(icp$&bit) at=$&search > /dev/null
+      let codes[2] = codes[2] + (level gt half)*2^bit
+    end
+    let k = k + 1
+  end
+  let k = 0
+  while k < 3
+    let level = -1
+    meas tran level find v(state$&k) at=$&search > /dev/null
+    let codes[3] = codes[3] + (level gt half)*2^k
+    let k = k + 1
+  end
+
   * VERDICT
   if failures[0] > 0
     echo "$name_locked = 0"
     let figure = failures[0]
     echo "failed_measures = $&figure"
+    quit 1
+  end
+  if abs(error[0] - run_values[1]) > place_limit
+    let figure = (error[0] - run_values[1])*1e12
+    echo "run $run started $&figure ps from its target error"
     quit 1
   end
   let worst = 0
@@ -604,13 +618,31 @@ foreach run 1 2
     end
     let k = k - 1
   end
-  let lock = 0
+  let locked_now = 0
   if (missing = 0) & (miscounts = 0) & (worst <= lock_limit)
-    let lock = 1
+    let locked_now = 1
   end
 
+  if $run = 1
+    let figure = codes[0]
+    echo "band = $&figure"
+    let figure = codes[1]
+    echo "trim = $&figure"
+    let figure = codes[2]
+    echo "icp = $&figure"
+    let figure = codes[3]
+    echo "state = $&figure"
+  end
+  if (codes[0] ne band_start) | (codes[1] ne trim_start) | (codes[2] ne icp_start) | (codes[3] ne 4)
+    let held_band = codes[0]
+    let held_trim = codes[1]
+    let held_icp = codes[2]
+    let held_state = codes[3]
+    echo "run $run: the controller held band $&held_band, trim $&held_trim, icp $&held_icp in state $&held_state"
+    let unlocked[0] = unlocked[0] + 1
+  end
   if $run = 2
-    let figure = (1/free_period/(f_lock[0]/8) - 1)*100
+    let figure = (t_out/free_period - 1)*100
     echo "freq_start_offset_pct = $&figure"
   end
   let figure = error[0]*1e12
@@ -622,14 +654,14 @@ foreach run 1 2
   let last = edges - 1
   let figure = error[last]*1e12
   echo "$name_final = $&figure"
-  let figure = (error[last] - neutral[0])*1e12
-  echo "$name_neutral = $&figure"
+  let figure = (error[last] - target_balance + trim_shift)*1e12
+  echo "$name_balance = $&figure"
   let figure = worst*1e12
   echo "$name_worst = $&figure"
-  let figure = (vctrl_end - run_vctrl[0])*1e3
+  let figure = (vctrl_end - run_values[0])*1e3
   echo "$name_vctrl = $&figure"
-  echo "$name_locked = $&lock"
-  if lock = 0
+  echo "$name_locked = $&locked_now"
+  if locked_now = 0
     let unlocked[0] = unlocked[0] + 1
   end
 end
