@@ -24,6 +24,7 @@ spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / 
 bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)
 
+# Our own runs join the model bench's table, so that it runs them with the same header and netlist.
 bench.DECKS.update({
     "ref_buf": ROOT / "benches" / "ref_buf.sp",
     "outbuf": ROOT / "benches" / "outbuf.sp",
