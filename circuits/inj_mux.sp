@@ -7,16 +7,17 @@ Nsn_n ln vbn vss vss nmos_lvt l=40n nfin=24 asej={24*0.9e-15} adej={24*0.9e-15} 
 
 * MAIN LEGS
 Nmp_p outp inp hp vdd pmos_lvt l=20n nfin=8 asej={8*0.9e-15} adej={8*0.9e-15} psej={8*66n} pdej={8*66n} ; 8 of the stage's 15 p-fins
-Nmn_p outp inp lp vss nmos_lvt l=20n nfin=7 asej={7*0.9e-15} adej={7*0.9e-15} psej={7*66n} pdej={7*66n} ; 7 of the stage's 12 n-fins
+Nmn_p outp inp lp vss nmos_lvt l=20n nfin=8 asej={8*0.9e-15} adej={8*0.9e-15} psej={8*66n} pdej={8*66n} ; 8 of the stage's 12 n-fins
 Nmp_n outn inn hn vdd pmos_lvt l=20n nfin=8 asej={8*0.9e-15} adej={8*0.9e-15} psej={8*66n} pdej={8*66n} ; as outp side
-Nmn_n outn inn ln vss nmos_lvt l=20n nfin=7 asej={7*0.9e-15} adej={7*0.9e-15} psej={7*66n} pdej={7*66n} ; as outp side
+Nmn_n outn inn ln vss nmos_lvt l=20n nfin=8 asej={8*0.9e-15} adej={8*0.9e-15} psej={8*66n} pdej={8*66n} ; as outp side
 
 * INJECTION LEGS
 * The reference reaches the mux with the ring's own edge, so S_c follows the fin share.
-Njp_p outp gp hp vdd pmos_lvt l=20n nfin=7 asej={7*0.9e-15} adej={7*0.9e-15} psej={7*66n} pdej={7*66n} ; 7 of 15 p-fins, S_c near 0.39
-Njn_p outp gp lp vss nmos_lvt l=20n nfin=5 asej={5*0.9e-15} adej={5*0.9e-15} psej={5*66n} pdej={5*66n} ; 5 of 12 n-fins
+* An n-fin moves S_c about twice as much as a p-fin (0.055 against 0.025 at tt).
+Njp_p outp gp hp vdd pmos_lvt l=20n nfin=7 asej={7*0.9e-15} adej={7*0.9e-15} psej={7*66n} pdej={7*66n} ; 7 of 15 p-fins, with 4 n-fins S_c 0.39 to 0.40 for small steps
+Njn_p outp gp lp vss nmos_lvt l=20n nfin=4 asej={4*0.9e-15} adej={4*0.9e-15} psej={4*66n} pdej={4*66n} ; 4 of 12 n-fins: 5 gave S_c up to 0.51 at ff, over the 1/10 bandwidth
 Njp_n outn gn hn vdd pmos_lvt l=20n nfin=7 asej={7*0.9e-15} adej={7*0.9e-15} psej={7*66n} pdej={7*66n} ; as outp side
-Njn_n outn gn ln vss nmos_lvt l=20n nfin=5 asej={5*0.9e-15} adej={5*0.9e-15} psej={5*66n} pdej={5*66n} ; as outp side
+Njn_n outn gn ln vss nmos_lvt l=20n nfin=4 asej={4*0.9e-15} adej={4*0.9e-15} psej={4*66n} pdej={4*66n} ; as outp side
 
 * INJECTION SELECT
 * Both sources of a leg pass through equal gates, so the leg's delay is the same
@@ -40,12 +41,12 @@ Ndn_p dgp sel inp vss nmos_lvt l=20n nfin=2 asej={2*0.9e-15} adej={2*0.9e-15} ps
 Ndp_p dgp selb inp vdd pmos_lvt l=20n nfin=2 asej={2*0.9e-15} adej={2*0.9e-15} psej={2*66n} pdej={2*66n} ; copy of Nrp_p
 Ndc_p dgp selb vss vss nmos_lvt l=20n nfin=2 asej={2*0.9e-15} adej={2*0.9e-15} psej={2*66n} pdej={2*66n} ; holds the dummy gate at inp's level when the window opens
 Ndlp_p dop dgp vdd vdd pmos_lvt l=20n nfin=7 asej={7*0.9e-15} adej={7*0.9e-15} psej={7*66n} pdej={7*66n} ; gate of Njp_p
-Ndln_p dop dgp vss vss nmos_lvt l=20n nfin=5 asej={5*0.9e-15} adej={5*0.9e-15} psej={5*66n} pdej={5*66n} ; gate of Njn_p
+Ndln_p dop dgp vss vss nmos_lvt l=20n nfin=4 asej={4*0.9e-15} adej={4*0.9e-15} psej={4*66n} pdej={4*66n} ; gate of Njn_p
 Ndn_n dgn sel inn vss nmos_lvt l=20n nfin=2 asej={2*0.9e-15} adej={2*0.9e-15} psej={2*66n} pdej={2*66n} ; as outp side
 Ndp_n dgn selb inn vdd pmos_lvt l=20n nfin=2 asej={2*0.9e-15} adej={2*0.9e-15} psej={2*66n} pdej={2*66n} ; as outp side
 Ndc_n dgn sel vdd vdd pmos_lvt l=20n nfin=2 asej={2*0.9e-15} adej={2*0.9e-15} psej={2*66n} pdej={2*66n} ; holds the dummy gate at inn's level when the window opens
 Ndlp_n don dgn vdd vdd pmos_lvt l=20n nfin=7 asej={7*0.9e-15} adej={7*0.9e-15} psej={7*66n} pdej={7*66n} ; as outp side
-Ndln_n don dgn vss vss nmos_lvt l=20n nfin=5 asej={5*0.9e-15} adej={5*0.9e-15} psej={5*66n} pdej={5*66n} ; as outp side
+Ndln_n don dgn vss vss nmos_lvt l=20n nfin=4 asej={4*0.9e-15} adej={4*0.9e-15} psej={4*66n} pdej={4*66n} ; as outp side
 
 * CROSS-COUPLED PAIR
 Nlp_p outp outn hp vdd pmos_lvt l=20n nfin=4 asej={4*0.9e-15} adej={4*0.9e-15} psej={4*66n} pdej={4*66n} ; same as ring_stage
