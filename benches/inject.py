@@ -35,12 +35,13 @@ BAND_CODES = (0, 24)
 BAND_VCTRL = 0.325          # centre of the 0.15 to 0.50 V fine range
 BAND_STOPS = (1.2e-9, 1.6e-9)  # band 24 is slow at ss
 VCTRL_RANGE = (0.10, 0.55)
-KV_GUESS = 2.0e9            # Hz/V, second point of the vctrl search
+KV_GUESS = 1.5e9            # Hz/V, for the first steps of the vctrl search (1.3 to 2.4 seen)
 EARLY_FAST = 3.5e-3         # ring edges before the window against the settled ring, 0.31 to 0.37% at tt, ss, ff
 SEARCH_RUNS = 5
 SEARCH_TOLERANCE = 5e-3     # relative frequency error that ends the vctrl search
 FAST_TOLERANCE = 1e-2       # the same for the 4.8 GHz window, whose margins move 0.5 ps with 1%
-AFTER_WINDOW = 4.4          # ring periods run after the window's edge
+FAST_GAIN = 2.0             # gain of the 4.8 GHz band against the 4 GHz band's (2.5 at ss)
+AFTER_WINDOW = 4.2          # ring periods run after the window's edge
 ROUNDS = 5                  # rounds of case runs, two cases a round
 COUPLING_GUESS = 0.4        # for the first guess of the neutral point
 RUNT_SPAN = 15e-12          # either side of each select crossing
@@ -360,18 +361,22 @@ def main():
     window_edge = search.window()
     stop = window_edge + AFTER_WINDOW * T_OUT
 
-    # Unperturbed run, and beside it one injected run placed from the search, whose shift
-    # gives the first guess of the neutral point. The search ran at a slightly different
-    # vctrl, so the steps are placed from this run on.
+    # Unperturbed run, and beside it one injected run placed from the search and cut after
+    # the window. The shift of the mux outputs in that window gives the first guess of the
+    # neutral point. The search ran at a slightly different vctrl, so the steps are placed
+    # from this run on.
     base_time = window_edge - latency
     first_time = place([(search.ref_time, search.error())], 0.0)
+    first_stop = window_edge + 0.6 * T_OUT
     base_wave, first_wave = simulate([(work / "base", deck(env, band, vctrl, False, base_time, stop)),
-                                      (work / "first", deck(env, band, vctrl, True, first_time, stop))])
+                                      (work / "first", deck(env, band, vctrl, True, first_time, first_stop))])
     base = Run(base_wave, vdd, base_time)
     base_edge = base.ring[np.argmin(abs(base.ring - window_edge))]
     first = Run(first_wave, vdd, first_time)
     first_error = first.error()
-    neutral = first_error + phase_shift(first.ring, base.ring, first.window()) / COUPLING_GUESS
+    first_shift = np.mean([matched_shifts(first.injected(first.out_p), base.out_p)[0],
+                           matched_shifts(first.injected(first.out_n), base.out_n)[0]])
+    neutral = first_error + first_shift / COUPLING_GUESS
 
     # phase steps, two at a time, each placed from the runs before it
     points = [(first_time, first_error)]
@@ -433,7 +438,7 @@ def main():
     # SELECT WINDOW AT 4.8 GHZ
     fast_band, predicted = band_for(periods, F_FAST)
     fast_vctrl, fast, _, fast_runs, _ = find_vctrl(env, fast_band, F_FAST, predicted, latency, work / "fast",
-                                                   gain * F_FAST / F_OUT, FAST_TOLERANCE, refine=False)
+                                                   gain * FAST_GAIN, FAST_TOLERANCE, refine=False)
     margins = [results[step]["run"].margins() for step in STEPS]
     runts = [results[step]["run"].runt() for step in STEPS]
     fast_margins = fast.margins()
