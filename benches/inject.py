@@ -23,7 +23,7 @@ F_OUT = 4.0e9
 T_OUT = 1 / F_OUT
 F_FAST = 4.8e9             # 300 MHz in, where the select window is narrowest
 STEPS = (2e-12, -2e-12, 5e-12, -5e-12, 20e-12, -20e-12)  # ring minus reference, from the neutral point
-ORDER = (5e-12, -5e-12, 2e-12, -2e-12, 20e-12, -20e-12)  # order of the runs
+ORDER = (2e-12, -2e-12, 5e-12, -5e-12, 20e-12, -20e-12)  # the smallest first, which fix the neutral point best
 SMALL = 5e-12               # steps up to this size set the neutral point
 MAX_STEP = 2e-12            # transient step: S_c agreed within 0.001 with a 1 ps run at tt
 REF_EDGE = 30e-12
@@ -44,6 +44,7 @@ FAST_GAIN = 2.0             # gain of the 4.8 GHz band against the 4 GHz band's 
 AFTER_WINDOW = 4.2          # ring periods run after the window's edge
 ROUNDS = 5                  # rounds of case runs, two cases a round
 COUPLING_GUESS = 0.4        # for the first guess of the neutral point
+SLOPE_GUESS = -0.96         # error against reference time: the window edge moves 0.04 ps a ps (ff)
 RUNT_SPAN = 15e-12          # either side of each select crossing
 
 
@@ -322,9 +323,12 @@ def find_vctrl(env, band, target, predicted, latency, folder, gain=KV_GUESS, tol
         if abs(frequency / target - 1) < tolerance:
             if len(points) > 1 and points[-1][0] != points[-2][0]:
                 gain = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
+            speedup = 0.0
             if refine:
-                vctrl = min(max(vctrl + (target - frequency) / gain, low), high)
-            return vctrl, run, latency, index + 1, gain
+                final = min(max(vctrl + (target - frequency) / gain, low), high)
+                speedup = (final - vctrl) * gain / frequency
+                vctrl = final
+            return vctrl, run, latency, index + 1, gain, speedup
     raise BenchError(f"no vctrl in {VCTRL_RANGE} V gives {target / 1e9:g} GHz within {tolerance:.0e} after "
                      f"{SEARCH_RUNS} runs: " + ", ".join(f"{v:.4f} V {f / 1e9:.4f} GHz" for v, f in points))
 
@@ -335,13 +339,14 @@ def place(points, target):
     """Reference time for a target error, by a secant through the two runs whose errors lie nearest it."""
     ordered = sorted(points, key=lambda point: abs(point[1] - target))
     time, error = ordered[0]
+    slope = SLOPE_GUESS
     for other_time, other_error in ordered[1:]:
         if abs(other_time - time) > 0.5e-12:
-            slope = (other_error - error) / (other_time - time)
-            if -2 < slope < -0.5:
-                return time + (target - error) / slope
+            secant = (other_error - error) / (other_time - time)
+            if -2 < secant < -0.5:
+                slope = secant
             break
-    return time - (target - error)
+    return time + (target - error) / slope
 
 
 def tolerance(step):
@@ -357,26 +362,26 @@ def main():
 
     periods = band_periods(env, work / "band")
     band, predicted = band_for(periods, F_OUT)
-    vctrl, search, latency, search_runs, gain = find_vctrl(env, band, F_OUT, predicted, LATENCY, work / "search")
-    window_edge = search.window()
+    vctrl, search, latency, search_runs, gain, speedup = find_vctrl(env, band, F_OUT, predicted, LATENCY,
+                                                                    work / "search")
+
+    # The last secant step moves the ring edges from time zero on, by about 5 ps at the window.
+    window_edge = search.window() * (1 - speedup)
+    window_point = (search.ref_time, search.error() - search.window() * speedup)
     stop = window_edge + AFTER_WINDOW * T_OUT
 
-    # Unperturbed run, and beside it one injected run placed from the search and cut after
-    # the window. The shift of the mux outputs in that window gives the first guess of the
-    # neutral point. The search ran at a slightly different vctrl, so the steps are placed
-    # from this run on.
+    # Unperturbed run, and beside it one injected run placed from the search, whose shift
+    # gives the first guess of the neutral point. The search ran at a slightly different
+    # vctrl, so the steps are placed from this run on.
     base_time = window_edge - latency
-    first_time = place([(search.ref_time, search.error())], 0.0)
-    first_stop = window_edge + 0.6 * T_OUT
+    first_time = place([window_point], 0.0)
     base_wave, first_wave = simulate([(work / "base", deck(env, band, vctrl, False, base_time, stop)),
-                                      (work / "first", deck(env, band, vctrl, True, first_time, first_stop))])
+                                      (work / "first", deck(env, band, vctrl, True, first_time, stop))])
     base = Run(base_wave, vdd, base_time)
     base_edge = base.ring[np.argmin(abs(base.ring - window_edge))]
     first = Run(first_wave, vdd, first_time)
     first_error = first.error()
-    first_shift = np.mean([matched_shifts(first.injected(first.out_p), base.out_p)[0],
-                           matched_shifts(first.injected(first.out_n), base.out_n)[0]])
-    neutral = first_error + first_shift / COUPLING_GUESS
+    neutral = first_error + phase_shift(first.ring, base.ring, first.window()) / COUPLING_GUESS
 
     # phase steps, two at a time, each placed from the runs before it
     points = [(first_time, first_error)]
@@ -437,8 +442,8 @@ def main():
 
     # SELECT WINDOW AT 4.8 GHZ
     fast_band, predicted = band_for(periods, F_FAST)
-    fast_vctrl, fast, _, fast_runs, _ = find_vctrl(env, fast_band, F_FAST, predicted, latency, work / "fast",
-                                                   gain * FAST_GAIN, FAST_TOLERANCE, refine=False)
+    fast_vctrl, fast, _, fast_runs, _, _ = find_vctrl(env, fast_band, F_FAST, predicted, latency, work / "fast",
+                                                      gain * FAST_GAIN, FAST_TOLERANCE, refine=False)
     margins = [results[step]["run"].margins() for step in STEPS]
     runts = [results[step]["run"].runt() for step in STEPS]
     fast_margins = fast.margins()
