@@ -83,3 +83,14 @@ Whole loop
 - The dummy legs' gates floated between windows, left at the level they had when the previous window closed. When sel rose they shared that charge onto p3, which rose 27 mV just before its edge and came 2.3 ps early in the selected cycle. On the whole top the neutral point sat 6.5 ps from the mid-supply crossing (ring first), although the mux bench, with its own sel source, showed 0.6 ps. At ff and −40 °C the floating gates also left the ring bench without an operating point. Each dummy gate now has a 2-fin clamp that holds it at the level its ring input has when the window opens (p3 low, n3 high).
 - The lock bench placed its first reference edge from a run with injection off and started at 13.9 ps instead of 20 ps, because with sel high the injection leg loads ref_inj and delays it. Short placement runs, which are the lock run cut after its first window, now move the reference until the start error is within 0.5 ps of 20 ps.
 - With the clamps in, the neutral point on the top at band 11 was still 1.9 ps from p3's mid-supply crossing (ring first), while a run with an ideal copy of p3 and n3 as the reference moved the ring by only 0.24 ps. The reference pair leaves the shaper with ref_injb falling 9.2 ps before ref_inj rises, against 4.2 ps between n3 and p3, so the n leg is injected earlier than the p leg. Measured at the pairs' differential crossings, which is what the mux injects, the neutral point is +0.9 ps and S_c 0.47. The lock bench now measures the error at the differential crossings and prints p3 against ref_inj beside it. The shaper's pair skew is not fixed yet.
+
+Injection mux
+-------------
+
+- Injection legs of 7 of 15 p-fins and 5 of 12 n-fins gave S_c of 0.42 to 0.47 at tt (band 13), 0.43 to 0.45 at ss and 0.41 to 0.51 at ff over steps of ±2, ±5 and ±20 ps, so the bandwidth reached 0.106 of the reference at tt and 0.117 at ff against 0.1. The lock transient had suggested 0.3 to 0.4 for small errors only because it read the error from zero, 1.6 ps away from the neutral point. One n-fin of the leg moves S_c by about 0.055 and one p-fin by about 0.025 (tt). 6 p-fins and 5 n-fins still gave 0.40 to 0.45 at tt and were not taken further. The legs are now 7 p-fins and 4 n-fins, with S_c of 0.36 to 0.44 over every step and corner.
+- The first bench applied its steps from zero error. The neutral point sits at +1.7 ps at tt, +3.5 ps at ss and +1.2 ps at ff, so a step to +2 ps was 0.3 to 0.8 ps from it at tt and ff and on its other side at ss, and its S_c meant little. The steps are now placed from the neutral point, and the raw error is printed beside each step.
+- A straight line through the ±2 and ±5 ps cases put the neutral point 0.09 ps off at ff, because the shift bends with the step (S_c rises from 0.36 at −20 ps to 0.44 at +20 ps there), and the two 2 ps steps then read 0.386 and 0.423. A parabola through the four cases gives 0.41 and 0.40.
+- Two MOS capacitors standing for the PFD shaper's starving devices, with the gate on vbn or vbp and every other terminal on a rail, made the operating point fail in gmin and source stepping, in one run or another at every corner. A ring stage held still with its inputs at the rails now loads the bias, and converges.
+- The ring runs 0.31 to 0.37% fast in the edges before the window, because the starved nodes start full. A vctrl search aimed at 4.000 GHz on those edges left the ring 0.8% slow after the window at ss. The search aims 0.35% high and ends with one more secant step that is not run.
+- That last step moves the window edge by about 5 ps. Steps placed from the search's own run then missed their tolerance at ss for five rounds, and the bench gave up. Steps are now placed only from runs at the final vctrl.
+- The runt check at 4.8 GHz takes in p3's own falling edge, which starts 4.7 to 10.9 ps after the window closes, inside the ±15 ps span, and read 51 mV at tt with no runt present. The runt row reads the 4 GHz runs, and the 4.8 GHz figure is printed beside it.
