@@ -115,3 +115,14 @@ Controller
 - The half-step test stepped back before the loop had settled and froze 0.252 ps from balance against a half step of 0.243 ps (tt, 300 MHz, −7.3 ps of offset). The last search step now waits 3.75 S_c/K_i and the test 4.
 - Lock qualification expected the detector's side at the final code even when the balance lay on that code, so it failed four times and set cal_fail (ff, +10 ps of offset). The side is checked only where the half-step test put the balance far enough from the code.
 - With lor called after six div cycles, eight windows were injected with no reference edge. While injecting, three div cycles are enough, which leaves five.
+
+Injection mux
+-------------
+
+- Injection legs of 7 of 15 p-fins and 5 of 12 n-fins gave S_c of 0.42 to 0.47 at tt (band 13), 0.43 to 0.45 at ss and 0.41 to 0.51 at ff over steps of ±2, ±5 and ±20 ps, so the bandwidth reached 0.106 of the reference at tt and 0.117 at ff against 0.1. The lock transient had suggested 0.3 to 0.4 for small errors only because it read the error from zero, 1.6 ps away from the neutral point. One n-fin of the leg moves S_c by about 0.055 and one p-fin by about 0.025 (tt). 6 p-fins and 5 n-fins still gave 0.40 to 0.45 at tt and were not taken further. The legs are now 7 p-fins and 4 n-fins, with S_c of 0.36 to 0.44 over every step and corner.
+- The first bench applied its steps from zero error. The neutral point sits at +1.7 ps at tt, +3.5 ps at ss and +1.2 ps at ff, so a step to +2 ps was 0.3 to 0.8 ps from it at tt and ff and on its other side at ss, and its S_c meant little. The steps are now placed from the neutral point, and the raw error is printed beside each step.
+- A straight line through the ±2 and ±5 ps cases put the neutral point 0.09 ps off at ff, because the shift bends with the step (S_c rises from 0.36 at −20 ps to 0.44 at +20 ps there), and the two 2 ps steps then read 0.386 and 0.423. A parabola through the four cases gives 0.41 and 0.40.
+- Two MOS capacitors standing for the PFD shaper's starving devices, with the gate on vbn or vbp and every other terminal on a rail, made the operating point fail in gmin and source stepping, in one run or another at every corner. A ring stage held still with its inputs at the rails now loads the bias, and converges.
+- The ring runs 0.31 to 0.37% fast in the edges before the window, because the starved nodes start full. A vctrl search aimed at 4.000 GHz on those edges left the ring 0.8% slow after the window at ss. The search aims 0.35% high and ends with one more secant step that is not run.
+- That last step moves the window edge by about 5 ps. Steps placed from the search's own run then missed their tolerance at ss for five rounds, and the bench gave up. Steps are now placed only from runs at the final vctrl.
+- The runt check at 4.8 GHz takes in p3's own falling edge, which starts 4.7 to 10.9 ps after the window closes, inside the ±15 ps span, and read 51 mV at tt with no runt present. The runt row reads the 4 GHz runs, and the 4.8 GHz figure is printed beside it.
