@@ -56,9 +56,9 @@ Xshape ref_t ref_tb ref_inj ref_injb vbn vbp b0 b1 b2 b3 b4 vdd 0 ref_shaper
 Xtrim_pfd ref_pfd low low low low low low high ref_pfd_t ref_pfd_tb vdd 0 trim
 Xshape_pfd ref_pfd_t ref_pfd_tb ref_pfd_s ref_pfd_sb vbn vbp b0 b1 b2 b3 b4 vdd 0 ref_shaper
 Nd_pfd_p vdd ref_pfd_s vdd vdd pmos_lvt l=20n nfin=8 asej={8*0.9e-15} adej={8*0.9e-15} psej={8*66n} pdej={8*66n} ; as on the top
-Nd_pfd_n 0 ref_pfd_s 0 0 nmos_lvt l=20n nfin=7 asej={7*0.9e-15} adej={7*0.9e-15} psej={7*66n} pdej={7*66n} ; as on the top
+Nd_pfd_n 0 ref_pfd_s 0 0 nmos_lvt l=20n nfin=6 asej={6*0.9e-15} adej={6*0.9e-15} psej={6*66n} pdej={6*66n} ; as on the top
 Nd_pfdb_p vdd ref_pfd_sb vdd vdd pmos_lvt l=20n nfin=10 asej={10*0.9e-15} adej={10*0.9e-15} psej={10*66n} pdej={10*66n} ; as on the top
-Nd_pfdb_n 0 ref_pfd_sb 0 0 nmos_lvt l=20n nfin=9 asej={9*0.9e-15} adej={9*0.9e-15} psej={9*66n} pdej={9*66n} ; as on the top
+Nd_pfdb_n 0 ref_pfd_sb 0 0 nmos_lvt l=20n nfin=8 asej={8*0.9e-15} adej={8*0.9e-15} psej={8*66n} pdej={8*66n} ; as on the top
 Xpfd_ref ref_pfd_s vdd 0 bench_pfd_input
 
 * MUX AND DETECTOR LOADS

@@ -11,9 +11,9 @@ xshape_pfd ref_pfd_t ref_pfd_tb ref_pfd_s ref_pfd_sb vbn vbp b0 b1 b2 b3 b4 vdd 
 * The PFD's reference carries what the mux and the detector put on ref_inj, so
 * that it keeps the same edge.
 Nd_pfd_p vdd ref_pfd_s vdd vdd pmos_lvt l=20n nfin=8 asej={8*0.9e-15} adej={8*0.9e-15} psej={8*66n} pdej={8*66n} ; mux injection leg and detector input
-Nd_pfd_n vss ref_pfd_s vss vss nmos_lvt l=20n nfin=7 asej={7*0.9e-15} adej={7*0.9e-15} psej={7*66n} pdej={7*66n} ; mux injection leg and detector input
+Nd_pfd_n vss ref_pfd_s vss vss nmos_lvt l=20n nfin=6 asej={6*0.9e-15} adej={6*0.9e-15} psej={6*66n} pdej={6*66n} ; mux injection leg and detector input
 Nd_pfdb_p vdd ref_pfd_sb vdd vdd pmos_lvt l=20n nfin=10 asej={10*0.9e-15} adej={10*0.9e-15} psej={10*66n} pdej={10*66n} ; as ref_pfd_s, and the pfd gate
-Nd_pfdb_n vss ref_pfd_sb vss vss nmos_lvt l=20n nfin=9 asej={9*0.9e-15} adej={9*0.9e-15} psej={9*66n} pdej={9*66n} ; as ref_pfd_s, and the pfd gate
+Nd_pfdb_n vss ref_pfd_sb vss vss nmos_lvt l=20n nfin=8 asej={8*0.9e-15} adej={8*0.9e-15} psej={8*66n} pdej={8*66n} ; as ref_pfd_s, and the pfd gate
 
 * OSCILLATOR
 xbias vctrl preset en icp0 icp1 icp2 vbn vbp vbn_cp vbp_cp vdd vss bias

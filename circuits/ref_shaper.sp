@@ -39,10 +39,10 @@ Xband_out out b0 b1 b2 b3 b4 vdd vss band_bank
 Xband_outb outb b0 b1 b2 b3 b4 vdd vss band_bank
 
 * DUMMY TAPS
-Nd_out_p vdd out vdd vdd pmos_lvt l=20n nfin=11 asej={11*0.9e-15} adej={11*0.9e-15} psej={11*66n} pdej={11*66n} ; mux main leg (8p, 7n) and div16 on p3
-Nd_out_n vss out vss vss nmos_lvt l=20n nfin=9 asej={9*0.9e-15} adej={9*0.9e-15} psej={9*66n} pdej={9*66n} ; mux main leg (8p, 7n) and div16 on p3
+Nd_out_p vdd out vdd vdd pmos_lvt l=20n nfin=11 asej={11*0.9e-15} adej={11*0.9e-15} psej={11*66n} pdej={11*66n} ; mux main leg (8p, 8n) and div16 on p3
+Nd_out_n vss out vss vss nmos_lvt l=20n nfin=10 asej={10*0.9e-15} adej={10*0.9e-15} psej={10*66n} pdej={10*66n} ; mux main leg (8p, 8n) and div16 on p3
 Nd_outb_p vdd outb vdd vdd pmos_lvt l=20n nfin=11 asej={11*0.9e-15} adej={11*0.9e-15} psej={11*66n} pdej={11*66n} ; as out
-Nd_outb_n vss outb vss vss nmos_lvt l=20n nfin=9 asej={9*0.9e-15} adej={9*0.9e-15} psej={9*66n} pdej={9*66n} ; as out
+Nd_outb_n vss outb vss vss nmos_lvt l=20n nfin=10 asej={10*0.9e-15} adej={10*0.9e-15} psej={10*66n} pdej={10*66n} ; as out
 
 * WIRE
 Cw_out out vss {0.15f*wire_scale}
