@@ -40,7 +40,8 @@ Nsplit_p split restore vdd vdd pmos_lvt l=20n nfin=2 asej={2*0.9e-15} adej={2*0.
 
 * PHASE SPLITTER
 * The pass gate, the invert stage and both keeper pairs together set the skew between out and outb,
-* so resize them only against the trim testbench.
+* and so does the input stage they drive. Judge a resize with the shaper as the load, because plain
+* inverters in its place read the skew 0.3 to 0.5 ps wider.
 Npass_n split vdd pass vss nmos_lvt l=20n nfin=2 asej={2*0.9e-15} adej={2*0.9e-15} psej={2*66n} pdej={2*66n} ; 2 fins: matches the invert stage
 Npass_p split vss pass vdd pmos_lvt l=20n nfin=2 asej={2*0.9e-15} adej={2*0.9e-15} psej={2*66n} pdej={2*66n} ; 2 fins: matches the invert stage
 Ninvert_n invert split vss vss nmos_lvt l=20n nfin=2 asej={2*0.9e-15} adej={2*0.9e-15} psej={2*66n} pdej={2*66n} ; 2 fins: matches the pass gate
