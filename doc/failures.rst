@@ -9,7 +9,7 @@ Reference path
 - The first trim bank (a 1-fin driver into 2-fin units) stepped 1.46 ps a code, because the driver was too weak for the load it switched. A 3-fin driver brought the step to 0.49 ps.
 - The trim's phase splitter alone left out and outb 2.7 ps apart at tt and 4.0 ps at ss, because a pass gate and an inverter answer differently. Cross-coupled keeper pairs on the split and on the outputs bring the skew under 0.03 ps at every corner.
 - A splitter balanced to ±0.4 ps before the keepers were added moved to +1.3 ps with them, because the keepers have their own n/p imbalance. The splitter and the keepers are sized together (a 2-fin pass gate with both keeper pairs).
-- The trim bench read out rising 0.506 ps after outb falling at ss (0.446 ps at tt, 0.370 ps at ff), over the 0.5 ps budget, at every code. Its load on each output is a plain inverter of 15 p-fins and 12 n-fins, which was the shaper's input before the shaper was starved and its p inverter cut to 12 fins. With the shaper itself as the load (band 11, vctrl 0.30 V), the same trim reads 0.060 ps at tt, 0.014 ps at ss and 0.045 ps at ff, and inside the shaper bench's netlist 0.054, 0.011 and 0.034 ps at codes 0, 1, 63, 64, 126 and 127. Plain inverters of 12 p-fins and 12 n-fins read 0.16 to 0.27 ps, and 0.07 to 0.12 ps once 20 fF slows their outputs, so both the p/n balance and the Miller charge of the stand-in count. The trim was kept as it was, and its pair skew is judged with the shaper as its load.
+- The trim bench read out rising 0.506 ps after outb falling at ss (0.446 ps at tt, 0.370 ps at ff), over the 0.5 ps budget, at every code. Its load on each output is a plain inverter of 15 p-fins and 12 n-fins, which was the shaper's input before the shaper was starved and its p inverter cut to 12 fins. With the shaper itself as the load (band 11, vctrl 0.30 V), the same trim reads 0.060 ps at tt, 0.014 ps at ss and 0.045 ps at ff, and inside the shaper bench's netlist at most 0.055, 0.011 and 0.035 ps over codes 0, 1, 63, 64, 126 and 127. Plain inverters of 12 p-fins and 12 n-fins read 0.16 to 0.27 ps, and 0.07 to 0.12 ps once 20 fF slows their outputs, so both the p/n balance and the Miller charge of the stand-in count. The trim was kept as it was, and its pair skew is judged with the shaper as its load.
 - Resizing the splitter to suit the plain-inverter load was tried and dropped. A pass gate of 3 n-fins and 1 p-fin (still 4 fins on split) read 0.006 to 0.009 ps on the trim bench at every corner, but −0.39 ps at tt, −0.50 ps at ss and −0.33 ps at ff with the shaper in place, and it moved the shaper bench's pair skew difference at ss from −0.32 to −0.56 ps. A third p-fin on the split inverter as well read 0.02 to 0.03 ps on the bench and −0.48 ps at ss in place. A bench sweep of 144 sizings of the pass gate, split inverter, invert stage and keepers found no other sizing that held both edges within 0.15 ps at every corner. Both sizings only moved the error from the bench into the loop.
 - The trim bench once read its code sweep 3.9 ps away from a repeated edge at code 64, and an 18 ps short range (43 ps against 62 ps), because each code started with ref_in high and dropped it only 120 ps before the measured edge: the 3-fin driver had not finished charging the load bank at high codes. A bench with ref_in resting low at the operating point, as it rests for 2 ns in the loop, gives the same delay on the first edge as on the second, third and fourth at every code tried (0, 1, 37, 63 to 68, 96, 99, 126, 127; diagnostic run at tt).
 - The trim bench first took 149 s at one corner, from a whole replica trim on ref_pfd and a fixed 300 ps run for every code. An input-stage replica and a stop time that follows the code cut it to about 75 s.
