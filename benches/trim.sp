@@ -1,4 +1,5 @@
 Trim code sweep driven by ref_buf, loaded as in the loop
+.include circuits/ref_shaper.sp
 
 * CODE BITS
 .param code=0 width=1.97n period=4n delay=170p
@@ -40,10 +41,17 @@ Rbit5 bit5_src t5 1k
 Rbit6 bit6_src t6 1k
 Xtrim ref_trim t0 t1 t2 t3 t4 t5 t6 ref_inj ref_injb vdd 0 trim
 
-* SHAPER INPUT
-* The trim drives the reference shaper, a copy of a ring stage (15 p-fins and 12 n-fins of input).
-Xshaper_in ref_inj shaper_in vdd 0 bench_inv n=12 p=15
-Xshaper_inb ref_injb shaper_inb vdd 0 bench_inv n=12 p=15
+* SHAPER
+* The trim drives the reference shaper, biased as in the loop at mid vctrl and band 11. Plain
+* inverters in its place read the pair skew 0.3 to 0.5 ps wider, because the shaper's starved
+* input stage has another p/n balance and Miller charge.
+Vvctrl vctrl_src 0 0.30
+Rvctrl vctrl_src vctrl 1k
+Vhigh high_src 0 {vdd}
+Rhigh high_src high 1k
+Rlow 0 low 1k
+Xbias vctrl low high high low low vbn vbp vbn_cp vbp_cp vdd 0 bias
+Xshaper ref_inj ref_injb shaped shapedb vbn vbp high high low high low vdd 0 ref_shaper
 Cw_shaper_in ref_inj 0 {0.15f*wire_scale}
 Cw_shaper_inb ref_injb 0 {0.15f*wire_scale}
 
