@@ -14,22 +14,25 @@ sys.path.insert(0, str(ROOT))
 
 from gibrax import MeasurementError  # noqa: E402
 from gibrax.waveform import read_wrdata  # noqa: E402
-from model.controller import icp_rule  # noqa: E402
-from model.figures import (SIGN_OFF_REFERENCE, STEP_WINDOW, gain_spread, pump_current, step_ratio,  # noqa: E402
-                           supply_jitter, tracking_figures, worst_bandwidth)
+from model.controller import read_codes, run_lock, worst_lock  # noqa: E402
+from model.figures import (REFERENCES, SIGN_OFF_REFERENCE, STEP_WINDOW, locked_bandwidth, pump_current,  # noqa: E402
+                           supply_jitter, worst_bandwidth)
 from model.figures import coupling as least_coupling  # noqa: E402
 from model.fit import Printed, inject_parameters, pump_parameters, ring_basics, ring_tables, trim_parameters  # noqa: E402
 from model.loop import RATIO, ModelError  # noqa: E402
 from model.offset import loop_offsets, read_window, reference_latencies, ring_pair  # noqa: E402
 from model.params import read_parameters, write_parameters  # noqa: E402
+from model.ring import model_vctrl  # noqa: E402
 
 DECKS = {
     "ring": ROOT / "benches" / "ring.sp",
     "trim": ROOT / "benches" / "trim.sp",
-    "inject": ROOT / "benches" / "inject.sp",
     "pump": ROOT / "benches" / "pump.sp",
     "offset": ROOT / "benches" / "offset.sp",
 }
+INJECT_BENCH = ROOT / "benches" / "inject.py"
+CODES = ROOT / "model" / "codes_tt.txt"
+CODES_CORNER = "tt"
 ABORT = re.compile(r"^\s*Error|timestep too small|simulation\(s\) aborted", re.I | re.M)
 OUTPUT_PERIOD = 1 / (RATIO * SIGN_OFF_REFERENCE)
 
@@ -116,6 +119,22 @@ def run_deck(place, run, parameters=None, folder=None):
     return log
 
 
+def inject_run(place):
+    """The inject bench's own script at this corner, in a folder of this bench, and what it printed."""
+    folder = place.folder / "inject"
+    folder.mkdir(parents=True, exist_ok=True)
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    before = child_cpu()
+    result = subprocess.run([sys.executable, str(INJECT_BENCH)], cwd=ROOT, env=environment, capture_output=True,
+                            text=True)
+    CPU_SECONDS["inject"] = child_cpu() - before
+    (folder / "command.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        last = (result.stderr.strip().splitlines() or [f"exit code {result.returncode}"])[-1]
+        raise BenchError(f"the inject bench failed ({last}); see {folder / 'command.log'}")
+    return result.stdout
+
+
 def child_cpu():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -127,10 +146,9 @@ def bits(prefix, value, width):
 
 # OFFSET RUNS
 
-def offset_runs(place, basics, icp, capacitance, current):
+def offset_runs(place, band, vctrl, icp, capacitance, current):
     """Where the PFD balances and sign_det flips, and the PFD's reset pulse, at the loop's codes."""
-    common = {"vctrl_hold": basics["ring_vctrl_4g_v"], **bits("band_bit", basics["ring_band_4g"], 5),
-              **bits("icp_bit", icp, 3), "pair_delay": PAIR_DELAY}
+    common = {"vctrl_hold": vctrl, **bits("band_bit", band, 5), **bits("icp_bit", icp, 3), "pair_delay": PAIR_DELAY}
 
     # latency run: one reference edge in a wide window
     folder = place.folder / "offset_latency"
@@ -165,16 +183,71 @@ def offset_runs(place, basics, icp, capacitance, current):
     return figures
 
 
-# LOCK TIME
+# CONTROLLER
 
-def lock_time(parameters_file, reference):
-    """lock_time_us from the controller's RTL closed around the SystemVerilog block models.
+def build_logic(place):
+    """The logic bench's Verilator binary, built from the sources in this tree into the bench's folder.
 
-    That Verilator run reads the parameter file (+params=FILE) and a reference rate, and prints
-    lock_time_us. It is called from here once it is in the project. Until then no lock time is
-    printed, so the lock_time row reads nothing and stays open.
+    It is built unoptimised, which halves the compile and still runs a lock case in about 2 s.
     """
-    raise BenchError("the controller's lock-time run (its RTL with the block models) is not built")
+    folder = place.folder / "logic"
+    folder.mkdir(parents=True, exist_ok=True)
+    models = [ROOT / "models" / "gibrax_params.sv"]
+    models += sorted(path for path in (ROOT / "models").glob("*.sv") if path.name != "gibrax_params.sv")
+    sources = models + sorted((ROOT / "rtl").glob("*.sv")) + [ROOT / "tb" / "logic_bench.sv"]
+    command = ["verilator", "--binary", "--timing", "-j", "1", "--timescale", "1fs/1fs", "-Wno-fatal", "-Wno-lint",
+               "-Wno-style", "--top-module", "logic_bench", "-Mdir", str(folder / "obj"), "-o", "../logic_bench",
+               "-MAKEFLAGS", "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0"] + [str(path) for path in sources]
+    before = child_cpu()
+    try:
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    except OSError as error:
+        raise BenchError(f"cannot run Verilator: {error}") from None
+    CPU_SECONDS["logic_build"] = child_cpu() - before
+    (folder / "verilator.log").write_text(result.stdout + result.stderr)
+    binary = folder / "logic_bench"
+    if result.returncode != 0 or not binary.is_file():
+        raise BenchError(f"the controller's logic bench did not build; see {folder / 'verilator.log'}")
+    return binary
+
+
+def lock_runs(binary, parameters_file, references, folder, tag):
+    """The logic bench's lock case at each reference rate, on one parameter set."""
+    locks = []
+    before = child_cpu()
+    for reference in references:
+        log = folder / f"lock_{tag}_{round(reference / 1e6)}.log"
+        lock = run_lock(binary, parameters_file, reference, log)
+        for name, detail in lock.other_failures:
+            print(f"note: lock run {tag} at {reference / 1e6:g} MHz failed its {name} check ({detail})")
+        locks.append(lock)
+    CPU_SECONDS["lock"] = CPU_SECONDS.get("lock", 0.0) + child_cpu() - before
+    return locks
+
+
+def loop_pick(binary, place, values):
+    """Band and icp that the controller picks at the sign-off reference, for the offset runs.
+
+    BAND and TRACK settle both before the PFD or the detector acts, so a lock run on the fitted
+    set with the offset figures still at zero picks the codes that the whole set will. The final
+    lock runs check that.
+    """
+    provisional = place.folder / "params_pick.txt"
+    write_parameters(provisional, {**values, "loop_balance_ps": 0.0, "sd_flip_ps": 0.0, "pfd_reset_ps": 0.0}, [
+        f"provisional set of benches/model.py at corner {place.name}, for the controller's band and icp only",
+        "loop_balance_ps, sd_flip_ps and pfd_reset_ps are zero here, not measured"])
+    (lock,) = lock_runs(binary, provisional, [SIGN_OFF_REFERENCE], place.folder, "pick")
+    return lock
+
+
+def codes_current(locks):
+    """1 when the codes that the controller picks at the sign-off reference equal the committed ones."""
+    picked = next(lock for lock in locks if lock.reference == SIGN_OFF_REFERENCE).codes
+    committed = read_codes(CODES)
+    if picked != committed:
+        print(f"note: the controller picks {picked} at {SIGN_OFF_REFERENCE / 1e6:g} MHz on this fit, "
+              f"{CODES.name} holds {committed}: run make params codes")
+    return int(picked == committed)
 
 
 # MAIN
@@ -201,6 +274,10 @@ def main():
             problems.append(run)
             return None
 
+    # CONTROLLER BUILD
+    # first, so that an RTL that does not build fails before the block runs
+    binary = build_logic(place)
+
     # RING
     ring = Printed(run_deck(place, "ring"), "ring")
     basics = ring_basics(ring)
@@ -210,64 +287,83 @@ def main():
 
     # TRIM AND INJECTION
     values.update(attempt("trim", lambda: trim_parameters(Printed(run_deck(place, "trim"), "trim"))) or {})
-    values.update(attempt("inject", lambda: inject_parameters(Printed(run_deck(place, "inject"), "inject"))) or {})
+    values.update(attempt("inject", lambda: inject_parameters(Printed(inject_run(place), "inject"))) or {})
 
     # PUMP
     pump_run = Printed(run_deck(place, "pump", {"vctrl_hold": basics["ring_vctrl_4g_v"], "window": STEP_WINDOW}),
                        "pump")
     values.update(pump_parameters(pump_run, STEP_WINDOW, place.vdd))
 
-    # OFFSETS, at the icp that the controller picks at the sign-off reference
-    icp = icp_rule(step_ratio(values, SIGN_OFF_REFERENCE, basics["ring_kv_ghz_per_v"]))
-    offsets = offset_runs(place, basics, icp, values["cp_cap_pf"] * 1e-12, pump_current(values, icp))
-    values.update({name: offsets[name] for name in ("loop_balance_ps", "sd_flip_ps", "pfd_reset_ps")})
-    figures.update(offsets)
-    figures["offset_icp"] = icp
-
     if problems:
         print_figures(figures)
         raise BenchError(f"no parameter file, since the {' and '.join(problems)} runs did not give their parameters")
 
+    # OFFSETS
+    # at the band and icp that the controller picks at the sign-off reference, and the vctrl
+    # at which the block models lock there
+    pick = loop_pick(binary, place, values)
+    vctrl = model_vctrl(values, pick.band, RATIO * SIGN_OFF_REFERENCE / 1e9)
+    offsets = offset_runs(place, pick.band, vctrl, pick.icp, values["cp_cap_pf"] * 1e-12,
+                          pump_current(values, pick.icp))
+    values.update({name: offsets[name] for name in ("loop_balance_ps", "sd_flip_ps", "pfd_reset_ps")})
+    figures.update(offsets)
+    figures["offset_band"] = pick.band
+    figures["offset_icp"] = pick.icp
+    figures["offset_vctrl_v"] = vctrl
+
     # PARAMETER FILE
-    runs = ", ".join(str(DECKS[run].relative_to(ROOT)) for run in DECKS)
+    runs = ", ".join(str(path.relative_to(ROOT)) for path in [*DECKS.values(), INJECT_BENCH])
     parameters_file = place.folder / "params.txt"
     write_parameters(parameters_file, values, [
         f"generated by benches/model.py (signoff bench model) at corner {place.name}, do not edit",
-        f"fitted from the runs of {runs} at that corner, in {place.folder}"])
+        f"fitted from the runs of {runs} at that corner",
+        "inj_step_ps_k is the phase step from the neutral point (ring minus reference less inj_neutral_ps), "
+        "cases in rising order of step, as the ring model looks up S_c",
+        f"offset runs at band {pick.band}, icp {pick.icp} and vctrl {vctrl:.4f} V, the controller's pick at "
+        f"{SIGN_OFF_REFERENCE / 1e6:g} MHz"])
+
+    # LOCK FROM RESET
+    # The controller's RTL with the block models, on the file just written.
+    locks = lock_runs(binary, parameters_file, REFERENCES, place.folder, "fit")
+    sign_off = next(lock for lock in locks if lock.reference == SIGN_OFF_REFERENCE)
+    if (sign_off.band, sign_off.icp) != (pick.band, pick.icp):
+        print_figures(figures)
+        raise BenchError(f"the controller picked band {pick.band} and icp {pick.icp} with the offsets at zero, "
+                         f"but band {sign_off.band} and icp {sign_off.icp} on the fitted set, so the offset runs "
+                         f"were made at the wrong codes")
 
     # ROWS
-    # The model answers from the file just written, as the block models will.
+    # The model answers from the file just written, as the block models do.
     parameters = read_parameters(parameters_file)
-    results = tracking_figures(parameters)
-    bandwidth, worst = worst_bandwidth(results)
-    sign_off = next(result for result in results if result.reference == SIGN_OFF_REFERENCE)
-    jitter = supply_jitter(parameters, sign_off.gain)
+    bandwidth, worst = worst_bandwidth(parameters, locks)
+    jitter = supply_jitter(parameters, sign_off.ki)
 
     figures["sc_min"] = least_coupling(parameters)
     figures["ks"] = parameters["ring_ks"]
-    for result in results:
-        rate = round(result.reference / 1e6)
-        figures[f"band_at_{rate}"] = result.band
-        figures[f"kv_ghz_per_v_at_{rate}"] = result.kv / 1e9
-        figures[f"icp_at_{rate}"] = result.pick
-        figures[f"ki_at_{rate}"] = result.gain
-        for code, value in enumerate(result.bandwidths):
-            figures[f"tracking_bw_mhz_at_{rate}_icp{code}"] = value / 1e6
-    figures["ki_spread"] = gain_spread(results)
+    for lock in locks:
+        rate = round(lock.reference / 1e6)
+        figures[f"lock_time_us_{rate}"] = lock.time_us
+        figures[f"band_at_{rate}"] = lock.band
+        figures[f"trim_at_{rate}"] = lock.trim
+        figures[f"icp_at_{rate}"] = lock.icp
+        figures[f"ki_at_{rate}"] = lock.ki
+        figures[f"vote_wait_at_{rate}"] = lock.vote_wait
+        figures[f"tracking_bw_mhz_at_{rate}"] = locked_bandwidth(parameters, lock) / 1e6
+    figures["lock_time_us"] = worst_lock(locks).time_us
     figures["tracking_bw_mhz"] = bandwidth / 1e6
     figures["sj_settled_pp_ps"] = jitter["settled"] * 1e12
     figures["sj_tone_pp_ps"] = jitter["tone"] * 1e12
     figures["sj_transient_pp_ps"] = jitter["transient"] * 1e12
     figures["sj_pp_ps"] = jitter["worst"] * 1e12
-    print(f"note: tracking_bw_mhz is the worst at {round(worst.reference / 1e6)} MHz in, at the icp that "
-          "model.controller.icp_rule picks, since the controller's lock-time run does not exist yet")
+    print(f"note: tracking_bw_mhz is the worst at {round(worst.reference / 1e6)} MHz in, at icp {worst.icp} "
+          f"that the controller picked there")
 
-    # LOCK TIME
-    try:
-        print(f"lock_time_us = {lock_time(parameters_file, SIGN_OFF_REFERENCE):.6g}")
-    except BenchError as missing:
-        print(f"model: lock_time_us not run: {missing}", file=sys.stderr)
     print_figures(figures)
+
+    # COMMITTED CODES
+    # after the other figures, so that a missing codes file leaves them in the log
+    if place.name == CODES_CORNER:
+        print(f"codes_current = {codes_current(locks)}")
 
 
 if __name__ == "__main__":

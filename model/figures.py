@@ -1,12 +1,8 @@
 """The model's rows from a parameter set: supply jitter and the tracking loop's bandwidth."""
 
-from dataclasses import dataclass
-
-from model.controller import CODES, TARGET_GAIN, icp_rule
-from model.loop import (RATIO, ModelError, integral_gain, supply_jitter_settled, supply_jitter_tone,
-                        supply_jitter_transient, tracking_bandwidth)
+from model.loop import (RATIO, ModelError, supply_jitter_settled, supply_jitter_tone, supply_jitter_transient,
+                        tracking_bandwidth)
 from model.params import INJECT_CASES
-from model.ring import RingLaw
 
 SIGN_OFF_REFERENCE = 250e6
 REFERENCES = (200e6, 250e6, 300e6)
@@ -26,80 +22,18 @@ def pump_current(parameters, code):
     return (parameters[f"cp_up_ua_{code}"] + parameters[f"cp_dn_ua_{code}"]) / 2 * 1e-6
 
 
-@dataclass
-class Tracking:
-    reference: float
-    band: int
-    vctrl: float
-    kv: float             # Hz/V
-    step_ratio: float     # relative frequency change of one window-long step at code 0
-    pick: int
-    gains: list           # K_i at every code
-    bandwidths: list      # Hz at every code
-
-    @property
-    def gain(self):
-        return self.gains[self.pick]
-
-    @property
-    def bandwidth(self):
-        return self.bandwidths[self.pick]
+def locked_bandwidth(parameters, lock):
+    """Tracking bandwidth in Hz at the K_i that the controller's icp gives at its locked point."""
+    return tracking_bandwidth(coupling(parameters), lock.ki, 1 / lock.reference)
 
 
-def operating_point(parameters, reference, law=None):
-    """Band, vctrl and K_v (GHz/V) at 16 times the reference.
-
-    At the sign-off reference the ring bench's own 4 GHz figures stand, elsewhere the band law.
-    """
-    if reference == SIGN_OFF_REFERENCE:
-        return (int(parameters["ring_band_4g"]), parameters["ring_vctrl_4g_v"], parameters["ring_kv_ghz_per_v"])
-    if law is None:
-        law = RingLaw(parameters)
-    return law.operating_point(RATIO * reference / 1e9)
-
-
-def step_ratio(parameters, reference, kv):
-    """Relative frequency change of one window-long pump step at code 0, as TRACK measures it.
-
-    The window is half an output period, so the step grows with the period from the one the
-    pump-step run measured at 4 GHz. kv is in GHz/V.
-    """
-    output_period = 1 / (RATIO * reference)
-    step = parameters["pump_step_mv_0"] * 1e-3 * (output_period / 2) / STEP_WINDOW
-    return kv * 1e9 * step * output_period
-
-
-def tracking(parameters, reference, law=None):
-    """The controller's icp and the tracking bandwidth at every code, at one reference rate.
-
-    The pump currents are those measured at the 4 GHz vctrl, at every reference.
-    """
-    band, vctrl, kv = operating_point(parameters, reference, law)
-    output_period = 1 / (RATIO * reference)
-    ratio = step_ratio(parameters, reference, kv)
-    capacitance = parameters["cp_cap_pf"] * 1e-12
-    gains = [integral_gain(output_period, kv * 1e9, pump_current(parameters, code), capacitance)
-             for code in range(CODES)]
-    bandwidths = [tracking_bandwidth(coupling(parameters), gain, RATIO * output_period) for gain in gains]
-    return Tracking(reference, band, vctrl, kv * 1e9, ratio, icp_rule(ratio), gains, bandwidths)
-
-
-def tracking_figures(parameters, references=REFERENCES):
-    law = RingLaw(parameters)
-    return [tracking(parameters, reference, law) for reference in references]
-
-
-def worst_bandwidth(results):
-    """The largest bandwidth at the controller's pick over the references, and the result that gave it."""
-    if not results:
+def worst_bandwidth(parameters, locks):
+    """The largest tracking bandwidth over the lock runs, and the run that gave it."""
+    if not locks:
         raise ModelError("no reference rate to judge")
-    worst = max(results, key=lambda result: result.bandwidth)
-    return worst.bandwidth, worst
-
-
-def gain_spread(results):
-    """Largest ratio of the picked K_i to the target, either way."""
-    return max(max(result.gain / TARGET_GAIN, TARGET_GAIN / result.gain) for result in results)
+    bandwidths = [locked_bandwidth(parameters, lock) for lock in locks]
+    worst = max(range(len(locks)), key=lambda index: bandwidths[index])
+    return bandwidths[worst], locks[worst]
 
 
 # SUPPLY JITTER

@@ -11,6 +11,7 @@ VCTRL_RANGE = (0.15, 0.50)       # fine-control ends of the ring bench
 TUNE_ENDS = 0.005                # V the tuning curve may stop short of either end
 TUNE_AT_4G = 0.05                # largest relative miss of 4 GHz at vctrl_4g on the tuning curve
 ON_TIME = (0.5, 1.5)             # pump step's on-time as a share of the window
+NEUTRAL_MATCH = 0.01             # ps, rounding of the inject bench's printed figures
 
 
 def shortened(names, count=4):
@@ -129,17 +130,32 @@ def interpolate(x, xs, ys):
 # INJECTION
 
 def inject_parameters(printed):
+    """S_c against the step from the neutral point, the cases in rising order of step as the mux model reads them.
+
+    The inject bench prints each case's raw error (ring minus reference) beside its step, and
+    the two must differ by the neutral point, or the steps are not taken from it.
+    """
     steps = printed.series("step_ps_", INJECT_CASES)
+    errors = printed.series("error_ps_", INJECT_CASES)
     couplings = printed.series("sc_", INJECT_CASES)
+    neutral = printed.number("neutral_ps")
     bad = [value for value in couplings if not 0 < value < 1]
     if bad:
         raise ModelError(f"the inject run gave S_c of {bad}, outside (0, 1)")
     if not (any(step > 0 for step in steps) and any(step < 0 for step in steps)):
         raise ModelError(f"the inject run's steps {steps} are not of both signs")
-    values = {"inj_neutral_ps": printed.number("neutral_ps")}
-    for case in range(INJECT_CASES):
-        values[f"inj_step_ps_{case}"] = steps[case]
-        values[f"inj_sc_{case}"] = couplings[case]
+    if len(set(steps)) < INJECT_CASES:
+        raise ModelError(f"the inject run's steps {steps} repeat")
+    apart = [case for case in range(INJECT_CASES) if abs(errors[case] - steps[case] - neutral) > NEUTRAL_MATCH]
+    if apart:
+        case = apart[0]
+        raise ModelError(f"case {case} of the inject run has step {steps[case]} ps and error {errors[case]} ps, "
+                         f"which are not {neutral} ps apart (the neutral point)")
+
+    values = {"inj_neutral_ps": neutral}
+    for index, case in enumerate(sorted(range(INJECT_CASES), key=lambda case: steps[case])):
+        values[f"inj_step_ps_{index}"] = steps[case]
+        values[f"inj_sc_{index}"] = couplings[case]
     return values
 
 

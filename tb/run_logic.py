@@ -16,7 +16,6 @@ BENCH = BUILD / "logic_bench"
 RESET_TEST = BUILD / "reset_test"
 CORNERS = ("tt", "ss", "ff")
 FITTED = ROOT / "models" / "params"
-HAND_WRITTEN = ROOT / "tests" / "cases"
 
 TRIM_OFFSETS_PS = (-20.0, -13.7, -7.3, -2.1, 0.0, 3.9, 10.6, 16.2, 20.0)
 ILLEGAL_STATES = (0x55, 0xA5, 0x24)
@@ -84,20 +83,14 @@ def simulate(run):
 
 
 def parameter_sets(folder):
-    if folder:
-        sets = {corner: pathlib.Path(folder) / f"{corner}.txt" for corner in CORNERS}
-        note = f"parameter sets from {folder}"
-    elif all((FITTED / f"{corner}.txt").is_file() for corner in CORNERS):
-        sets = {corner: FITTED / f"{corner}.txt" for corner in CORNERS}
-        note = "fitted parameter sets models/params/{tt,ss,ff}.txt"
-    else:
-        sets = {corner: HAND_WRITTEN / f"params_{corner}_like.txt" for corner in CORNERS}
-        note = ("the fitted parameter sets models/params/{tt,ss,ff}.txt do not exist yet, "
-                "so this bench runs on the hand-written test sets tests/cases/params_{tt,ss,ff}_like.txt")
+    folder = pathlib.Path(folder) if folder else FITTED
+    sets = {corner: folder / f"{corner}.txt" for corner in CORNERS}
     missing = [str(path) for path in sets.values() if not path.is_file()]
     if missing:
-        raise SystemExit(f"logic bench: missing parameter files {', '.join(missing)}")
-    return sets, note
+        raise SystemExit(f"logic bench: missing parameter files {', '.join(missing)} "
+                         "(make params writes the fitted sets)")
+    shown = folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder
+    return sets, f"parameter sets {shown}/{{tt,ss,ff}}.txt"
 
 
 def first_runs(sets):

@@ -86,19 +86,28 @@ def test_tuning_curve_off_by_a_factor_of_2_fails(cases):
 
 # INJECTION
 
-def test_inject(cases):
+def test_inject_cases_in_rising_order_of_step(cases):
     values = inject_parameters(printed(cases, "model_inject.txt", "inject"))
-    assert values["inj_sc_5"] == pytest.approx(0.37)
-    assert values["inj_step_ps_1"] == -2
+    assert [values[f"inj_step_ps_{case}"] for case in range(6)] == [-20, -5, -2, 2, 5, 20]
+    assert [values[f"inj_sc_{case}"] for case in range(6)] == pytest.approx([0.37, 0.40, 0.41, 0.40, 0.39, 0.38])
     assert values["inj_neutral_ps"] == 0.5
 
 
 @pytest.mark.parametrize("replace", [[("sc_2 = 0.39", "sc_2 = 1.39")], [("sc_5 = 0.37\n", "")],
                                      [("step_ps_1 = -2", "step_ps_1 = 2"), ("step_ps_3 = -5", "step_ps_3 = 5"),
                                       ("step_ps_5 = -20", "step_ps_5 = 20")],
-                                     [("neutral_ps = 0.5", "neutral_ps = x")]])
+                                     [("neutral_ps = 0.5", "neutral_ps = x")], [("error_ps_4 = 20.5\n", "")],
+                                     [("step_ps_2 = 5", "step_ps_2 = 2"), ("error_ps_2 = 5.5", "error_ps_2 = 2.5")]])
 def test_inject_garbled_fails(cases, replace):
     with pytest.raises(ModelError):
+        inject_parameters(printed(cases, "model_inject.txt", "inject", replace))
+
+
+def test_raw_errors_as_steps_fail(cases):
+    # steps read from zero error instead of the neutral point
+    replace = [(f"step_ps_{case} = {step}", f"step_ps_{case} = {step + 0.5:g}")
+               for case, step in enumerate([2, -2, 5, -5, 20, -20])]
+    with pytest.raises(ModelError, match="neutral point"):
         inject_parameters(printed(cases, "model_inject.txt", "inject", replace))
 
 

@@ -1,6 +1,10 @@
 import importlib.util
+import stat
 
 import pytest
+
+from model.controller import Lock
+from model.loop import ModelError
 
 
 @pytest.fixture
@@ -20,16 +24,83 @@ def test_outside_signoff_fails(bench, monkeypatch):
 
 
 def test_missing_deck_fails_before_any_run(bench, tmp_path, monkeypatch):
-    monkeypatch.setitem(bench.DECKS, "inject", tmp_path / "inject.sp")
+    monkeypatch.setitem(bench.DECKS, "trim", tmp_path / "trim.sp")
     place = bench.Corner("tt", tmp_path / "header.sp", tmp_path / "cells.sp", tmp_path, 0.7)
-    with pytest.raises(bench.BenchError, match="inject run was not made"):
-        bench.run_deck(place, "inject")
-    assert not (tmp_path / "inject").exists()
+    with pytest.raises(bench.BenchError, match="trim run was not made"):
+        bench.run_deck(place, "trim")
+    assert not (tmp_path / "trim").exists()
 
 
-def test_no_lock_time_of_its_own(bench, tmp_path):
-    with pytest.raises(bench.BenchError):
-        bench.lock_time(tmp_path / "params.txt", 250e6)
+# INJECT BENCH AS A CHILD
+
+def script(path, text):
+    path.write_text(text)
+    path.chmod(path.stat().st_mode | stat.S_IEXEC)
+    return path
+
+
+def test_inject_bench_runs_in_its_own_folder(bench, tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(bench, "INJECT_BENCH", script(tmp_path / "inject.py", (
+        "import os\nprint('sc_0 = 0.4')\nprint('folder', os.environ['SIGNOFF_DIR'])\n")))
+    place = bench.Corner("tt", tmp_path / "header.sp", tmp_path / "cells.sp", tmp_path, 0.7)
+    printed = bench.inject_run(place)
+    assert "sc_0 = 0.4" in printed
+    assert f"folder {tmp_path / 'inject'}" in printed
+    assert "sc_0 = 0.4" in (tmp_path / "inject" / "command.log").read_text()
+
+
+def test_failed_inject_bench_fails(bench, tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "INJECT_BENCH", script(tmp_path / "inject.py", (
+        "import sys\nprint('sc_0 = 0.4')\nprint('inject: no vctrl', file=sys.stderr)\nsys.exit(1)\n")))
+    place = bench.Corner("tt", tmp_path / "header.sp", tmp_path / "cells.sp", tmp_path, 0.7)
+    with pytest.raises(bench.BenchError, match="inject bench failed .inject: no vctrl"):
+        bench.inject_run(place)
+
+
+# CONTROLLER
+
+def test_no_verilator_fails(bench, tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    place = bench.Corner("tt", tmp_path / "header.sp", tmp_path / "cells.sp", tmp_path, 0.7)
+    with pytest.raises(bench.BenchError, match="Verilator"):
+        bench.build_logic(place)
+
+
+def test_failed_build_fails(bench, tmp_path, monkeypatch):
+    script(tmp_path / "verilator", "#!/bin/sh\necho '%Error: rtl/gibrax_track.sv:12: syntax error'\nexit 1\n")
+    monkeypatch.setenv("PATH", str(tmp_path))
+    place = bench.Corner("tt", tmp_path / "header.sp", tmp_path / "cells.sp", tmp_path, 0.7)
+    with pytest.raises(bench.BenchError, match="did not build"):
+        bench.build_logic(place)
+    assert "syntax error" in (tmp_path / "logic" / "verilator.log").read_text()
+
+
+@pytest.fixture
+def locks():
+    return [Lock(reference, 5.0, band, 66, 4, 0.012, 96, [])
+            for reference, band in ((200e6, 18), (250e6, 11), (300e6, 6))]
+
+
+def test_codes_current(bench, locks, tmp_path, monkeypatch):
+    codes = tmp_path / "codes_tt.txt"
+    monkeypatch.setattr(bench, "CODES", codes)
+    codes.write_text("# made up\nband = 11\ntrim = 66\nicp = 4\n")
+    assert bench.codes_current(locks) == 1
+    for stale in ("band = 12\ntrim = 66\nicp = 4\n", "band = 11\ntrim = 65\nicp = 4\n",
+                  "band = 11\ntrim = 66\nicp = 3\n"):
+        codes.write_text("# made up\n" + stale)
+        assert bench.codes_current(locks) == 0
+
+
+def test_codes_missing_or_garbled_fail(bench, locks, tmp_path, monkeypatch):
+    codes = tmp_path / "codes_tt.txt"
+    monkeypatch.setattr(bench, "CODES", codes)
+    with pytest.raises(ModelError):
+        bench.codes_current(locks)
+    codes.write_text("# made up\nband = 11\ntrim = 66\n")
+    with pytest.raises(ModelError):
+        bench.codes_current(locks)
 
 
 @pytest.mark.parametrize("value, expected", [(10, {"b0": 0, "b1": 1, "b2": 0, "b3": 1, "b4": 0}),
