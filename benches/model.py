@@ -237,17 +237,24 @@ def loop_pick(binary, place, values):
         f"provisional set of benches/model.py at corner {place.name}, for the controller's band and icp only",
         "loop_balance_ps, sd_flip_ps and pfd_reset_ps are zero here, not measured"])
     (lock,) = lock_runs(binary, provisional, [SIGN_OFF_REFERENCE], place.folder, "pick")
-    return lock
+    if lock.tracked is None:
+        raise BenchError(f"TRACK never handed over to ALIGN in the pick run (state {lock.state} at its end)")
+    return lock.tracked
 
 
-def codes_current(locks):
-    """1 when the codes that the controller picks at the sign-off reference equal the committed ones."""
-    picked = next(lock for lock in locks if lock.reference == SIGN_OFF_REFERENCE).codes
+def codes_current(lock):
+    """1 when the codes that the controller locks with at the sign-off reference equal the committed ones.
+
+    The committed file is read first, so that a missing one fails even where the loop did not lock.
+    """
     committed = read_codes(CODES)
-    if picked != committed:
-        print(f"note: the controller picks {picked} at {SIGN_OFF_REFERENCE / 1e6:g} MHz on this fit, "
+    if not lock.locked:
+        print(f"note: no codes_current, since the controller did not lock at {lock.reference / 1e6:g} MHz")
+        return None
+    if lock.codes != committed:
+        print(f"note: the controller picks {lock.codes} at {lock.reference / 1e6:g} MHz on this fit, "
               f"{CODES.name} holds {committed}: run make params codes")
-    return int(picked == committed)
+    return int(lock.codes == committed)
 
 
 # MAIN
@@ -302,13 +309,13 @@ def main():
     # at the band and icp that the controller picks at the sign-off reference, and the vctrl
     # at which the block models lock there
     pick = loop_pick(binary, place, values)
-    vctrl = model_vctrl(values, pick.band, RATIO * SIGN_OFF_REFERENCE / 1e9)
-    offsets = offset_runs(place, pick.band, vctrl, pick.icp, values["cp_cap_pf"] * 1e-12,
-                          pump_current(values, pick.icp))
+    vctrl = model_vctrl(values, pick["band"], RATIO * SIGN_OFF_REFERENCE / 1e9)
+    offsets = offset_runs(place, pick["band"], vctrl, pick["icp"], values["cp_cap_pf"] * 1e-12,
+                          pump_current(values, pick["icp"]))
     values.update({name: offsets[name] for name in ("loop_balance_ps", "sd_flip_ps", "pfd_reset_ps")})
     figures.update(offsets)
-    figures["offset_band"] = pick.band
-    figures["offset_icp"] = pick.icp
+    figures["offset_band"] = pick["band"]
+    figures["offset_icp"] = pick["icp"]
     figures["offset_vctrl_v"] = vctrl
 
     # PARAMETER FILE
@@ -319,29 +326,31 @@ def main():
         f"fitted from the runs of {runs} at that corner",
         "inj_step_ps_k is the phase step from the neutral point (ring minus reference less inj_neutral_ps), "
         "cases in rising order of step, as the ring model looks up S_c",
-        f"offset runs at band {pick.band}, icp {pick.icp} and vctrl {vctrl:.4f} V, the controller's pick at "
+        f"offset runs at band {pick['band']}, icp {pick['icp']} and vctrl {vctrl:.4f} V, the controller's pick at "
         f"{SIGN_OFF_REFERENCE / 1e6:g} MHz"])
 
     # LOCK FROM RESET
-    # The controller's RTL with the block models, on the file just written.
+    # The controller's RTL with the block models, on the file just written. A run that ends
+    # without lock is a result: the figures that need it are left out, so their rows read no
+    # value and fail.
     locks = lock_runs(binary, parameters_file, REFERENCES, place.folder, "fit")
     sign_off = next(lock for lock in locks if lock.reference == SIGN_OFF_REFERENCE)
-    if (sign_off.band, sign_off.icp) != (pick.band, pick.icp):
+    if sign_off.tracked != pick:
         print_figures(figures)
-        raise BenchError(f"the controller picked band {pick.band} and icp {pick.icp} with the offsets at zero, "
-                         f"but band {sign_off.band} and icp {sign_off.icp} on the fitted set, so the offset runs "
-                         f"were made at the wrong codes")
+        raise BenchError(f"TRACK handed {pick} to ALIGN with the offsets at zero, but {sign_off.tracked} on the "
+                         f"fitted set, so the offset runs were made at the wrong codes")
 
     # ROWS
     # The model answers from the file just written, as the block models do.
     parameters = read_parameters(parameters_file)
-    bandwidth, worst = worst_bandwidth(parameters, locks)
-    jitter = supply_jitter(parameters, sign_off.ki)
-
     figures["sc_min"] = least_coupling(parameters)
     figures["ks"] = parameters["ring_ks"]
     for lock in locks:
         rate = round(lock.reference / 1e6)
+        figures[f"locked_at_{rate}"] = int(lock.locked)
+        if not lock.locked:
+            print(f"note: the controller did not lock at {rate} MHz (state {lock.state} at the end)")
+            continue
         figures[f"lock_time_us_{rate}"] = lock.time_us
         figures[f"band_at_{rate}"] = lock.band
         figures[f"trim_at_{rate}"] = lock.trim
@@ -349,21 +358,32 @@ def main():
         figures[f"ki_at_{rate}"] = lock.ki
         figures[f"vote_wait_at_{rate}"] = lock.vote_wait
         figures[f"tracking_bw_mhz_at_{rate}"] = locked_bandwidth(parameters, lock) / 1e6
-    figures["lock_time_us"] = worst_lock(locks).time_us
-    figures["tracking_bw_mhz"] = bandwidth / 1e6
-    figures["sj_settled_pp_ps"] = jitter["settled"] * 1e12
-    figures["sj_tone_pp_ps"] = jitter["tone"] * 1e12
-    figures["sj_transient_pp_ps"] = jitter["transient"] * 1e12
-    figures["sj_pp_ps"] = jitter["worst"] * 1e12
-    print(f"note: tracking_bw_mhz is the worst at {round(worst.reference / 1e6)} MHz in, at icp {worst.icp} "
-          f"that the controller picked there")
 
+    if all(lock.locked for lock in locks):
+        bandwidth, worst = worst_bandwidth(parameters, locks)
+        figures["lock_time_us"] = worst_lock(locks).time_us
+        figures["tracking_bw_mhz"] = bandwidth / 1e6
+        print(f"note: tracking_bw_mhz is the worst at {round(worst.reference / 1e6)} MHz in, at icp {worst.icp} "
+              f"that the controller picked there")
+    else:
+        print("note: no lock_time_us or tracking_bw_mhz, since the controller did not lock at every reference")
+
+    if sign_off.locked:
+        jitter = supply_jitter(parameters, sign_off.ki)
+        figures["sj_settled_pp_ps"] = jitter["settled"] * 1e12
+        figures["sj_tone_pp_ps"] = jitter["tone"] * 1e12
+        figures["sj_transient_pp_ps"] = jitter["transient"] * 1e12
+        figures["sj_pp_ps"] = jitter["worst"] * 1e12
+    else:
+        print(f"note: no sj_pp_ps, since it needs K_i at the locked point at {SIGN_OFF_REFERENCE / 1e6:g} MHz")
     print_figures(figures)
 
     # COMMITTED CODES
     # after the other figures, so that a missing codes file leaves them in the log
     if place.name == CODES_CORNER:
-        print(f"codes_current = {codes_current(locks)}")
+        current = codes_current(sign_off)
+        if current is not None:
+            print(f"codes_current = {current}")
 
 
 if __name__ == "__main__":

@@ -31,6 +31,9 @@ def worst_bandwidth(parameters, locks):
     """The largest tracking bandwidth over the lock runs, and the run that gave it."""
     if not locks:
         raise ModelError("no reference rate to judge")
+    unlocked = [lock for lock in locks if not lock.locked]
+    if unlocked:
+        raise ModelError(f"the controller did not lock at {unlocked[0].reference / 1e6:g} MHz, so it picked no K_i")
     bandwidths = [locked_bandwidth(parameters, lock) for lock in locks]
     worst = max(range(len(locks)), key=lambda index: bandwidths[index])
     return bandwidths[worst], locks[worst]

@@ -20,11 +20,29 @@ def lock_text(cases, replace=()):
 
 def test_lock_as_printed(cases):
     lock = read_lock(lock_text(cases), 250e6)
+    assert lock.locked
     assert lock.time_us == pytest.approx(5.359)
     assert lock.codes == {"band": 11, "trim": 66, "icp": 4}
+    assert lock.tracked == {"band": 11, "icp": 4}
     assert lock.ki == pytest.approx(0.0121565)
     assert lock.vote_wait == 90
     assert lock.other_failures == []
+
+
+def test_handover_is_the_first_entry_into_align(cases):
+    second = "trace     6.000 us state 3 band 12 trim 66 icp 5 lock 0 lor 0 cal_fail 0 vctrl 0.3300\nlock_time_us"
+    lock = read_lock(lock_text(cases, [("lock_time_us", second)]), 250e6)
+    assert lock.tracked == {"band": 11, "icp": 4}
+
+
+def test_run_without_lock_is_a_result(cases):
+    lock = read_lock((cases / "lock_case_unlocked.txt").read_text(), 250e6)
+    assert not lock.locked
+    assert lock.state == 7
+    assert lock.tracked == {"band": 6, "icp": 7}
+    assert lock.time_us is None and lock.ki is None
+    with pytest.raises(ModelError, match="did not lock"):
+        lock.codes
 
 
 def test_other_checks_are_passed_on(cases):
@@ -33,20 +51,28 @@ def test_other_checks_are_passed_on(cases):
 
 
 @pytest.mark.parametrize("replace, reason", [
-    ([("check lock pass", "check lock fail")], "lock check"),
     ([("check lock_model pass", "check lock_model fail")], "lock_model check"),
     ([("check lock pass 5.359 us\n", "")], "no lock check"),
     ([("run_failures = 0\n", "")], "did not reach its end"),
     ([("icp = 4\n", "")], "no icp"),
-    ([("trim = 66", "trim = 66.5")], "not a trim code"),
-    ([("band = 11", "band = 32")], "not a band code"),
+    ([("trim = 66", "trim = 66.5")], "is no trim code"),
+    ([("band = 11", "band = 32")], "is no band code"),
     ([("ki_per_cycle = 0.0121565", "ki_per_cycle = nan")], "printed"),
     ([("ki_per_cycle = 0.0121565", "ki_per_cycle = -0.0121565")], "ki_per_cycle"),
     ([("lock_time_us = 5.359", "lock_time_us = x")], "printed"),
+    ([("band = 11\n", "band = 11\nMODEL ASSERTION ring: frequency of 0 GHz at 2.000 ns\n")], "MODEL ASSERTION"),
+    ([("band = 11\n", "band = 11\nMODEL PARAMETERS: cp_cap_pf is not in params_tt.txt\n")], "MODEL PARAMETERS"),
+    ([("state 3 band 11 trim 64 icp 4", "state 3 band 11 trim 64 icp 9")], "is no icp code"),
 ])
-def test_unfinished_unlocked_or_garbled_run_fails(cases, replace, reason):
+def test_unfinished_faulty_or_garbled_run_fails(cases, replace, reason):
     with pytest.raises(ModelError, match=reason):
         read_lock(lock_text(cases, replace), 250e6)
+
+
+def test_unlocked_run_that_did_not_finish_fails(cases):
+    text = (cases / "lock_case_unlocked.txt").read_text().replace("run_failures = 2\n", "")
+    with pytest.raises(ModelError, match="did not reach its end"):
+        read_lock(text, 250e6)
 
 
 def test_empty_output_fails():
@@ -61,7 +87,7 @@ def test_run_through_a_binary(cases, tmp_path):
     lock = run_lock(binary, tmp_path / "params.txt", 300e6, tmp_path / "lock.log")
     assert lock.reference == 300e6 and lock.icp == 4
     assert (tmp_path / "arguments").read_text().split() == ["+case=lock", f"+params={tmp_path / 'params.txt'}",
-                                                            "+ref_mhz=300"]
+                                                            "+ref_mhz=300", "+trace"]
     assert "run_failures = 0" in (tmp_path / "lock.log").read_text()
 
 
@@ -75,12 +101,23 @@ def test_failing_or_missing_binary_fails(tmp_path):
         run_lock(tmp_path / "absent", tmp_path / "params.txt", 250e6)
 
 
+def made_up(reference, time, locked=True):
+    if not locked:
+        return Lock(reference, {"band": 10, "icp": 3}, False, state=7)
+    return Lock(reference, {"band": 10, "icp": 3}, True, time, 10, 64, 3, 0.012, 96)
+
+
 def test_worst_lock_in_either_order():
-    locks = [Lock(rate, time, 10, 64, 3, 0.012, 96, []) for rate, time in ((200e6, 6.9), (250e6, 5.4), (300e6, 4.6))]
+    locks = [made_up(200e6, 6.9), made_up(250e6, 5.4), made_up(300e6, 4.6)]
     for order in (locks, locks[::-1]):
         assert worst_lock(order).reference == 200e6
     with pytest.raises(ModelError):
         worst_lock([])
+
+
+def test_no_worst_lock_without_every_lock():
+    with pytest.raises(ModelError, match="did not lock at 250"):
+        worst_lock([made_up(200e6, 6.9), made_up(250e6, None, locked=False), made_up(300e6, 4.6)])
 
 
 # CODES FILE

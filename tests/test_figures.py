@@ -12,7 +12,7 @@ def test_least_coupling_in_either_order(parameters):
 
 
 def made_up(reference, gain, icp=3):
-    return Lock(reference, 6.0, 12, 64, icp, gain, 96, [])
+    return Lock(reference, {"band": 12, "icp": icp}, True, 6.0, 12, 64, icp, gain, 96)
 
 
 def test_bandwidth_at_the_controllers_pick(parameters):
@@ -32,6 +32,8 @@ def test_worst_bandwidth_in_either_order(parameters):
         assert bandwidth == pytest.approx(tracking_bandwidth(0.37, 0.016, 4e-9))
     with pytest.raises(ModelError):
         worst_bandwidth(parameters, [])
+    with pytest.raises(ModelError, match="did not lock"):
+        worst_bandwidth(parameters, locks[:2] + [Lock(300e6, {"band": 7, "icp": 7}, False, state=7)])
 
 
 def test_supply_jitter(parameters):

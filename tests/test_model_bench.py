@@ -77,33 +77,35 @@ def test_failed_build_fails(bench, tmp_path, monkeypatch):
 
 
 @pytest.fixture
-def locks():
-    return [Lock(reference, 5.0, band, 66, 4, 0.012, 96, [])
-            for reference, band in ((200e6, 18), (250e6, 11), (300e6, 6))]
+def sign_off():
+    return Lock(250e6, {"band": 11, "icp": 4}, True, 5.0, 11, 66, 4, 0.012, 96)
 
 
-def test_codes_current(bench, locks, tmp_path, monkeypatch):
+def test_codes_current(bench, sign_off, tmp_path, monkeypatch):
     codes = tmp_path / "codes_tt.txt"
     monkeypatch.setattr(bench, "CODES", codes)
     codes.write_text("# made up\nband = 11\ntrim = 66\nicp = 4\n")
-    assert bench.codes_current(locks) == 1
+    assert bench.codes_current(sign_off) == 1
     for stale in ("band = 12\ntrim = 66\nicp = 4\n", "band = 11\ntrim = 65\nicp = 4\n",
                   "band = 11\ntrim = 66\nicp = 3\n"):
         codes.write_text("# made up\n" + stale)
-        assert bench.codes_current(locks) == 0
+        assert bench.codes_current(sign_off) == 0
 
 
-def test_codes_missing_or_garbled_fail(bench, locks, tmp_path, monkeypatch):
+def test_codes_missing_or_garbled_fail(bench, sign_off, tmp_path, monkeypatch):
     codes = tmp_path / "codes_tt.txt"
     monkeypatch.setattr(bench, "CODES", codes)
-    with pytest.raises(ModelError):
-        bench.codes_current(locks)
+    unlocked = Lock(250e6, {"band": 11, "icp": 4}, False, state=7)
+    for lock in (sign_off, unlocked):
+        with pytest.raises(ModelError):
+            bench.codes_current(lock)
     codes.write_text("# made up\nband = 11\ntrim = 66\n")
     with pytest.raises(ModelError):
-        bench.codes_current(locks)
+        bench.codes_current(sign_off)
 
 
-@pytest.mark.parametrize("value, expected", [(10, {"b0": 0, "b1": 1, "b2": 0, "b3": 1, "b4": 0}),
-                                             (21, {"b0": 1, "b1": 0, "b2": 1, "b3": 0, "b4": 1})])
-def test_code_bits(bench, value, expected):
-    assert bench.bits("b", value, 5) == expected
+def test_no_codes_current_without_lock(bench, tmp_path, monkeypatch):
+    codes = tmp_path / "codes_tt.txt"
+    monkeypatch.setattr(bench, "CODES", codes)
+    codes.write_text("# made up\nband = 11\ntrim = 66\nicp = 4\n")
+    assert bench.codes_current(Lock(250e6, {"band": 11, "icp": 4}, False, state=7)) is None
