@@ -188,7 +188,9 @@ def offset_runs(place, band, vctrl, icp, capacitance, current):
 def build_logic(place):
     """The logic bench's Verilator binary, built from the sources in this tree into the bench's folder.
 
-    It is built unoptimised, which halves the compile and still runs a lock case in about 2 s.
+    Each corner builds its own, so that it always matches the RTL beside it (a fault's patched copy
+    too) and corners running side by side share no build. It is built unoptimised, which halves
+    the compile and still runs a lock case in about 2 s.
     """
     folder = place.folder / "logic"
     folder.mkdir(parents=True, exist_ok=True)
@@ -228,9 +230,9 @@ def lock_runs(binary, parameters_file, references, folder, tag):
 def loop_pick(binary, place, values):
     """Band and icp that the controller picks at the sign-off reference, for the offset runs.
 
-    BAND and TRACK settle both before the PFD or the detector acts, so a lock run on the fitted
-    set with the offset figures still at zero picks the codes that the whole set will. The final
-    lock runs check that.
+    BAND and TRACK settle both before the PFD or the detector acts, so a traced lock run on the
+    fitted set with the offset figures still at zero hands ALIGN the codes that the whole set
+    will, whether or not it locks later. The final lock runs check that.
     """
     provisional = place.folder / "params_pick.txt"
     write_parameters(provisional, {**values, "loop_balance_ps": 0.0, "sd_flip_ps": 0.0, "pfd_reset_ps": 0.0}, [
@@ -262,6 +264,9 @@ def codes_current(lock):
 def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+
+def print_cpu():
     for run, seconds in CPU_SECONDS.items():
         print(f"cpu_{run}_s = {seconds:.3g}")
     print(f"cpu_min = {child_cpu() / 60:.3g}")
@@ -310,8 +315,12 @@ def main():
     # at which the block models lock there
     pick = loop_pick(binary, place, values)
     vctrl = model_vctrl(values, pick["band"], RATIO * SIGN_OFF_REFERENCE / 1e9)
-    offsets = offset_runs(place, pick["band"], vctrl, pick["icp"], values["cp_cap_pf"] * 1e-12,
-                          pump_current(values, pick["icp"]))
+    try:
+        offsets = offset_runs(place, pick["band"], vctrl, pick["icp"], values["cp_cap_pf"] * 1e-12,
+                              pump_current(values, pick["icp"]))
+    except (ModelError, MeasurementError) as failure:
+        raise BenchError(f"the offset runs at band {pick['band']}, icp {pick['icp']} and vctrl {vctrl:.4f} V "
+                         f"gave no offsets: {failure}") from None
     values.update({name: offsets[name] for name in ("loop_balance_ps", "sd_flip_ps", "pfd_reset_ps")})
     figures.update(offsets)
     figures["offset_band"] = pick["band"]
@@ -384,11 +393,13 @@ def main():
         current = codes_current(sign_off)
         if current is not None:
             print(f"codes_current = {current}")
+    print_cpu()
 
 
 if __name__ == "__main__":
     try:
         main()
     except (BenchError, ModelError, MeasurementError) as failure:
+        print_cpu()
         print(f"model: {failure}", file=sys.stderr)
         sys.exit(1)

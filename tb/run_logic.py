@@ -83,14 +83,15 @@ def simulate(run):
 
 
 def parameter_sets(folder):
+    """The sets that exist, and the corners whose set is missing, which count as failures."""
     folder = pathlib.Path(folder) if folder else FITTED
-    sets = {corner: folder / f"{corner}.txt" for corner in CORNERS}
-    missing = [str(path) for path in sets.values() if not path.is_file()]
-    if missing:
-        raise SystemExit(f"logic bench: missing parameter files {', '.join(missing)} "
-                         "(make params writes the fitted sets)")
+    paths = {corner: folder / f"{corner}.txt" for corner in CORNERS}
+    sets = {corner: path for corner, path in paths.items() if path.is_file()}
+    missing = [corner for corner in CORNERS if corner not in sets]
+    if not sets:
+        raise SystemExit(f"logic bench: no parameter set in {folder} (make params writes the fitted sets)")
     shown = folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder
-    return sets, f"parameter sets {shown}/{{tt,ss,ff}}.txt"
+    return sets, missing, f"parameter sets {shown}/{{{','.join(sets)}}}.txt"
 
 
 def first_runs(sets):
@@ -180,7 +181,7 @@ def main():
         print("logic bench: the build failed", file=sys.stderr)
         return 1
 
-    sets, note = parameter_sets(options.params)
+    sets, missing, note = parameter_sets(options.params)
     print(f"note: {note}")
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=options.jobs) as pool:
@@ -195,7 +196,9 @@ def main():
                 failures.append(f"{run.label()}: {name}: {detail}")
     for run in unfinished:
         failures.append(f"{run.label()}: did not finish: {run.problem}")
-    for corner in CORNERS:
+    for corner in missing:
+        failures.append(f"{corner}: no parameter set, so none of its cases ran (make params writes it)")
+    for corner in sets:
         if not any(run.corner == corner and run.name == "retry" for run in done):
             failures.append(f"{corner} retry: not run, as the lock run at 250 MHz chose no band")
 
