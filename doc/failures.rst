@@ -106,6 +106,7 @@ Model
 - Operating points took 16 of the pump run's 23 s at ff. The currents are read from DC sweeps of icp0 and icp1 at each level of icp2, each point starting from the last, which brought the run to 12 s.
 - In an ngspice control block, ``let const.name = ...`` creates nothing unless the vector is already in the const plot, and a vector named ``c`` reads as the speed of light. The pump deck declares every vector it keeps before the first analysis.
 - The offset runs first held the ring bench's 4 GHz band and vctrl (band 10 at 0.233 V, tt), while the controller's band search, which picks the band nearest 4 GHz at the preset level, locked in band 13. The loop balance that TRIM steers to was then measured at another operating point than the one the loop and the lock bench run at. BAND and TRACK settle band and icp before the PFD or the detector act, so a first lock run on the fitted set with the three offset figures at zero now gives both, and the offset runs are made at that band and icp with the vctrl at which the block models reach 4 GHz there. At tt the balance moved by 0.10 ps and the flip point by 0.11 ps, and the trim code stayed at 63.
+- That first run took band and icp from the codes it locked with, and at ss it did not lock: with the offsets at zero the PFD's balance sat exactly on the detector's flip point, lock never qualified and cal_fail was set after 10.6 µs. Band and icp are now read from the state trace where TRACK hands over to ALIGN, which needs no lock.
 
 Controller
 ----------
