@@ -14,7 +14,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from gibrax import MeasurementError  # noqa: E402
-from gibrax.lock import lock_verdict, phase_errors  # noqa: E402
+from gibrax.lock import CYCLES, lock_verdict, phase_errors  # noqa: E402
+from gibrax.spur import measure_spur  # noqa: E402
 from gibrax.waveform import (average_power, crossings, differential_crossings, mean_period,  # noqa: E402
                              read_wrdata)
 
@@ -34,9 +35,9 @@ ALIGN_FIRST = 1.0e-9        # earliest release of div16's clear
 PLACE_RUNS = 3
 PLACE_TOLERANCE = 0.5e-12
 
-# The controller does not act in this run. Its outputs are held at the codes that the
-# behavioural loop found (make behavioural writes them).
-CODES = ROOT / "behavioural" / "codes_tt.txt"
+# The controller does not act in this run. Its outputs are held at the band, trim and icp
+# that the controller's RTL picks on the block models fitted at tt (make codes writes them).
+CODES = ROOT / "model" / "codes_tt.txt"
 
 
 class BenchError(Exception):
@@ -93,10 +94,11 @@ def differential_edges(wave, plus, minus):
 
 # CONTROLLER CODES
 
-def behavioural_codes():
+def controller_codes():
     if not CODES.is_file():
-        raise BenchError(f"{CODES} is missing: run make behavioural")
+        raise BenchError(f"{CODES} is missing: run make codes")
     text = CODES.read_text()
+    print(f"codes from {CODES.relative_to(ROOT)}: {text.splitlines()[0].lstrip('# ')}")
     return {name: int(printed(text, name)) for name in ("band", "trim", "icp")}
 
 
@@ -257,7 +259,7 @@ def place_reference(env, codes, vctrl, ref_delay, align_release, inject_at, sele
 def main():
     env = corner()
     work = env["dir"]
-    codes = behavioural_codes()
+    codes = controller_codes()
     vctrl, frequency, edges, runs = find_vctrl(env, codes, work / "search")
     align_release = quiet_point(edges, ALIGN_FIRST)
     window_open, selected, latency = first_window(env, codes, vctrl, align_release, work / "window")
@@ -286,18 +288,29 @@ def main():
     output = crossings(wave.time, wave["v(clk_out)"], "rise", level)
     result = lock_verdict(reference, output, ring)
 
-    # p3 against ref_inj alone, for the record: the reference pair is skewed more than the ring's
+    # p3 against ref_inj alone: with both pairs skewed alike it reads what the crossings read
     rail_ring = crossings(wave.time, wave["v(xg.p3)"], "rise", level)
     rail_reference = crossings(wave.time, wave["v(xg.ref_inj)"], "rise", level)
     rail_reference = rail_reference[rail_reference > first_reference - T_OUT / 2]
     rail_errors = phase_errors(rail_reference, rail_ring)
+    if rail_errors.size != reference.size:
+        raise BenchError(f"{rail_errors.size} rising edges of ref_inj against {reference.size} crossings of its pair")
+    gap = (result.errors - rail_errors[:-1])[-CYCLES:]
+    if not np.all(np.isfinite(gap)):
+        raise BenchError("a judged cycle has no ring edge on one of the two readings")
+
+    # output spurs over the judged cycles
+    spur = measure_spur(reference[-CYCLES - 1:], output,
+                        crossings(wave.time, wave["v(clk_out)"], "fall", level))
     figures = result.figures()
     if "settle_ns" in figures:
         figures["settle_ns"] = (result.settle_time - reference[0]) * 1e9
     span = (reference[-1 - 8], reference[-1])
     figures["power_mw"] = average_power(wave.time, wave["v(vdd)"], wave["i(vdd)"], *span) * 1e3
     figures["start_error_ps"] = result.errors[0] * 1e12
-    figures["final_error_p3_ps"] = rail_errors[-1] * 1e12
+    figures["final_error_p3_ps"] = rail_errors[-2] * 1e12
+    figures["reading_gap_ps"] = float(np.max(np.abs(gap))) * 1e12
+    figures["spur_lock_dbc"], figures["spur_lock_multiple"], _ = spur.largest
     figures["vctrl_start_v"] = vctrl
     figures["vctrl_end_v"] = float(wave["v(vctrl)"][-1])
     figures["free_ghz"] = frequency / 1e9
