@@ -4,11 +4,15 @@ Nenb_n enb en vss vss nmos_lvt l=20n nfin=1 asej={1*0.9e-15} adej={1*0.9e-15} ps
 Nenb_p enb en vdd vdd pmos_lvt l=20n nfin=1 asej={1*0.9e-15} adej={1*0.9e-15} psej={1*66n} pdej={1*66n} ; drives static clamps only
 
 * REFERENCE
-Nref_n1 g1 g1 vss vss nmos_lvt l=40n nfin=2 asej={2*0.9e-15} adej={2*0.9e-15} psej={2*66n} pdej={2*66n} ; unit diode, 4.1 uA at tt
+Nref_n1 g1 g1 vss vss nmos_lvt l=40n nfin=2 asej={2*0.9e-15} adej={2*0.9e-15} psej={2*66n} pdej={2*66n} ; unit diode, 3.9 uA at tt
 Nref_n2 pg g1 s2 vss nmos_lvt l=40n nfin=8 asej={8*0.9e-15} adej={8*0.9e-15} psej={8*66n} pdej={8*66n} ; 4 times the diode
-Rref s2 vss {14.5k*res_scale}
-Nref_p1 g1 pg vdd vdd pmos_lvt l=40n nfin=2 asej={2*0.9e-15} adej={2*0.9e-15} psej={2*66n} pdej={2*66n} ; 1:1 mirror
+Rref s2 vss {13.5k*res_scale}
+Nref_p1 cp pg vdd vdd pmos_lvt l=40n nfin=2 asej={2*0.9e-15} adej={2*0.9e-15} psej={2*66n} pdej={2*66n} ; 1:1 mirror
 Nref_p2 pg pg vdd vdd pmos_lvt l=40n nfin=2 asej={2*0.9e-15} adej={2*0.9e-15} psej={2*66n} pdej={2*66n} ; 1:1 mirror
+* The cascode takes its gate from the diode Nref_p2, so Nref_p1 keeps its drain a fixed
+* distance below vdd. Without it the reference current rose 0.54 of a relative supply
+* step (0.66 at ss), which set much of the ring's K_s.
+Nref_cp g1 pg cp vdd pmos_slvt l=20n nfin=12 asej={12*0.9e-15} adej={12*0.9e-15} psej={12*66n} pdej={12*66n} ; slvt leaves Nref_p1 0.15 V at ff
 
 * START-UP
 * Rstart hangs from en rather than vdd, so the kick device is off with the block.
@@ -20,11 +24,18 @@ Noff_pg pg en vdd vdd pmos_lvt l=20n nfin=1 asej={1*0.9e-15} adej={1*0.9e-15} ps
 
 * RING BIAS
 Nfix vbp g1 vss vss nmos_lvt l=40n nfin=3 asej={3*0.9e-15} adej={3*0.9e-15} psej={3*66n} pdej={3*66n} ; 1.5 units set the slow end of the fine range
-* The tuning current is a throttled copy of the reference rather than vctrl over a
-* resistor, so the fine range stays a similar share of the band at every corner.
-Ntune_leg vbp g1 sv vss nmos_lvt l=40n nfin=4 asej={4*0.9e-15} adej={4*0.9e-15} psej={4*66n} pdej={4*66n} ; caps the tuning current near 70% of Nfix
-Ntune sv vctrl xv vss nmos_slvt l=40n nfin=2 asej={2*0.9e-15} adej={2*0.9e-15} psej={2*66n} pdej={2*66n} ; slvt opens the leg from vctrl = 0.15 V
+* The tuning current is vctrl, less a threshold, over Rtune, which keeps K_v steady along
+* vctrl. Ntune drains into its own diode because vbp (0.26 V at ss) leaves no room for the
+* resistor's drop, and two mirrors bring the current back to vbp.
+Ntune vtp vctrl st vss nmos_slvt l=40n nfin=4 asej={4*0.9e-15} adej={4*0.9e-15} psej={4*66n} pdej={4*66n} ; slvt conducts from vctrl = 0.15 V
+Rtune st xv {40k*res_scale} ; 22% of fine range and 14% band overlap at ss
 Ntune_en xv en vss vss nmos_lvt l=20n nfin=2 asej={2*0.9e-15} adej={2*0.9e-15} psej={2*66n} pdej={2*66n} ; a few mV at full tune current
+Ntune_pd vtp vtp vdd vdd pmos_lvt l=40n nfin=4 asej={4*0.9e-15} adej={4*0.9e-15} psej={4*66n} pdej={4*66n} ; unit diode
+Ntune_po vtn vtp vdd vdd pmos_lvt l=40n nfin=4 asej={4*0.9e-15} adej={4*0.9e-15} psej={4*66n} pdej={4*66n} ; 1:1
+Ntune_nd vtn vtn vss vss nmos_lvt l=40n nfin=4 asej={4*0.9e-15} adej={4*0.9e-15} psej={4*66n} pdej={4*66n} ; unit diode
+Ntune_no vbp vtn vss vss nmos_lvt l=40n nfin=4 asej={4*0.9e-15} adej={4*0.9e-15} psej={4*66n} pdej={4*66n} ; 1:1
+Noff_vtp vtp en vdd vdd pmos_lvt l=20n nfin=1 asej={1*0.9e-15} adej={1*0.9e-15} psej={1*66n} pdej={1*66n} ; static clamp
+Noff_vtn vtn enb vss vss nmos_lvt l=20n nfin=1 asej={1*0.9e-15} adej={1*0.9e-15} psej={1*66n} pdej={1*66n} ; static clamp
 * The two diodes are rvt while the ring's starving devices are lvt. The copy gain
 * then falls as temperature rises, against the reference's rise, which keeps the
 * starving depth steadier and narrows the spread of K_s between ss and ff.
@@ -35,35 +46,48 @@ Noff_vbp vbp en vdd vdd pmos_lvt l=20n nfin=1 asej={1*0.9e-15} adej={1*0.9e-15} 
 Noff_vbn vbn enb vss vss nmos_lvt l=20n nfin=1 asej={1*0.9e-15} adej={1*0.9e-15} psej={1*66n} pdej={1*66n} ; static clamp
 
 * PUMP CURRENT
-Nleg vbp_cp g1 vss vss nmos_lvt l=40n nfin=2 asej={2*0.9e-15} adej={2*0.9e-15} psej={2*66n} pdej={2*66n} ; the unit that is always on
-Nleg0 c0 g1 vss vss nmos_lvt l=40n nfin=2 asej={2*0.9e-15} adej={2*0.9e-15} psej={2*66n} pdej={2*66n} ; 1 unit
-Nleg1 c1 g1 vss vss nmos_lvt l=40n nfin=4 asej={4*0.9e-15} adej={4*0.9e-15} psej={4*66n} pdej={4*66n} ; 2 units
-Nleg2 c2 g1 vss vss nmos_lvt l=40n nfin=8 asej={8*0.9e-15} adej={8*0.9e-15} psej={8*66n} pdej={8*66n} ; 4 units
-Nsel0 vbp_cp icp0 c0 vss nmos_lvt l=20n nfin=1 asej={1*0.9e-15} adej={1*0.9e-15} psej={1*66n} pdej={1*66n} ; a few mV at one unit
-Nsel1 vbp_cp icp1 c1 vss nmos_lvt l=20n nfin=2 asej={2*0.9e-15} adej={2*0.9e-15} psej={2*66n} pdej={2*66n} ; scaled with its leg
-Nsel2 vbp_cp icp2 c2 vss nmos_lvt l=20n nfin=4 asej={4*0.9e-15} adej={4*0.9e-15} psej={4*66n} pdej={4*66n} ; scaled with its leg
-Ncp_p vbp_cp vbp_cp vdd vdd pmos_lvt l=40n nfin=4 asej={4*0.9e-15} adej={4*0.9e-15} psej={4*66n} pdej={4*66n} ; replica of the pump's p source
-Ncp_m vbn_cp vbp_cp vdd vdd pmos_lvt l=40n nfin=4 asej={4*0.9e-15} adej={4*0.9e-15} psej={4*66n} pdej={4*66n} ; replica of the pump's p source
+* Each icp bit multiplies the current: icp2 in the first mirror's output, icp1 in the
+* second mirror's diode and icp0 in the pump's own diode, so every code is about 1.25
+* times the one below. The first two ratios are set a little above 1.25^4 and 1.25^2
+* because each mirror loses 3 to 5% as its drains move with the current. The second
+* mirror sources into vbn_cp (0.29 to 0.41 V over the codes). Legs sinking from vbp_cp
+* squeezed the top codes, since vbp_cp fell to 0.17 V at ss.
+Nleg vpd g1 vss vss nmos_lvt l=40n nfin=3 asej={3*0.9e-15} adej={3*0.9e-15} psej={3*66n} pdej={3*66n} ; 1.5 units
+Nleg2 c2 g1 vss vss nmos_lvt l=40n nfin=5 asej={5*0.9e-15} adej={5*0.9e-15} psej={5*66n} pdej={5*66n} ; 2.5 units more with icp2, 8/3 in all
+Nsel2 vpd icp2 c2 vss nmos_lvt l=20n nfin=2 asej={2*0.9e-15} adej={2*0.9e-15} psej={2*66n} pdej={2*66n} ; a few mV at 10 uA
+Npd vpd vpd vdd vdd pmos_lvt l=40n nfin=12 asej={12*0.9e-15} adej={12*0.9e-15} psej={12*66n} pdej={12*66n} ; diode with icp1 set
+Npd1 c1 vpd vdd vdd pmos_lvt l=40n nfin=8 asej={8*0.9e-15} adej={8*0.9e-15} psej={8*66n} pdej={8*66n} ; joins the diode with icp1 clear, 20/12 in all
+Nsel1 c1 icp1 vpd vdd pmos_slvt l=20n nfin=2 asej={2*0.9e-15} adej={2*0.9e-15} psej={2*66n} pdej={2*66n} ; slvt passes at 0.43 V
+Npo vbn_cp vpd vdd vdd pmos_lvt l=40n nfin=20 asej={20*0.9e-15} adej={20*0.9e-15} psej={20*66n} pdej={20*66n} ; 4.9 uA at code 0, 24 uA at code 7
 Ncp_n vbn_cp vbn_cp vss vss nmos_lvt l=40n nfin=4 asej={4*0.9e-15} adej={4*0.9e-15} psej={4*66n} pdej={4*66n} ; replica of the pump's n source
+Ncp_n0 c0 vbn_cp vss vss nmos_lvt l=40n nfin=1 asej={1*0.9e-15} adej={1*0.9e-15} psej={1*66n} pdej={1*66n} ; joins the diode with icp0 clear, 5/4 in all
+Nsel0 vbn_cp icp0 c0 vdd pmos_slvt l=20n nfin=2 asej={2*0.9e-15} adej={2*0.9e-15} psej={2*66n} pdej={2*66n} ; 2 slvt fins, as 1 fin dropped 0.1 V at ss
+Ncp_m vbp_cp vbn_cp vss vss nmos_lvt l=40n nfin=4 asej={4*0.9e-15} adej={4*0.9e-15} psej={4*66n} pdej={4*66n} ; copy of the n source for the p side
+Ncp_p vbp_cp vbp_cp vdd vdd pmos_lvt l=40n nfin=4 asej={4*0.9e-15} adej={4*0.9e-15} psej={4*66n} pdej={4*66n} ; replica of the pump's p source
+Noff_vpd vpd en vdd vdd pmos_lvt l=20n nfin=1 asej={1*0.9e-15} adej={1*0.9e-15} psej={1*66n} pdej={1*66n} ; static clamp
 Noff_cpp vbp_cp en vdd vdd pmos_lvt l=20n nfin=1 asej={1*0.9e-15} adej={1*0.9e-15} psej={1*66n} pdej={1*66n} ; static clamp
 Noff_cpn vbn_cp enb vss vss nmos_lvt l=20n nfin=1 asej={1*0.9e-15} adej={1*0.9e-15} psej={1*66n} pdej={1*66n} ; static clamp
 
 * PRESET
 Rtop vdd pm {5.3k*res_scale}
-Rbot pm xp {4.1k*res_scale}
+Rbot pm xp {2.9k*res_scale} ; 0.28 V at tt, where K_v is steady at every corner
 Npre_en xp preset vss vss nmos_lvt l=20n nfin=8 asej={8*0.9e-15} adej={8*0.9e-15} psej={8*66n} pdej={8*66n} ; about 0.6 kohm, counted in the divider
-Npre vctrl preset pm vss nmos_lvt l=20n nfin=12 asej={12*0.9e-15} adej={12*0.9e-15} psej={12*66n} pdej={12*66n} ; 4 pF from 0 V comes within 3 mV in 60 ns
+Npre vctrl preset pm vss nmos_lvt l=20n nfin=12 asej={12*0.9e-15} adej={12*0.9e-15} psej={12*66n} pdej={12*66n} ; 4 pF from 0 V comes within 3 mV in 51 ns (78 ns at ss)
 
 * WIRE
 Cw_enb enb vss {0.15f*wire_scale}
 Cw_g1 g1 vss {0.15f*wire_scale}
 Cw_pg pg vss {0.15f*wire_scale}
 Cw_s2 s2 vss {0.15f*wire_scale}
+Cw_cp cp vss {0.15f*wire_scale}
 Cw_su su vss {0.15f*wire_scale}
-Cw_sv sv vss {0.15f*wire_scale}
+Cw_vtp vtp vss {0.15f*wire_scale}
+Cw_vtn vtn vss {0.15f*wire_scale}
+Cw_st st vss {0.15f*wire_scale}
 Cw_xv xv vss {0.15f*wire_scale}
 Cw_vbp vbp vss {0.15f*wire_scale}
 Cw_vbn vbn vss {0.15f*wire_scale}
+Cw_vpd vpd vss {0.15f*wire_scale}
 Cw_c0 c0 vss {0.15f*wire_scale}
 Cw_c1 c1 vss {0.15f*wire_scale}
 Cw_c2 c2 vss {0.15f*wire_scale}
