@@ -29,7 +29,7 @@ Nfix vbp g1 vss vss nmos_lvt l=40n nfin=3 asej={3*0.9e-15} adej={3*0.9e-15} psej
 * resistor's drop, and two mirrors bring the current back to vbp.
 Ntune vtp vctrl st vss nmos_slvt l=40n nfin=4 asej={4*0.9e-15} adej={4*0.9e-15} psej={4*66n} pdej={4*66n} ; slvt conducts from vctrl = 0.15 V
 Rtune st xv {40k*res_scale} ; 22% of fine range and 14% band overlap at ss
-Ntune_en xv en vss vss nmos_lvt l=20n nfin=2 asej={2*0.9e-15} adej={2*0.9e-15} psej={2*66n} pdej={2*66n} ; a few mV at full tune current
+Ntune_en xv en vss vss nmos_lvt l=20n nfin=4 asej={4*0.9e-15} adej={4*0.9e-15} psej={4*66n} pdej={4*66n} ; 10 mV at full tune current, small beside Rtune
 Ntune_pd vtp vtp vdd vdd pmos_lvt l=40n nfin=4 asej={4*0.9e-15} adej={4*0.9e-15} psej={4*66n} pdej={4*66n} ; unit diode
 Ntune_po vtn vtp vdd vdd pmos_lvt l=40n nfin=4 asej={4*0.9e-15} adej={4*0.9e-15} psej={4*66n} pdej={4*66n} ; 1:1
 Ntune_nd vtn vtn vss vss nmos_lvt l=40n nfin=4 asej={4*0.9e-15} adej={4*0.9e-15} psej={4*66n} pdej={4*66n} ; unit diode
@@ -54,14 +54,14 @@ Noff_vbn vbn enb vss vss nmos_lvt l=20n nfin=1 asej={1*0.9e-15} adej={1*0.9e-15}
 * squeezed the top codes, since vbp_cp fell to 0.17 V at ss.
 Nleg vpd g1 vss vss nmos_lvt l=40n nfin=3 asej={3*0.9e-15} adej={3*0.9e-15} psej={3*66n} pdej={3*66n} ; 1.5 units
 Nleg2 c2 g1 vss vss nmos_lvt l=40n nfin=5 asej={5*0.9e-15} adej={5*0.9e-15} psej={5*66n} pdej={5*66n} ; 2.5 units more with icp2, 8/3 in all
-Nsel2 vpd icp2 c2 vss nmos_lvt l=20n nfin=2 asej={2*0.9e-15} adej={2*0.9e-15} psej={2*66n} pdej={2*66n} ; a few mV at 10 uA
+Nsel2 vpd icp2 c2 vss nmos_slvt l=20n nfin=4 asej={4*0.9e-15} adej={4*0.9e-15} psej={4*66n} pdej={4*66n} ; slvt, under 50 mV at 10 uA where 2 lvt fins dropped 0.12 V at ss
 Npd vpd vpd vdd vdd pmos_lvt l=40n nfin=12 asej={12*0.9e-15} adej={12*0.9e-15} psej={12*66n} pdej={12*66n} ; diode with icp1 set
 Npd1 c1 vpd vdd vdd pmos_lvt l=40n nfin=8 asej={8*0.9e-15} adej={8*0.9e-15} psej={8*66n} pdej={8*66n} ; joins the diode with icp1 clear, 20/12 in all
-Nsel1 c1 icp1 vpd vdd pmos_slvt l=20n nfin=2 asej={2*0.9e-15} adej={2*0.9e-15} psej={2*66n} pdej={2*66n} ; slvt passes at 0.43 V
-Npo vbn_cp vpd vdd vdd pmos_lvt l=40n nfin=20 asej={20*0.9e-15} adej={20*0.9e-15} psej={20*66n} pdej={20*66n} ; 4.9 uA at code 0, 24 uA at code 7
+Nsel1 c1 icp1 vpd vdd pmos_slvt l=20n nfin=4 asej={4*0.9e-15} adej={4*0.9e-15} psej={4*66n} pdej={4*66n} ; slvt, under 30 mV at 0.43 V
+Npo vbn_cp vpd vdd vdd pmos_lvt l=40n nfin=20 asej={20*0.9e-15} adej={20*0.9e-15} psej={20*66n} pdej={20*66n} ; 4.8 uA at code 0 and 24 uA at code 7 at tt
 Ncp_n vbn_cp vbn_cp vss vss nmos_lvt l=40n nfin=4 asej={4*0.9e-15} adej={4*0.9e-15} psej={4*66n} pdej={4*66n} ; replica of the pump's n source
 Ncp_n0 c0 vbn_cp vss vss nmos_lvt l=40n nfin=1 asej={1*0.9e-15} adej={1*0.9e-15} psej={1*66n} pdej={1*66n} ; joins the diode with icp0 clear, 5/4 in all
-Nsel0 vbn_cp icp0 c0 vdd pmos_slvt l=20n nfin=2 asej={2*0.9e-15} adej={2*0.9e-15} psej={2*66n} pdej={2*66n} ; 2 slvt fins, as 1 fin dropped 0.1 V at ss
+Nsel0 vbn_cp icp0 c0 vdd pmos_slvt l=20n nfin=4 asej={4*0.9e-15} adej={4*0.9e-15} psej={4*66n} pdej={4*66n} ; slvt, under 30 mV where 1 fin dropped 0.1 V at ss
 Ncp_m vbp_cp vbn_cp vss vss nmos_lvt l=40n nfin=4 asej={4*0.9e-15} adej={4*0.9e-15} psej={4*66n} pdej={4*66n} ; copy of the n source for the p side
 Ncp_p vbp_cp vbp_cp vdd vdd pmos_lvt l=40n nfin=4 asej={4*0.9e-15} adej={4*0.9e-15} psej={4*66n} pdej={4*66n} ; replica of the pump's p source
 Noff_vpd vpd en vdd vdd pmos_lvt l=20n nfin=1 asej={1*0.9e-15} adej={1*0.9e-15} psej={1*66n} pdej={1*66n} ; static clamp
