@@ -4,15 +4,11 @@ Nenb_n enb en vss vss nmos_lvt l=20n nfin=1 asej={1*0.9e-15} adej={1*0.9e-15} ps
 Nenb_p enb en vdd vdd pmos_lvt l=20n nfin=1 asej={1*0.9e-15} adej={1*0.9e-15} psej={1*66n} pdej={1*66n} ; drives static clamps only
 
 * REFERENCE
-Nref_n1 g1 g1 vss vss nmos_lvt l=40n nfin=2 asej={2*0.9e-15} adej={2*0.9e-15} psej={2*66n} pdej={2*66n} ; unit diode, 3.9 uA at tt
+Nref_n1 g1 g1 vss vss nmos_lvt l=40n nfin=2 asej={2*0.9e-15} adej={2*0.9e-15} psej={2*66n} pdej={2*66n} ; unit diode, 4.1 uA at tt
 Nref_n2 pg g1 s2 vss nmos_lvt l=40n nfin=8 asej={8*0.9e-15} adej={8*0.9e-15} psej={8*66n} pdej={8*66n} ; 4 times the diode
-Rref s2 vss {13.5k*res_scale}
-Nref_p1 cp pg vdd vdd pmos_lvt l=40n nfin=2 asej={2*0.9e-15} adej={2*0.9e-15} psej={2*66n} pdej={2*66n} ; 1:1 mirror
+Rref s2 vss {14.2k*res_scale}
+Nref_p1 g1 pg vdd vdd pmos_lvt l=40n nfin=2 asej={2*0.9e-15} adej={2*0.9e-15} psej={2*66n} pdej={2*66n} ; 1:1 mirror
 Nref_p2 pg pg vdd vdd pmos_lvt l=40n nfin=2 asej={2*0.9e-15} adej={2*0.9e-15} psej={2*66n} pdej={2*66n} ; 1:1 mirror
-* The cascode takes its gate from the diode Nref_p2, so Nref_p1 keeps its drain a fixed
-* distance below vdd. Without it the reference current rose 0.54 of a relative supply
-* step (0.66 at ss), which set much of the ring's K_s.
-Nref_cp g1 pg cp vdd pmos_slvt l=20n nfin=12 asej={12*0.9e-15} adej={12*0.9e-15} psej={12*66n} pdej={12*66n} ; slvt leaves Nref_p1 0.15 V at ff
 
 * START-UP
 * Rstart hangs from en rather than vdd, so the kick device is off with the block.
@@ -23,17 +19,23 @@ Noff_g1 g1 enb vss vss nmos_lvt l=20n nfin=1 asej={1*0.9e-15} adej={1*0.9e-15} p
 Noff_pg pg en vdd vdd pmos_lvt l=20n nfin=1 asej={1*0.9e-15} adej={1*0.9e-15} psej={1*66n} pdej={1*66n} ; static clamp
 
 * RING BIAS
-Nfix vbp g1 vss vss nmos_lvt l=40n nfin=3 asej={3*0.9e-15} adej={3*0.9e-15} psej={3*66n} pdej={3*66n} ; 1.5 units set the slow end of the fine range
+* Each copy into vbp or vtn sits under a cascode gated from its own mirror's diode, so its
+* drain stays put when vdd moves. Without them the bias current rose 0.45 of a relative
+* supply step at tt and 0.53 at ss.
+Nfix fx g1 vss vss nmos_lvt l=40n nfin=3 asej={3*0.9e-15} adej={3*0.9e-15} psej={3*66n} pdej={3*66n} ; 1.5 units set the slow end of the fine range
+Nfix_c vbp g1 fx vss nmos_slvt l=20n nfin=6 asej={6*0.9e-15} adej={6*0.9e-15} psej={6*66n} pdej={6*66n} ; slvt leaves Nfix 0.11 V at ff
 * The tuning current is vctrl, less a threshold, over Rtune, which keeps K_v steady along
 * vctrl. Ntune drains into its own diode because vbp (0.26 V at ss) leaves no room for the
 * resistor's drop, and two mirrors bring the current back to vbp.
 Ntune vtp vctrl st vss nmos_slvt l=40n nfin=4 asej={4*0.9e-15} adej={4*0.9e-15} psej={4*66n} pdej={4*66n} ; slvt conducts from vctrl = 0.15 V
-Rtune st xv {40k*res_scale} ; 22% of fine range and 14% band overlap at ss
+Rtune st xv {30k*res_scale} ; 23% of fine range at ss
 Ntune_en xv en vss vss nmos_lvt l=20n nfin=4 asej={4*0.9e-15} adej={4*0.9e-15} psej={4*66n} pdej={4*66n} ; 10 mV at full tune current, small beside Rtune
 Ntune_pd vtp vtp vdd vdd pmos_lvt l=40n nfin=4 asej={4*0.9e-15} adej={4*0.9e-15} psej={4*66n} pdej={4*66n} ; unit diode
-Ntune_po vtn vtp vdd vdd pmos_lvt l=40n nfin=4 asej={4*0.9e-15} adej={4*0.9e-15} psej={4*66n} pdej={4*66n} ; 1:1
+Ntune_po ty vtp vdd vdd pmos_lvt l=40n nfin=4 asej={4*0.9e-15} adej={4*0.9e-15} psej={4*66n} pdej={4*66n} ; 1:1
+Ntune_pc vtn vtp ty vdd pmos_slvt l=20n nfin=8 asej={8*0.9e-15} adej={8*0.9e-15} psej={8*66n} pdej={8*66n} ; cascode
 Ntune_nd vtn vtn vss vss nmos_lvt l=40n nfin=4 asej={4*0.9e-15} adej={4*0.9e-15} psej={4*66n} pdej={4*66n} ; unit diode
-Ntune_no vbp vtn vss vss nmos_lvt l=40n nfin=4 asej={4*0.9e-15} adej={4*0.9e-15} psej={4*66n} pdej={4*66n} ; 1:1
+Ntune_no tx vtn vss vss nmos_lvt l=40n nfin=4 asej={4*0.9e-15} adej={4*0.9e-15} psej={4*66n} pdej={4*66n} ; 1:1
+Ntune_nc vbp vtn tx vss nmos_slvt l=20n nfin=8 asej={8*0.9e-15} adej={8*0.9e-15} psej={8*66n} pdej={8*66n} ; cascode
 Noff_vtp vtp en vdd vdd pmos_lvt l=20n nfin=1 asej={1*0.9e-15} adej={1*0.9e-15} psej={1*66n} pdej={1*66n} ; static clamp
 Noff_vtn vtn enb vss vss nmos_lvt l=20n nfin=1 asej={1*0.9e-15} adej={1*0.9e-15} psej={1*66n} pdej={1*66n} ; static clamp
 * The two diodes are rvt while the ring's starving devices are lvt. The copy gain
@@ -58,7 +60,7 @@ Nsel2 vpd icp2 c2 vss nmos_slvt l=20n nfin=4 asej={4*0.9e-15} adej={4*0.9e-15} p
 Npd vpd vpd vdd vdd pmos_lvt l=40n nfin=12 asej={12*0.9e-15} adej={12*0.9e-15} psej={12*66n} pdej={12*66n} ; diode with icp1 set
 Npd1 c1 vpd vdd vdd pmos_lvt l=40n nfin=8 asej={8*0.9e-15} adej={8*0.9e-15} psej={8*66n} pdej={8*66n} ; joins the diode with icp1 clear, 20/12 in all
 Nsel1 c1 icp1 vpd vdd pmos_slvt l=20n nfin=4 asej={4*0.9e-15} adej={4*0.9e-15} psej={4*66n} pdej={4*66n} ; slvt, under 30 mV at 0.43 V
-Npo vbn_cp vpd vdd vdd pmos_lvt l=40n nfin=20 asej={20*0.9e-15} adej={20*0.9e-15} psej={20*66n} pdej={20*66n} ; 4.8 uA at code 0 and 24 uA at code 7 at tt
+Npo vbn_cp vpd vdd vdd pmos_lvt l=40n nfin=17 asej={17*0.9e-15} adej={17*0.9e-15} psej={17*66n} pdej={17*66n} ; 4.7 uA at code 0 and 23 uA at code 7 at tt
 Ncp_n vbn_cp vbn_cp vss vss nmos_lvt l=40n nfin=4 asej={4*0.9e-15} adej={4*0.9e-15} psej={4*66n} pdej={4*66n} ; replica of the pump's n source
 Ncp_n0 c0 vbn_cp vss vss nmos_lvt l=40n nfin=1 asej={1*0.9e-15} adej={1*0.9e-15} psej={1*66n} pdej={1*66n} ; joins the diode with icp0 clear, 5/4 in all
 Nsel0 vbn_cp icp0 c0 vdd pmos_slvt l=20n nfin=4 asej={4*0.9e-15} adej={4*0.9e-15} psej={4*66n} pdej={4*66n} ; slvt, under 30 mV where 1 fin dropped 0.1 V at ss
@@ -79,9 +81,11 @@ Cw_enb enb vss {0.15f*wire_scale}
 Cw_g1 g1 vss {0.15f*wire_scale}
 Cw_pg pg vss {0.15f*wire_scale}
 Cw_s2 s2 vss {0.15f*wire_scale}
-Cw_cp cp vss {0.15f*wire_scale}
 Cw_su su vss {0.15f*wire_scale}
+Cw_fx fx vss {0.15f*wire_scale}
 Cw_vtp vtp vss {0.15f*wire_scale}
+Cw_ty ty vss {0.15f*wire_scale}
+Cw_tx tx vss {0.15f*wire_scale}
 Cw_vtn vtn vss {0.15f*wire_scale}
 Cw_st st vss {0.15f*wire_scale}
 Cw_xv xv vss {0.15f*wire_scale}
