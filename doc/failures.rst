@@ -40,13 +40,13 @@ Oscillator and bias
 - With two overlapping periods as the settling test, one job (band 28 at 0.15 V, tt) passed 0.13% slow while the ring was still settling after its band switch. The test now needs three periods to agree.
 - A band suffix built with ``set`` lost its leading zero, because ``set`` stores 07 as the number 7. The suffix is set with its underscore (_07), which stays a string.
 - The throttled copy of the reference bent the tuning curve hard. In the 4 GHz band at tt the ring rose 5.2 GHz/V below 0.29 V and 0.6 GHz/V near 0.5 V, about nine times apart, because the throttle (Ntune) runs into the capping leg above 0.3 V. The band search, run at the 0.33 V preset, left the loop on the flat part, where K_v fell from 2.2 to 1.0 GHz/V across one band step at tt (1.4 to 0.7 at ss). The tuning current is now vctrl, less a threshold, over 40 kΩ, and the ring's slope along the whole fine range varies 1.4 times at tt and ff and 1.5 times at ss.
-- A 50 kΩ resistor under the throttle, with the capping leg kept, did not straighten the curve. The leg's gate sits at g1 (0.31 V), so the stack had no room for the resistor's drop and the current stopped rising at 0.3 V (DC sweep with the ring's frequency fitted against bias current: 9% of fine range at tt, 6% at ss). The tuning device now drains into its own PMOS diode, and two mirrors bring the current to vbp.
+- A 50 kΩ resistor under the throttle, with the capping leg kept, did not straighten the curve. The leg's gate sits at g1 (0.31 V), so the stack had no room for the resistor's drop and the current stopped rising at 0.3 V (9% of fine range at tt and 6% at ss, from a DC sweep with the ring's frequency fitted against bias current). The tuning device now drains into its own PMOS diode, and two mirrors bring the current to vbp.
 - The resistor-made tuning current was rejected once for its small fine range at ss (an earlier note above). Sized at 40 kΩ with the fixed current unchanged, it gives 22.3% of fine range at ss and 14.1% least overlap, against 17.9% and 10.1% for the throttled copy.
-- With the new tuning path alone, K_s at ss read 0.598 against 0.596 before. The reference current itself rose 0.54 of a relative supply step at tt (0.66 at ss), because Nref_p1's drain moves with vdd while its diode's does not. A PMOS cascode on Nref_p1, gated from pg, brings that to 0.22 to 0.25 and K_s to 0.05, 0.37 and −0.19 at tt, ss and ff.
-- A second cascode on Nref_n2, gated from g1, took the reference to 0.07 to 0.10 of the supply step, but the ring bench's operating point then failed at tt with vctrl at 0.5 V, and at 0.43 V in a sweep of nearby points, since ngspice's gmin and source stepping found no path. Small changes anywhere in the block moved the failure about. With the p cascode alone no point failed in 30 checked over the three corners and vctrl from 0.15 to 0.5 V, nor with either resistor moved 2%.
-- The cascodes removed part of Nref_n2's drain-induced current, and the reference fell from 4.0 to 3.1 µA at tt with both. With the p cascode alone Rref went from 14.5 to 13.5 kΩ to bring it back to 3.9 µA (4.4 at ss, 3.9 at ff).
+- With the new tuning path alone, K_s at ss read 0.598 against 0.596 before. The reference current rose 0.54 of a relative supply step at tt (0.66 at ss), because Nref_p1's drain moves with vdd while its diode's does not. A PMOS cascode on Nref_p1, gated from pg, brought that to 0.22 to 0.25 and K_s to 0.05, 0.37 to 0.48 and −0.19 at tt, ss and ff, but the pump deck's DC sweeps then found no operating point at 4 of 8 vctrl values at ff, and with other sizes at 0.15 V at tt. A second cascode on Nref_n2, gated from g1, made the ring bench's own operating point fail at tt with vctrl at 0.43 and 0.5 V. Small changes anywhere in the block moved these failures about, and without the cascodes none failed. The reference is as it was.
+- The supply sensitivity is cut outside the reference's loop instead. Every copy into vbp or vtn sits under a slvt cascode gated from its own mirror's diode, which takes the ring's bias current from 0.45, 0.53 and 0.44 of a relative supply step to 0.27 to 0.31, 0.37 to 0.40 and 0.24 to 0.28 at tt, ss and ff (DC, vctrl 0.27 to 0.35 V). No operating point failed in 30 pump-deck runs (vctrl 0.15 to 0.5 V at every corner) and 45 ring-bench starts.
+- The cascode under Nfix takes its drain from 0.3 V to 0.12 V and removes the drain-induced part of its current, about 10%. Rref went from 14.5 to 14.2 kΩ and Rtune from 40 to 30 kΩ to keep the band plan and the fine range.
 - The eighths DAC compressed and was too coarse at the bottom. Code 7 gave 5.1 to 6.9 times code 0 instead of 8, because its legs sank from vbp_cp, which fell from 0.39 V to 0.17 V at ss as the current rose, and codes 0 and 1 were a factor 2 apart. The DAC is now geometric, each icp bit switching one mirror ratio, and the last mirror sources into vbn_cp.
-- Geometric ratios of exactly 5/4, 8/5 and 5/2 gave 4.2 to 4.6 times from code 0 to code 7 instead of 5.0, because each mirror loses 3 to 5% as its drains move with the current, and a 1-fin switch in the pump diode dropped 0.1 V at ss. The ratios are 5/4, 20/12 and 8/3 with a 2-fin switch, which gives 4.5 to 5.0 times in steps of 1.21 to 1.30. The law at ss still falls 9% short of tt's at code 7.
+- Geometric ratios of exactly 5/4, 8/5 and 5/2 gave 4.2 to 4.6 times from code 0 to code 7 instead of 5.0, because each mirror loses 3 to 5% as its drains move with the current. The switches made it worse at ss, where a 1-fin switch in the pump diode dropped 0.1 V and the 2-fin lvt switch in the first mirror 0.12 V. The ratios are now 5/4, 20/12 and 8/3, with 4-fin slvt switches that drop under 50 mV.
 - The preset at 0.33 V sat where the old curve was flattest. With the straighter curve the ring's slope is steadiest near 0.28 V at every corner, so Rbot is now 2.9 kΩ (0.282, 0.274 and 0.294 V at tt, ss and ff).
 
 Detector and pump
