@@ -39,9 +39,9 @@ Oscillator and bias
 - K_v was a ±30 mV secant about a point drawn on a straight line between the band's two ends, and vctrl_4g one step along it. The tuning curve is far from straight (at tt it rises 5.2 GHz/V up to 0.29 V and 2.2 GHz/V from there to 0.36 V), so K_v read 2.8, 1.1 and 2.4 GHz/V at tt, ss and ff where the slope at 4 GHz is 6.6, 2.5 and 8.1 GHz/V, and the vctrl_4g given at tt (0.277 V) runs at 4.22 GHz. The bench now measures the band's tuning curve, runs at the 4 GHz point read off it, steps once along the curve's slope, and takes K_v from points 10 mV either side.
 - With two overlapping periods as the settling test, one job (band 28 at 0.15 V, tt) passed 0.13% slow while the ring was still settling after its band switch. The test now needs three periods to agree.
 - A band suffix built with ``set`` lost its leading zero, because ``set`` stores 07 as the number 7. The suffix is set with its underscore (_07), which stays a string.
-- The throttled copy of the reference bent the tuning curve hard. In the 4 GHz band at tt the ring rose 5.2 GHz/V below 0.29 V and 0.6 GHz/V near 0.5 V, about nine times apart, because the throttle (Ntune) runs into the capping leg above 0.3 V. The band search, run at the 0.33 V preset, left the loop on the flat part, where K_v fell from 2.2 to 1.0 GHz/V across one band step at tt (1.4 to 0.7 at ss). The tuning current is now vctrl, less a threshold, over 40 kΩ, and the ring's slope along the whole fine range varies 1.4 times at tt and ff and 1.5 times at ss.
+- The throttled copy of the reference bent the tuning curve hard. In the 4 GHz band at tt the ring rose 5.2 GHz/V below 0.29 V and 0.6 GHz/V near 0.5 V, about nine times apart, because the throttle (Ntune) runs into the capping leg above 0.3 V. The band search, run at the 0.33 V preset, left the loop on the flat part, where K_v fell from 2.2 to 1.0 GHz/V across one band step at tt (1.4 to 0.7 at ss). The tuning current is now vctrl, less a threshold, over 30 kΩ, and the ring's slope along the whole fine range varies 1.4 times at tt and 1.5 times at ss and ff.
 - A 50 kΩ resistor under the throttle, with the capping leg kept, did not straighten the curve. The leg's gate sits at g1 (0.31 V), so the stack had no room for the resistor's drop and the current stopped rising at 0.3 V (9% of fine range at tt and 6% at ss, from a DC sweep with the ring's frequency fitted against bias current). The tuning device now drains into its own PMOS diode, and two mirrors bring the current to vbp.
-- The resistor-made tuning current was rejected once for its small fine range at ss (an earlier note above). Sized at 40 kΩ with the fixed current unchanged, it gives 22.3% of fine range at ss and 14.1% least overlap, against 17.9% and 10.1% for the throttled copy.
+- The resistor-made tuning current was rejected once for its small fine range at ss (an earlier note above). Sized for ss, it gives 23.2% of fine range there and 14.9% least overlap, against 17.9% and 10.1% for the throttled copy.
 - With the new tuning path alone, K_s at ss read 0.598 against 0.596 before. The reference current rose 0.54 of a relative supply step at tt (0.66 at ss), because Nref_p1's drain moves with vdd while its diode's does not. A PMOS cascode on Nref_p1, gated from pg, brought that to 0.22 to 0.25 and K_s to 0.05, 0.37 to 0.48 and −0.19 at tt, ss and ff, but the pump deck's DC sweeps then found no operating point at 4 of 8 vctrl values at ff, and with other sizes at 0.15 V at tt. A second cascode on Nref_n2, gated from g1, made the ring bench's own operating point fail at tt with vctrl at 0.43 and 0.5 V. Small changes anywhere in the block moved these failures about, and without the cascodes none failed. The reference is as it was.
 - The supply sensitivity is cut outside the reference's loop instead. Every copy into vbp or vtn sits under a slvt cascode gated from its own mirror's diode, which takes the ring's bias current from 0.45, 0.53 and 0.44 of a relative supply step to 0.27 to 0.31, 0.37 to 0.40 and 0.24 to 0.28 at tt, ss and ff (DC, vctrl 0.27 to 0.35 V). No operating point failed in 30 pump-deck runs (vctrl 0.15 to 0.5 V at every corner) and 45 ring-bench starts.
 - The cascode under Nfix takes its drain from 0.3 V to 0.12 V and removes the drain-induced part of its current, about 10%. Rref went from 14.5 to 14.2 kΩ and Rtune from 40 to 30 kΩ to keep the band plan and the fine range.
