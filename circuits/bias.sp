@@ -25,11 +25,11 @@ Noff_pg pg en vdd vdd pmos_lvt l=20n nfin=1 asej={1*0.9e-15} adej={1*0.9e-15} ps
 Nfix fx g1 vss vss nmos_lvt l=40n nfin=3 asej={3*0.9e-15} adej={3*0.9e-15} psej={3*66n} pdej={3*66n} ; 1.5 units set the slow end of the fine range
 Nfix_c vbp g1 fx vss nmos_slvt l=20n nfin=6 asej={6*0.9e-15} adej={6*0.9e-15} psej={6*66n} pdej={6*66n} ; slvt leaves Nfix 0.11 V at ff
 * The tuning current is vctrl, less a threshold, over Rtune, which keeps K_v steady along
-* vctrl. Ntune drains into its own diode because vbp (0.26 V at ss) leaves no room for the
+* vctrl. Ntune drains into its own diode because vbp (0.25 V at ss) leaves no room for the
 * resistor's drop, and two mirrors bring the current back to vbp.
 Ntune vtp vctrl st vss nmos_slvt l=40n nfin=4 asej={4*0.9e-15} adej={4*0.9e-15} psej={4*66n} pdej={4*66n} ; slvt conducts from vctrl = 0.15 V
 Rtune st xv {30k*res_scale} ; 23% of fine range at ss
-Ntune_en xv en vss vss nmos_lvt l=20n nfin=4 asej={4*0.9e-15} adej={4*0.9e-15} psej={4*66n} pdej={4*66n} ; 10 mV at full tune current, small beside Rtune
+Ntune_en xv en vss vss nmos_lvt l=20n nfin=4 asej={4*0.9e-15} adej={4*0.9e-15} psej={4*66n} pdej={4*66n} ; 12 mV at full tune current, small beside Rtune
 Ntune_pd vtp vtp vdd vdd pmos_lvt l=40n nfin=4 asej={4*0.9e-15} adej={4*0.9e-15} psej={4*66n} pdej={4*66n} ; unit diode
 Ntune_po ty vtp vdd vdd pmos_lvt l=40n nfin=4 asej={4*0.9e-15} adej={4*0.9e-15} psej={4*66n} pdej={4*66n} ; 1:1
 Ntune_pc vtn vtp ty vdd pmos_slvt l=20n nfin=8 asej={8*0.9e-15} adej={8*0.9e-15} psej={8*66n} pdej={8*66n} ; cascode
@@ -59,7 +59,7 @@ Nleg2 c2 g1 vss vss nmos_lvt l=40n nfin=5 asej={5*0.9e-15} adej={5*0.9e-15} psej
 Nsel2 vpd icp2 c2 vss nmos_slvt l=20n nfin=4 asej={4*0.9e-15} adej={4*0.9e-15} psej={4*66n} pdej={4*66n} ; slvt, under 50 mV at 10 uA where 2 lvt fins dropped 0.12 V at ss
 Npd vpd vpd vdd vdd pmos_lvt l=40n nfin=12 asej={12*0.9e-15} adej={12*0.9e-15} psej={12*66n} pdej={12*66n} ; diode with icp1 set
 Npd1 c1 vpd vdd vdd pmos_lvt l=40n nfin=8 asej={8*0.9e-15} adej={8*0.9e-15} psej={8*66n} pdej={8*66n} ; joins the diode with icp1 clear, 20/12 in all
-Nsel1 c1 icp1 vpd vdd pmos_slvt l=20n nfin=4 asej={4*0.9e-15} adej={4*0.9e-15} psej={4*66n} pdej={4*66n} ; slvt, under 30 mV at 0.43 V
+Nsel1 c1 icp1 vpd vdd pmos_slvt l=20n nfin=4 asej={4*0.9e-15} adej={4*0.9e-15} psej={4*66n} pdej={4*66n} ; slvt, under 30 mV with vpd near 0.43 V
 Npo vbn_cp vpd vdd vdd pmos_lvt l=40n nfin=17 asej={17*0.9e-15} adej={17*0.9e-15} psej={17*66n} pdej={17*66n} ; 4.7 uA at code 0 and 23 uA at code 7 at tt
 Ncp_n vbn_cp vbn_cp vss vss nmos_lvt l=40n nfin=4 asej={4*0.9e-15} adej={4*0.9e-15} psej={4*66n} pdej={4*66n} ; replica of the pump's n source
 Ncp_n0 c0 vbn_cp vss vss nmos_lvt l=40n nfin=1 asej={1*0.9e-15} adej={1*0.9e-15} psej={1*66n} pdej={1*66n} ; joins the diode with icp0 clear, 5/4 in all
