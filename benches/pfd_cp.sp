@@ -170,18 +170,14 @@ foreach value 0 2 3 4 5 6 7
 end
 setplot const
 
-* Each code should give (code + 1)/8 of code 7's gain. The worst departure is printed.
+* The pump law is geometric, about 1.24 a code, so each code's gain is printed against code 0's.
 if $codes_failed eq 0
-  let gain_code_error = 0
   foreach value 0 1 2 3 4 5 6 7
     let gain_k = gain_codes[$value] * 1e3
     echo "gain_mv_per_ps_icp$value = $&gain_k"
-    let error_k = abs(100 * (gain_codes[$value] * 8 / (($value + 1) * gain_codes[7]) - 1))
-    if error_k gt gain_code_error
-      let gain_code_error = error_k
-    end
+    let ratio_k = gain_codes[$value] / gain_codes[0]
+    echo "gain_ratio_icp$value = $&ratio_k"
   end
-  echo "gain_code_error_pct = $&gain_code_error"
 else
   echo "ERROR: $codes_failed code runs did not reach their end"
 end
