@@ -12,7 +12,8 @@ module gibrax_band_search #(
   output logic [4:0]         band,
   output logic               done,
   output logic               fail,
-  output logic signed [11:0] error       // of the band chosen, counted over 64 cycles
+  output logic signed [11:0] error,      // of the band chosen, counted over 64 cycles
+  output logic signed [17:0] error_fine  // the same, Q.6
 );
 
   typedef enum logic [2:0] {IDLE, SETTLING, MEASURING, DECIDING, NEIGHBOUR, CHOOSING} phase_t;
@@ -24,8 +25,10 @@ module gibrax_band_search #(
   logic               meter_long;
   logic               meter_done;
   logic signed [11:0] meter_error;
+  logic signed [17:0] meter_fine;
   logic [4:0]         first_band;
   logic signed [11:0] first_error;
+  logic signed [17:0] first_fine;
   logic               fast;
   logic [4:0]         kept;
 
@@ -34,8 +37,9 @@ module gibrax_band_search #(
     .start     (meter_start),
     .length    ({1'b0, meter_long}),
     .slip, .div_count,
-    .done      (meter_done),
-    .error     (meter_error)
+    .done       (meter_done),
+    .error      (meter_error),
+    .error_fine (meter_fine)
   );
 
   function automatic logic [11:0] magnitude(input logic signed [11:0] value);
@@ -56,9 +60,11 @@ module gibrax_band_search #(
       meter_long  <= 1'b0;
       first_band  <= '0;
       first_error <= '0;
+      first_fine  <= '0;
       done        <= 1'b0;
       fail        <= 1'b0;
       error       <= '0;
+      error_fine  <= '0;
     end else begin
       meter_start <= 1'b0;
       done        <= 1'b0;
@@ -99,6 +105,7 @@ module gibrax_band_search #(
           end else begin
             first_band  <= band;
             first_error <= meter_error;
+            first_fine  <= meter_fine;
             phase       <= NEIGHBOUR;
             // the search ends between kept and kept + 1, one of which was just measured
             if (fast && band != 5'd31) begin
@@ -119,12 +126,14 @@ module gibrax_band_search #(
 
         CHOOSING: begin
           if (bit_index == 3'd7 && magnitude(meter_error) < magnitude(first_error)) begin
-            error <= meter_error;
-            fail  <= (band == 5'd0 || band == 5'd31) && magnitude(meter_error) > REACH;
+            error      <= meter_error;
+            error_fine <= meter_fine;
+            fail       <= (band == 5'd0 || band == 5'd31) && magnitude(meter_error) > REACH;
           end else begin
-            band  <= first_band;
-            error <= first_error;
-            fail  <= (first_band == 5'd0 || first_band == 5'd31) && magnitude(first_error) > REACH;
+            band       <= first_band;
+            error      <= first_error;
+            error_fine <= first_fine;
+            fail       <= (first_band == 5'd0 || first_band == 5'd31) && magnitude(first_error) > REACH;
           end
           done  <= 1'b1;
           phase <= IDLE;

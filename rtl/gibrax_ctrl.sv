@@ -123,6 +123,7 @@ module gibrax_ctrl (
   logic        band_start, band_abort, band_done, band_fail;
   logic [4:0]  band_found;
   logic signed [11:0] band_error;
+  logic signed [17:0] band_error_fine;
   logic        track_known;
   logic        track_start, track_abort, track_fup, track_fdn, track_done, track_timeout;
   logic [2:0]  track_icp;
@@ -138,11 +139,13 @@ module gibrax_ctrl (
   gibrax_band_search band_search (
     .clk(clk_ref), .rst_n(ref_rst_n),
     .start(band_start), .abort(band_abort), .slip, .div_count,
-    .band(band_found), .done(band_done), .fail(band_fail), .error(band_error));
+    .band(band_found), .done(band_done), .fail(band_fail), .error(band_error),
+    .error_fine(band_error_fine));
 
   gibrax_track track (
     .clk(clk_ref), .rst_n(ref_rst_n),
     .start(track_start), .abort(track_abort), .known(track_known), .known_error(band_error),
+    .known_fine(band_error_fine),
     .slip, .div_count, .gain_target, .icp_hold(icp_manual), .icp_held(icp_set),
     .fup(track_fup), .fdn(track_fdn), .icp(track_icp),
     .done(track_done), .timeout(track_timeout),

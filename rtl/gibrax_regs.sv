@@ -59,7 +59,7 @@ module gibrax_regs (
       trim_set    <= 7'd64;
       icp_set     <= 3'd0;
       tau_set     <= 9'd32;
-      gain_target <= 9'd49;
+      gain_target <= 9'd43;
       start_state <= 3'd0;
       restart     <= 1'b0;
     end else begin

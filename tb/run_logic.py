@@ -173,7 +173,8 @@ def lint_and_synthesis():
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--params", help="folder with tt.txt, ss.txt and ff.txt")
-    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--jobs", type=int, default=int(os.environ.get("LOGIC_JOBS", "2")),
+                        help="simulations at once (default 2, or LOGIC_JOBS)")
     options = parser.parse_args()
 
     build = subprocess.run(["make", "-s", "logic"], cwd=ROOT)
