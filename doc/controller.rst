@@ -29,7 +29,7 @@ Structure
    * - gibrax_lock_detect
      - Lock qualification and loss of lock
    * - gibrax_freq_meter
-     - Ring cycles over 32, 64 or 128 reference cycles, in counts per 128 cycles
+     - Ring cycles over 32, 64 or 128 reference cycles, in counts per 128 cycles, and a mean-phase estimate in 64ths of a count
    * - gibrax_ring_count
      - Johnson state to ring cycles gained per reference cycle, div count from Gray
    * - gibrax_div_count, gibrax_lor
@@ -86,16 +86,21 @@ Ports
 Normal operation
 ----------------
 
-A count is the number of ring cycles over 128 reference cycles less 2048, so one count is 0.05% of frequency. q is sampled on every reference edge and a Johnson sample is wrong by at most one ring cycle, so a count over 128 cycles is good to one. Where the ring is more than a quarter off sixteen times the reference the div count takes over, because the Johnson difference aliases beyond eight ring cycles a reference cycle.
+A count is the number of ring cycles over 128 reference cycles less 2048, so one count is 0.05% of frequency. q is sampled on every reference edge and a Johnson sample is wrong by at most one ring cycle, so a count over 128 cycles is good to one. Where the ring is more than a quarter off sixteen times the reference the div count takes over, because the Johnson difference aliases beyond eight ring cycles a reference cycle. The meter also sums the running phase over each half of the count. The second half less the first gives the frequency to about half a count over 64 cycles once the error is three counts or more, since the phase then slips through several ring cycles and the sampling errors average out. Pump gains are rated from this estimate, and decisions are taken on the plain count.
 
 - RESET holds align and preset for 16 cycles after reset is released, so div16 is cleared whatever state it powered up in.
 - BAND tries bits 4 to 0 with 32-cycle counts and keeps a bit when the ring is fast. The last trial and its neighbour are counted over 64 cycles and the nearer band is kept, with its count passed to TRACK.
-- TRACK starts at icp 7. Until a move has changed the count by 16, moves go one way (24, 48 and 96 steps from a small error, three quarters of the error otherwise), and the gain is the total change over the total steps. Whole Newton moves follow until the error is within 8. icp is then the code whose gain, taken as (icp + 1)/8 of the gain at 7, is nearest GAIN_TARGET, and Newton moves at that icp with 128-cycle counts end TRACK within 2 counts (0.1%). S_c/K_i is 0.39 times 64 over the gain, and the vote wait is three times that.
+- TRACK starts at icp 7 with the band search's last count. Until a move has changed the count by 16, moves go away from zero (16, 32, 64 and 128 steps, or three quarters of the way back from an error of 96 or more), each followed by a 64-cycle count, and the gain at icp 7 is the total change over the total steps.
+- icp is then the lowest code whose gain, scaled from icp 7 by 1.25 a code, reaches GAIN_TARGET/√1.25, which is the code nearest the target on a log scale. The bias block's mirrors make each code about 1.25 times the one below, and its schematic runs put codes 0 to 6 within 6.5% of that law, relative to code 7, at every corner. A pick is therefore at most one code off.
+- One move at the chosen code, to 12 counts from zero on the same side, measures that code's own gain over a 64-cycle count. An error under 28 counts is crossed instead, and the move is at least 24 counts. A gain outside 0.816 to 1.225 of GAIN_TARGET (a band of 1.5) sends TRACK to the neighbouring code toward the band, whose gain is measured the same way once, and the code nearer the target is kept.
+- Newton moves at the kept code with 128-cycle counts end TRACK within 2 counts (0.1%). S_c/K_i is 0.39 times 64 over the measured gain, and the vote wait is three times that.
 - ALIGN pulses align and releases it on a reference edge. After restart the replaced edge is within about one and a half output periods of the reference. The side of the first window's vote gives the direction, and steps set the ring off by 2.5 counts in that direction after the residual TRACK measured, so the drift carries the ring onto the reference whatever the residual's sign. Injection starts on the falling edge after the sign is seen to change with valid high, since each window of delay lets the ring drift further past.
 - INJECT switches inj_en and pen on, takes back ALIGN's steps and waits the longer of 128 cycles and three S_c/K_i.
 - TRIM votes over 16 cycles at code 64, then steps 24, 16, 10, 6, 4 and 2 codes toward the balance. Each step is smaller than the sum of those after it, so a vote spoiled by the unsettled end of a large step is made good later, and each wait (1.25, 1.5, 1.75, 2.5, 2.25 and 3.75 S_c/K_i) leaves a remainder that fits that redundancy.
 - The half-step test steps one code toward the balance and times the detector's change of sign. A quick change puts the balance near the first code and a slow one near the second. In between, the loop settles for 4 S_c/K_i, steps back, and the code whose change came later is the nearer, since the two steps are mirror images of one linear response. If no change comes within 3 S_c/K_i the search walks one code on, at most twice.
 - LOCKED qualifies lock over 64 cycles: valid in every cycle, no count more than one off, and early on the expected side in at least half of them where the half-step test has put the balance far enough from the code for that side to hold. Lock is dropped after four cycles without valid or a count two off, and the sequence goes back to TRACK with the band kept.
+
+GAIN_TARGET resets to 43, a K_i of 0.0105, which is the geometric centre of the band from 0.0086 to 0.0129. The top of that band is the tracking loop's limit of 2 MHz at 300 MHz in with S_c at its lowest, 0.34. The model bench's ring and pump runs at tt, ss and ff (2026-12-20) put one code inside the band for every band the search can land in at every corner and reference. The band's ends bind at ss and 300 MHz, which needs code 7 (K_i 0.0099 to 0.0112), and at ff and 200 MHz, which needs code 0 (0.0117 to 0.0119).
 
 Special cases
 -------------
@@ -107,7 +112,7 @@ Special cases
 Cycle budget
 ------------
 
-Lock from reset must fit 10 µs at 200 MHz in, under 2000 reference cycles. TRIM and INJECT scale with S_c/K_i, which is 34 to 38 cycles at 200 MHz in the bench's sets. The last column is the longest seen in the logic bench's lock and align cases (model, hand-written parameter sets, 2026-12-20).
+Lock from reset must fit 10 µs at 200 MHz in, under 2000 reference cycles. TRIM and INJECT scale with S_c/K_i, which is 32 to 35 cycles at 200 MHz in the bench's sets. The last column is the longest seen in the logic bench's lock and align cases at 200 MHz (model, parameter sets ``models/params/tt.txt`` and ``ff.txt``, 2026-12-20).
 
 .. list-table::
    :header-rows: 1
@@ -126,31 +131,31 @@ Lock from reset must fit 10 µs at 200 MHz in, under 2000 reference cycles. TRIM
      - 312
      - 312
    * - TRACK
-     - Set by its loop; the only hard bound is the 2048-cycle timeout
+     - A 16-step move at icp 7 and a 64-cycle count, the measuring move at the chosen code and a 64-cycle count, the last move and a 128-cycle count, with three divisions. A retry adds a move and a 64-cycle count, and a last move that misses adds a 128-cycle count. The only hard bound is the 2048-cycle timeout.
      - 2048
-     - 410
+     - 536 (with a retry)
    * - ALIGN
      - Restart, steps and drift; 256 cycles a restart
      - 265
-     - 227
+     - 85
    * - INJECT
      - Longer of 128 and 3 S_c/K_i
      - 129
      - 129
    * - TRIM
-     - 13 S_c/K_i of waits, seven 16-cycle votes, half-step test up to 4.9 S_c/K_i, and 3 S_c/K_i a walk
-     - 802 (no walk)
-     - 634
+     - 13 S_c/K_i of waits, seven 16-cycle votes, half-step test up to 5.75 S_c/K_i and 23 cycles, and 3 S_c/K_i a walk
+     - 775 (no walk)
+     - 599
    * - Qualify
      - 64 cycles, again on a failed qualification
      - 65
      - 65
    * - Total
      -
-     - 1963 with TRACK and ALIGN as seen
-     - 1549 (7.74 µs)
+     - 1920 with TRACK and ALIGN as seen (9.60 µs)
+     - 1744 (8.72 µs)
 
-TRACK has no proven bound under its timeout, which is a failure path. The total above counts it at the longest seen.
+TRACK has no proven bound under its timeout, which is a failure path. The total above counts it at the longest seen. Without a retry TRACK takes about 340 cycles and one more for each step at the chosen code, where a step moves about 0.7 counts. That came to 475 at most in the lock cases at 200 MHz.
 
 Block models
 ------------
@@ -181,7 +186,7 @@ Each block of ``circuits/`` has a real-number model in ``models/`` with the subc
 Logic bench
 -----------
 
-``make logic`` builds ``build/logic/logic_bench`` (Verilator) and ``build/logic/reset_test`` (Icarus). ``tb/run_logic.py`` builds both, runs the cases below at the tt, ss and ff parameter sets, lints and synthesises the RTL, runs the reset test and prints ``failures`` and ``reset_unknowns``. signoff runs it as bench ``logic``. It takes the fitted sets ``models/params/{tt,ss,ff}.txt`` when all three exist and the hand-written sets ``tests/cases/params_*_like.txt`` until then, and says which it used.
+``make logic`` builds ``build/logic/logic_bench`` (Verilator) and ``build/logic/reset_test`` (Icarus). ``tb/run_logic.py`` builds both, runs the cases below at the tt, ss and ff parameter sets, lints and synthesises the RTL, runs the reset test and prints ``failures`` and ``reset_unknowns``. signoff runs it as bench ``logic``. It takes the fitted sets ``models/params/{tt,ss,ff}.txt`` (or another folder with ``--params``), and a corner without a set counts as a failure. It runs two simulations at once, or ``LOGIC_JOBS``.
 
 One lock from reset can be run alone, as ``build/logic/logic_bench +case=lock +params=FILE +ref_mhz=250``. It prints ``lock_time_us``, ``band``, ``trim``, ``icp``, ``ki_per_cycle`` (from the model at the locked point) and ``vote_wait`` (three S_c/K_i as the controller measured it).
 
@@ -228,7 +233,7 @@ Every run also fails on any model assertion or missing parameter, and a run that
 Results
 -------
 
-From ``signoff sim signoff/gibrax.toml logic`` on 2026-12-20, model, on the hand-written parameter sets (the fitted sets are not there yet). Every check passed but the spread of K_i.
+From ``signoff sim signoff/gibrax.toml logic`` on 2026-12-20, model. The ff set is fitted on the redesigned bias block. The tt set is still the one fitted before it (eighths pump DAC, preset at 0.33 V), because the model bench stops at tt in its trim run, and ss has no set, because it stops in its offset runs. Every lock case locked, and K_i spreads 1.30 times over the two sets.
 
 .. list-table::
    :header-rows: 1
@@ -244,75 +249,51 @@ From ``signoff sim signoff/gibrax.toml logic`` on 2026-12-20, model, on the hand
      - Vote wait
    * - tt
      - 200
-     - 6.85
-     - 18
-     - 66
-     - 3
-     - 0.0126
-     - 102
-   * - tt
-     - 250
-     - 5.36
-     - 11
-     - 66
-     - 4
-     - 0.0122
-     - 90
-   * - tt
-     - 300
-     - 4.57
-     - 6
-     - 66
-     - 5
-     - 0.0118
-     - 96
-   * - ss
-     - 200
-     - 7.74
-     - 10
-     - 66
-     - 7
-     - 0.0078
-     - 108
-   * - ss
-     - 250
-     - 7.76
-     - 5
-     - 66
-     - 7
-     - 0.0061
-     - 180
-   * - ss
-     - 300
-     - 5.84
-     - 1
-     - 66
-     - 7
-     - 0.0076
-     - 168
-   * - ff
-     - 200
-     - 6.43
-     - 31
-     - 66
-     - 2
-     - 0.0127
-     - 96
-   * - ff
-     - 250
-     - 5.33
+     - 8.45
      - 20
-     - 66
-     - 3
-     - 0.0133
-     - 90
+     - 63
+     - 4
+     - 0.0116
+     - 96
+   * - tt
+     - 250
+     - 6.79
+     - 13
+     - 63
+     - 6
+     - 0.0119
+     - 96
+   * - tt
+     - 300
+     - 5.90
+     - 7
+     - 63
+     - 7
+     - 0.0112
+     - 108
+   * - ff
+     - 200
+     - 7.65
+     - 31
+     - 58
+     - 0
+     - 0.0117
+     - 102
+   * - ff
+     - 250
+     - 6.28
+     - 21
+     - 58
+     - 1
+     - 0.0109
+     - 102
    * - ff
      - 300
-     - 4.54
+     - 5.48
      - 13
-     - 66
-     - 4
-     - 0.0137
-     - 90
+     - 58
+     - 1
+     - 0.0091
+     - 126
 
-K_i spreads 2.25 times (ss at 250 MHz against ff at 300 MHz), against 1.5. At ss the pump is at its top code and still short: in band 5 K_v is 1.08 GHz/V, and 25 µA into 4.8 pF gives K_i of 0.0061 against 0.012.
+Four checks failed. Three are the illegal-start cases at ff and 250 MHz, where the search keeps band 21 and the bench expects 20. At the preset level the two bands are 21.6 and −21.8 counts from the target, a difference that a 64-cycle count cannot resolve, and the lock case, which accepts a neighbouring band, passes with band 21. The fourth is the missing ss set.

@@ -94,13 +94,13 @@ Controller registers
      - 7:0
      - R
      - 64
-     - Frequency change of one pump step at the icp in use, in 64ths of a count per 128 reference cycles
+     - Frequency change of one pump step, measured at the icp in use, in 64ths of a count per 128 reference cycles (K_i times 4096)
    * - 0x7
      - GAIN_TARGET
      - 7:0
      - R/W
-     - 49
-     - GAIN that TRACK aims at when it picks icp (49 is K_i of 0.012)
+     - 43
+     - GAIN that TRACK aims at when it picks icp (43 is K_i of 0.0105). A measured GAIN outside 0.816 to 1.225 of it sends TRACK to the neighbouring code once.
    * - 0x8
      - RESIDUAL
      - 7:0
