@@ -112,7 +112,7 @@ Special cases
 Cycle budget
 ------------
 
-Lock from reset must fit 10 µs at 200 MHz in, under 2000 reference cycles. TRIM and INJECT scale with S_c/K_i, which is 32 to 35 cycles at 200 MHz in the bench's sets. The last column is the longest seen in the logic bench's lock and align cases at 200 MHz (model, parameter sets ``models/params/tt.txt`` and ``ff.txt``, 2026-12-20).
+Lock from reset must fit 10 µs at 200 MHz in, under 2000 reference cycles. TRIM and INJECT scale with S_c/K_i, which is 33 and 34 cycles at 200 MHz in the bench's sets. The last column is the longest seen in the logic bench's lock and align cases at 200 MHz (model, parameter sets ``models/params/tt.txt`` and ``ff.txt``, 2026-12-20).
 
 .. list-table::
    :header-rows: 1
