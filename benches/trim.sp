@@ -12,6 +12,10 @@ Nn y a vss vss nmos_lvt l=20n nfin=n asej={n*0.9e-15} adej={n*0.9e-15} psej={n*6
 Np y a vdd vdd pmos_lvt l=20n nfin=p asej={p*0.9e-15} adej={p*0.9e-15} psej={p*66n} pdej={p*66n}
 .ends bench_inv
 
+* SOLVER
+* The sparse solver found no operating point at code 24 at tt with the bias block in the deck.
+.option klu
+
 * SUPPLY AND REFERENCE
 Vdd vdd 0 {vdd}
 * ref_in rests low before each measured rising edge, as it does for 2 ns in the loop, so the
