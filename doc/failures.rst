@@ -131,6 +131,7 @@ Controller
 - TRACK took every code's gain as (icp + 1)/8 of the gain at icp 7, the law of the first pump DAC. With the geometric DAC that pick spread K_i 1.63 times over the corners and references (0.0089 at tt and 250 MHz with icp 2, 0.0145 at ff and 200 MHz with icp 1), against the 1.5 that the tracking loop allows. The pick now scales by 1.25 a code, and the chosen code's gain is measured before tau is set from it (1.28 times on the same runs).
 - Measuring the chosen code's gain over its whole move to zero left the error 3 counts off whenever the scaled gain was about 4% wrong, and one more 128-cycle count followed (593 cycles in TRACK at tt and 300 MHz, against 425 now). The measuring move now stops 12 counts short of zero and is counted over 64 cycles with the mean-phase estimate, so the last move starts from a measured gain and ends within 2 counts.
 - A measuring move that started 2 counts from zero and crossed it to 12 beyond changed the count by 10, under the 16 that rate a gain, so TRACK spent a further move and count at the neighbouring code (691 cycles in TRACK and 10.46 µs to lock at ss and 200 MHz, with code 5's pump current raised 25% to force the retry). A move that crosses zero now goes at least 24 counts (558 cycles and 9.81 µs).
+- The illegal-start case of the logic bench asked for exactly the nearest band, while the lock case accepts a neighbour. On the ff set at 250 MHz bands 20 and 21 sit 21.6 and 21.8 counts either side of the target at the preset, which a 64-cycle count cannot tell apart, so the case failed on a tie three times. It now takes the lock case's rule.
 
 Injection mux
 -------------
