@@ -20,6 +20,7 @@ Reference path
 - The kick also sped p3 and n3 at the very edge that is injected, so the ring's pair read 4.2 ps apart there. Without it the ring's pair crosses 5.8 ps apart on the top, as in the shaper bench, and the shaper was matched to that.
 - The shaper's skew depends on how stiff its bias is. On a tap of 400 fF it crossed 2 ps wider than on the ring's own lines, where its edge kicks its bias as a ring stage's edge does. The tap's MOS capacitors bring it to the ring line's gate capacitance, so both see the same kick and the skew match holds with the tap.
 - A shaper bench whose load mux held its ring inputs static read the shaper's skew 0.5 ps wider than one that switches them with the reference, as p3 and n3 switch in lock. The bench switches them from a second reference path, and that path and the load mux run from a bias block of their own, so that their edges do not disturb the ring being measured.
+- Once the trim bench carried the bias block for its shaper, ngspice's sparse solver found no operating point at code 24 at tt (gmin and source stepping both failed), and the bench gave no figures. KLU converges at every code and corner, with the same figures, so the trim bench uses KLU as the ring bench does.
 
 Select generator
 ----------------
