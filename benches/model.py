@@ -20,7 +20,8 @@ from model.figures import (REFERENCES, SIGN_OFF_REFERENCE, STEP_WINDOW, locked_b
 from model.figures import coupling as least_coupling  # noqa: E402
 from model.fit import Printed, inject_parameters, pump_parameters, ring_basics, ring_tables, trim_parameters  # noqa: E402
 from model.loop import RATIO, ModelError  # noqa: E402
-from model.offset import loop_offsets, read_window, reference_latencies, ring_pair  # noqa: E402
+from model.offset import (loop_offsets, range_ends, read_window, reference_latencies, ring_pair,  # noqa: E402
+                          window_edge)
 from model.params import read_parameters, write_parameters  # noqa: E402
 from model.ring import model_vctrl  # noqa: E402
 
@@ -37,16 +38,15 @@ ABORT = re.compile(r"^\s*Error|timestep too small|simulation\(s\) aborted", re.I
 OUTPUT_PERIOD = 1 / (RATIO * SIGN_OFF_REFERENCE)
 
 # offset runs
-PAIR_DELAY = 100e-12
-LATENCY_EDGE = 300e-12           # reference edge of the latency run, after a rest from the operating point
-LATENCY_WINDOW = (250e-12, 650e-12)
-LATENCY_STOP = 700e-12
-EARLIEST_EDGE = 200e-12          # earliest reference edge of the offset run
-OFFSET_SPREAD = 3e-12            # the two windows sit this far either side of the guessed balance
-WINDOW_GAP = 4                   # output periods between the two windows (the reference runs at 1 GHz)
-SETTLE = 200e-12                 # after a window closes, before vctrl, early and valid are read
-WAVES = ["v(ref_in)", "v(ref_inj)", "v(ref_injb)", "v(ref_pfd_s)", "v(p3)", "v(n3)", "v(vctrl)", "v(upb)", "v(dn)",
-         "v(xdet.ring_req)", "v(xdet.ref_req)", "v(early)", "v(valid)"]
+WINDOW_EDGE = 2.85               # output periods from the start to the rising ring edge in div16's window
+LATENCY = 125e-12                # first guess of ref_in to the mux's reference crossing
+OFFSET_SPREAD = 3e-12            # the two offset runs sit this far either side of the guessed balance
+RANGE_REFERENCE = max(REFERENCES)  # the range runs are made at 4.8 GHz, where T/8 is shortest
+RANGE_SLACK = 1e-12              # how far inside T/8 a range run may land
+SETTLE = 200e-12                 # after a quarter period past the ring edge, before vctrl, early and valid are read
+WAVES = ["v(ref_in)", "v(ref_inj)", "v(ref_injb)", "v(ref_pfd_s)", "v(p3)", "v(n3)", "v(win)", "v(vctrl)", "v(upb)",
+         "v(dn)", "v(xpfd.open)", "v(xpfd.up_setb)", "v(xpfd.dn_setb)", "v(xdet.ring_req)", "v(xdet.ref_req)",
+         "v(early)", "v(valid)"]
 
 
 CPU_SECONDS = {}                 # child CPU time of each run
@@ -146,41 +146,60 @@ def bits(prefix, value, width):
 
 # OFFSET RUNS
 
+def window_runs(place, tag, band, vctrl, icp, period, errors):
+    """div16's window on the ring, with the reference placed for each error about the balance guess.
+
+    A latency run with the reference near the window gives the ring edge in the window, the
+    reference's latencies, the guess and the ring's period before the window. The injection
+    reaches p3 only after the window's ring edge, which therefore stays where it is whatever
+    the reference does.
+    """
+    common = {"vctrl_hold": vctrl, **bits("band_bit", band, 5), **bits("icp_bit", icp, 3)}
+    expected = WINDOW_EDGE * period
+    stop = expected + period + SETTLE
+
+    def run(folder, rise):
+        run_deck(place, "offset", {**common, "ref_rise": rise, "stop": stop}, folder)
+        return read_wrdata(folder / "offset.txt", WAVES)
+
+    rise = expected - LATENCY
+    wave = run(place.folder / f"{tag}_latency", rise)
+    latencies = reference_latencies(wave, rise, place.vdd)
+    edge = window_edge(wave, place.vdd)
+    earlier = ring_pair(wave)
+    earlier = earlier[earlier < edge]
+    if earlier.size == 0:
+        raise ModelError("no ring edge before the window's")
+    ring_period = edge - earlier[-1]
+    readings = []
+    for index, error in enumerate(errors, start=1):
+        wave = run(place.folder / f"{tag}_{index}", edge - latencies.injection - latencies.balance_guess - error)
+        readings.append(read_window(wave, edge, edge - period / 2, edge + period / 4 + SETTLE, place.vdd))
+    return readings, latencies.balance_guess, ring_period
+
+
 def offset_runs(place, band, vctrl, icp, capacitance, current):
     """Where the PFD balances and sign_det flips, and the PFD's reset pulse, at the loop's codes."""
-    common = {"vctrl_hold": vctrl, **bits("band_bit", band, 5), **bits("icp_bit", icp, 3), "pair_delay": PAIR_DELAY}
-
-    # latency run: one reference edge in a wide window
-    folder = place.folder / "offset_latency"
-    run_deck(place, "offset", {**common, "ref_rise1": LATENCY_EDGE, "ref_rise2": 10e-9,
-                               "open1": LATENCY_WINDOW[0], "close1": LATENCY_WINDOW[1],
-                               "open2": 10e-9, "close2": 10.1e-9, "stop": LATENCY_STOP}, folder)
-    wave = read_wrdata(folder / "offset.txt", WAVES)
-    latencies = reference_latencies(wave, LATENCY_EDGE, place.vdd)
-
-    # two windows either side of the guess, on ring edges a whole number of periods apart
-    errors = [latencies.balance_guess - OFFSET_SPREAD, latencies.balance_guess + OFFSET_SPREAD]
-    edges = ring_pair(wave)
-    first = edges[edges - latencies.injection - errors[0] >= EARLIEST_EDGE]
-    if first.size == 0:
-        raise BenchError("the latency run has no ring edge late enough for the first window")
-    centres = [first[0], first[0] + WINDOW_GAP * OUTPUT_PERIOD]
-    rises = [centre - latencies.injection - error for centre, error in zip(centres, errors)]
-    windows = [(centre - OUTPUT_PERIOD / 4, centre + OUTPUT_PERIOD / 4) for centre in centres]
-    stop = windows[1][1] + SETTLE + 20e-12
-    folder = place.folder / "offset"
-    run_deck(place, "offset", {**common, "ref_rise1": rises[0], "ref_rise2": rises[1],
-                               "open1": windows[0][0], "close1": windows[0][1],
-                               "open2": windows[1][0], "close2": windows[1][1], "stop": stop}, folder)
-    wave = read_wrdata(folder / "offset.txt", WAVES)
-    readings = [read_window(wave, centre, opening, closing, opening - 20e-12, closing + SETTLE, place.vdd)
-                for centre, (opening, closing) in zip(centres, windows)]
+    readings, guess, ring_period = window_runs(place, "offset", band, vctrl, icp, OUTPUT_PERIOD,
+                                               [-OFFSET_SPREAD, OFFSET_SPREAD])
     figures = loop_offsets(readings, current / capacitance)
-    figures["balance_guess_ps"] = latencies.balance_guess * 1e12
+    figures["balance_guess_ps"] = guess * 1e12
+    figures["offset_ring_ghz"] = 1e-9 / ring_period
     for index, reading in enumerate(readings, start=1):
         figures[f"offset_error_{index}_ps"] = reading.error * 1e12
         figures[f"offset_step_{index}_uv"] = reading.step * 1e6
     return figures
+
+
+def range_runs(place, band, vctrl, icp, capacitance, current):
+    """The pump's response and the PFD's close margin with the reference T/8 either side of balance."""
+    period = 1 / (RATIO * RANGE_REFERENCE)
+    readings, _, ring_period = window_runs(place, "range", band, vctrl, icp, period, [-period / 8, period / 8])
+    ends = range_ends(readings, current / capacitance, period / 8 - RANGE_SLACK)
+    return {"pfd_close_margin_4g8_ps": ends["close_margin"] * 1e12, "range_slope_ratio_4g8": ends["slope_ratio"],
+            "range_balance_4g8_ps": ends["balance"] * 1e12, "range_low_4g8_ps": ends["low"] * 1e12,
+            "range_high_4g8_ps": ends["high"] * 1e12, "range_band_4g8": band, "range_icp_4g8": icp,
+            "range_vctrl_4g8_v": vctrl, "range_ring_4g8_ghz": 1e-9 / ring_period}
 
 
 # CONTROLLER
@@ -385,6 +404,22 @@ def main():
         figures["sj_pp_ps"] = jitter["worst"] * 1e12
     else:
         print(f"note: no sj_pp_ps, since it needs K_i at the locked point at {SIGN_OFF_REFERENCE / 1e6:g} MHz")
+
+    # PFD OVER THE RANGE
+    # at the band and icp that TRACK hands over at the fastest reference
+    fast = next(lock for lock in locks if lock.reference == RANGE_REFERENCE)
+    try:
+        if fast.tracked is None:
+            raise ModelError(f"TRACK never handed over to ALIGN at {RANGE_REFERENCE / 1e6:g} MHz")
+        band, icp = fast.tracked["band"], fast.tracked["icp"]
+        vctrl = model_vctrl(parameters, band, RATIO * RANGE_REFERENCE / 1e9)
+        figures.update(range_runs(place, band, vctrl, icp, parameters["cp_cap_pf"] * 1e-12,
+                                  pump_current(parameters, icp)))
+    except (ModelError, MeasurementError) as failure:
+        print(f"note: no pfd_close_margin_4g8_ps, since the range runs gave none: {failure}")
+    except BenchError:
+        print_figures(figures)
+        raise
     print_figures(figures)
 
     # COMMITTED CODES

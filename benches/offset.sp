@@ -1,9 +1,9 @@
-Gibrax loop offset: reference path, fb gate, pfd, cp and sign_det around a driven ring pair
-* The model bench sets the codes (band_bit0..4, icp_bit0..2), vctrl_hold, the pair's start
-* (pair_delay), the reference edges (ref_rise1, ref_rise2), the windows (open1, close1, open2,
-* close2) and stop. The reference runs at 1 GHz, which the trim bench's repeat at code 64 covers.
+Gibrax loop offset: reference path, ring, div16, pfd, cp and sign_det at held codes and vctrl
+* The model bench sets the codes, vctrl_hold, the reference edge (ref_rise) and stop.
 
 .include circuits/ref_shaper.sp
+.include circuits/ring.sp
+.include circuits/div16.sp
 .option rshunt=1e10
 .csparam stop_time={stop}
 
@@ -23,6 +23,9 @@ Vpen pen_src 0 {vdd}
 Rpen pen_src pen 1k
 Rfup 0 fup 1k
 Rfdn 0 fdn 1k
+Ralign 0 align 1k
+Vinj inj_src 0 {vdd}
+Rinj inj_src inj_en 1k
 Vb0 b0_src 0 {band_bit0*vdd}
 Vb1 b1_src 0 {band_bit1*vdd}
 Vb2 b2_src 0 {band_bit2*vdd}
@@ -44,24 +47,9 @@ Rtie_high tie_high_src tie_high 1k
 Rtie_low 0 tie_low 1k
 
 * REFERENCE
-Vref ref_src 0 pwl(0 0 {ref_rise1-15p} 0 {ref_rise1+15p} {vdd} {ref_rise1+485p} {vdd} {ref_rise1+515p} 0
-+ {ref_rise2-15p} 0 {ref_rise2+15p} {vdd})
+* One rising edge, from rest at the operating point.
+Vref ref_src 0 pwl(0 0 {ref_rise-15p} 0 {ref_rise+15p} {vdd})
 Rref ref_src ref_in 50
-
-* WINDOWS
-* div16 gives win and sel from the same retimed window, with about 25 ps edges.
-Vwin win_src 0 pwl(0 0 {open1-12.5p} 0 {open1+12.5p} {vdd} {close1-12.5p} {vdd} {close1+12.5p} 0
-+ {open2-12.5p} 0 {open2+12.5p} {vdd} {close2-12.5p} {vdd} {close2+12.5p} 0)
-Vwinb winb_src 0 pwl(0 {vdd} {open1-12.5p} {vdd} {open1+12.5p} 0 {close1-12.5p} 0 {close1+12.5p} {vdd}
-+ {open2-12.5p} {vdd} {open2+12.5p} 0 {close2-12.5p} 0 {close2+12.5p} {vdd})
-Rwin win_src win 1k
-Rsel win_src sel 1k
-Rwinb winb_src winb 1k
-Rselb winb_src selb 1k
-Cw_win win 0 {0.15f*wire_scale*inject_wire_scale}
-Cw_winb winb 0 {0.15f*wire_scale*inject_wire_scale}
-Cw_sel sel 0 {0.15f*wire_scale*inject_wire_scale}
-Cw_selb selb 0 {0.15f*wire_scale*inject_wire_scale}
 
 * BIAS
 Vhold hold 0 {vctrl_hold}
@@ -83,43 +71,26 @@ Nd_pfd_n 0 ref_pfd_s 0 0 nmos_lvt l=20n nfin=6 asej={6*0.9e-15} adej={6*0.9e-15}
 Nd_pfdb_p vdd ref_pfd_sb vdd vdd pmos_lvt l=20n nfin=10 asej={10*0.9e-15} adej={10*0.9e-15} psej={10*66n} pdej={10*66n} ; as in the top
 Nd_pfdb_n 0 ref_pfd_sb 0 0 nmos_lvt l=20n nfin=8 asej={8*0.9e-15} adej={8*0.9e-15} psej={8*66n} pdej={8*66n} ; as in the top
 
-* RING PAIR
-* Two ring stages with their band banks turn a 4 GHz source pair into p3 and n3 with the
-* ring's own edges. p3 follows pa.
-Vpa pa_src 0 pulse(0 {vdd} {pair_delay} 20p 20p 105p 250p)
-Vna na_src 0 pulse({vdd} 0 {pair_delay} 20p 20p 105p 250p)
-Rpa pa_src pa 1k
-Rna na_src na 1k
-Xstage2 pa na p2 n2 vbn vbp vdd 0 ring_stage
-Xstage3 p2 n2 p3 n3 vbn vbp vdd 0 ring_stage
-Xband_p2 p2 b0 b1 b2 b3 b4 vdd 0 band_bank
-Xband_n2 n2 b0 b1 b2 b3 b4 vdd 0 band_bank
-Xband_p3 p3 b0 b1 b2 b3 b4 vdd 0 band_bank
-Xband_n3 n3 b0 b1 b2 b3 b4 vdd 0 band_bank
+* RING
+* Every ring node starts at a rail, with the travelling edge in stage 1 and p3 high, so that
+* div16's counter clock starts low.
+Xring ref_inj ref_injb sel selb vbn vbp b0 b1 b2 b3 b4 p1 n1 p2 n2 p3 n3 vdd 0 ring
+.ic v(xring.p0)=0 v(xring.n0)={vdd} v(p1)={vdd} v(n1)=0 v(p2)=0 v(n2)={vdd} v(p3)={vdd} v(n3)=0
 
-* MUX AND ITS STAGE
-Xmux p3 n3 ref_inj ref_injb sel selb p0 n0 vbn vbp vdd 0 inj_mux
-Xstage1 n0 p0 p1 n1 vbn vbp vdd 0 ring_stage
-Xband_p0 p0 b0 b1 b2 b3 b4 vdd 0 band_bank
-Xband_n0 n0 b0 b1 b2 b3 b4 vdd 0 band_bank
-Xband_p1 p1 b0 b1 b2 b3 b4 vdd 0 band_bank
-Xband_n1 n1 b0 b1 b2 b3 b4 vdd 0 band_bank
+* OUTPUT
+* The output buffer and its load set the ring pair's skew at p3 and n3 as in the top.
+Xoutbuf p2 n2 clk_out vdd 0 outbuf
+Nsample sample clk_out sample 0 nmos_lvt l=20n nfin=64 asej={64*0.9e-15} adej={64*0.9e-15} psej={64*66n} pdej={64*66n} ; converter sampling switch
+Rsample sample sample_bias 50
+Vsample sample_bias 0 0.35
 
-* DIV16 ON P3 AND N3
-* Copies of div16's fb gate on p3 and of its counter clock inverters on n3. The counter
-* behind the clock is left out.
-Nn_fb1 fb_b win fb_a 0 nmos_lvt l=20n nfin=2 asej={2*0.9e-15} adej={2*0.9e-15} psej={2*66n} pdej={2*66n} ; as div16
-Nn_fb2 fb_a p3 0 0 nmos_lvt l=20n nfin=2 asej={2*0.9e-15} adej={2*0.9e-15} psej={2*66n} pdej={2*66n} ; as div16
-Np_fb1 fb_b p3 vdd vdd pmos_lvt l=20n nfin=2 asej={2*0.9e-15} adej={2*0.9e-15} psej={2*66n} pdej={2*66n} ; as div16
-Np_fb2 fb_b win vdd vdd pmos_lvt l=20n nfin=2 asej={2*0.9e-15} adej={2*0.9e-15} psej={2*66n} pdej={2*66n} ; as div16
-Nn_fb3 fb fb_b 0 0 nmos_lvt l=20n nfin=2 asej={2*0.9e-15} adej={2*0.9e-15} psej={2*66n} pdej={2*66n} ; as div16
-Np_fb3 fb fb_b vdd vdd pmos_lvt l=20n nfin=2 asej={2*0.9e-15} adej={2*0.9e-15} psej={2*66n} pdej={2*66n} ; as div16
-Cw_fb_b fb_b 0 {0.15f*wire_scale}
-Cw_fb fb 0 {0.15f*wire_scale*inject_wire_scale}
-Xclock1 n3 count_clk_b vdd 0 load_inv n=2 p=1 ; as div16
-Xclock2 count_clk_b count_clk vdd 0 load_inv n=6 p=6 ; as div16
-Cw_count_clk_b count_clk_b 0 {0.15f*wire_scale}
-Cw_count_clk count_clk 0 {0.15f*wire_scale}
+* DIV16
+* The counter starts in state 13 (bits 5 to 7 set), so its window opens on the third rising
+* edge of p3. A window on the second edge reads the balance about 0.1 ps off, while the ring
+* is still settling from its start.
+Xdiv p3 n3 p1 n1 align inj_en sel selb win winb fb div q0 q1 q2 q3 q4 q5 q6 q7 vdd 0 div16
+.ic v(xdiv.x0.z)={vdd} v(xdiv.x1.z)={vdd} v(xdiv.x2.z)={vdd} v(xdiv.x3.z)={vdd}
+.ic v(xdiv.x4.z)={vdd} v(xdiv.x5.z)=0 v(xdiv.x6.z)=0 v(xdiv.x7.z)=0
 
 * DETECTORS AND PUMP
 Xpfd ref_pfd_s fb winb pen fup fdn up upb dn dnb vdd 0 pfd
@@ -132,6 +103,6 @@ set wr_vecnames
 tran 1p $&stop_time 0 1p
 let at = stop_time - 2e-12
 meas tran reached find v(vctrl) at=$&at
-wrdata offset.txt v(ref_in) v(ref_inj) v(ref_injb) v(ref_pfd_s) v(p3) v(n3) v(fb) v(win) v(vctrl) v(upb) v(dn) v(xdet.ring_req) v(xdet.ref_req) v(early) v(valid)
+wrdata offset.txt v(ref_in) v(ref_inj) v(ref_injb) v(ref_pfd_s) v(p3) v(n3) v(fb) v(win) v(winb) v(vctrl) v(upb) v(dn) v(xpfd.open) v(xpfd.up_setb) v(xpfd.dn_setb) v(xdet.ring_req) v(xdet.ref_req) v(early) v(valid)
 .endc
 .end

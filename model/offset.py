@@ -72,6 +72,7 @@ class Window:
     request_gap: float    # the detector's ring request minus its reference request
     early: bool
     valid: bool
+    close_margin: float   # the PFD's own window close after the later set node is cleared
 
 
 def logic_level(wave, column, moment, supply):
@@ -91,14 +92,58 @@ def pulse_width(wave, column, start, stop, supply, high):
     return first_after(crossings(wave.time, wave[column], last, supply / 2), starts[0], column) - starts[0]
 
 
-def read_window(wave, ring_edge, opening, closing, before, after, supply):
-    """Readings of one window, centred on the ring edge expected near ring_edge.
+def window_edge(wave, supply):
+    """The rising ring crossing inside the run's one window."""
+    half = supply / 2
+    opens = crossings(wave.time, wave["v(win)"], "rise", half)
+    closes = crossings(wave.time, wave["v(win)"], "fall", half)
+    if opens.size != 1 or closes.size != 1 or closes[0] < opens[0]:
+        raise ModelError(f"{opens.size} openings and {closes.size} closings of win in a run made for one window")
+    inside = ring_pair(wave)
+    inside = inside[(inside > opens[0]) & (inside < closes[0])]
+    if inside.size != 1:
+        raise ModelError(f"{inside.size} rising ring crossings inside the window")
+    return float(inside[0])
 
-    vctrl is read at `before` and `after`, and early and valid at `after`.
+
+def select_window(wave, ring_edge, supply):
+    """Opening and closing of div16's win around the ring edge."""
+    half = supply / 2
+    opens = crossings(wave.time, wave["v(win)"], "rise", half)
+    opens = opens[opens < ring_edge]
+    if opens.size == 0:
+        raise ModelError(f"win does not open before the ring edge at {ring_edge * 1e12:.1f} ps")
+    return float(opens[-1]), first_after(crossings(wave.time, wave["v(win)"], "fall", half), ring_edge, "win")
+
+
+def close_margin(wave, opening, supply):
+    """Time from the later of the two set nodes' clearing to the fall of the PFD's window (open).
+
+    A set node that the window clears, rather than the reset, is cleared after open falls, so
+    the margin is then negative.
     """
     half = supply / 2
+    cleared = []
+    for column in ("v(xpfd.up_setb)", "v(xpfd.dn_setb)"):
+        fall = first_after(crossings(wave.time, wave[column], "fall", half), opening, column)
+        cleared.append(first_after(crossings(wave.time, wave[column], "rise", half), fall, column))
+    return first_after(crossings(wave.time, wave["v(xpfd.open)"], "fall", half), opening, "open") - max(cleared)
+
+
+def read_window(wave, ring_edge, before, after, supply):
+    """Readings of the window that div16 opens around the ring edge expected near ring_edge.
+
+    vctrl is read at `before` and `after`, and early and valid at `after`. Pump pulses may
+    start up to `after`, since at ss they reach the pump switches after win has closed.
+    """
+    half = supply / 2
+    if after > wave.time[-1]:
+        raise ModelError(f"the run ends at {wave.time[-1] * 1e12:.1f} ps, before vctrl is read at {after * 1e12:.1f} ps")
+    opening, closing = select_window(wave, ring_edge, supply)
     span = (closing - opening) / 2
     ring = nearest(ring_pair(wave), ring_edge, span, "p3/n3")
+    if not opening < ring < closing:
+        raise ModelError(f"the ring edge at {ring * 1e12:.1f} ps is outside the window")
     reference = nearest(reference_pair(wave), ring, span, "ref_inj pair")
     vctrl = wave["v(vctrl)"]
     step = float(np.interp(after, wave.time, vctrl) - np.interp(before, wave.time, vctrl))
@@ -107,11 +152,12 @@ def read_window(wave, ring_edge, opening, closing, before, after, supply):
     return Window(
         error=ring - reference,
         step=step,
-        up_width=pulse_width(wave, "v(upb)", opening, closing, supply, high=False),
-        down_width=pulse_width(wave, "v(dn)", opening, closing, supply, high=True),
+        up_width=pulse_width(wave, "v(upb)", opening, after, supply, high=False),
+        down_width=pulse_width(wave, "v(dn)", opening, after, supply, high=True),
         request_gap=requests[0] - requests[1],
         early=logic_level(wave, "v(early)", after, supply),
-        valid=logic_level(wave, "v(valid)", after, supply))
+        valid=logic_level(wave, "v(valid)", after, supply),
+        close_margin=close_margin(wave, opening, supply))
 
 
 def zero_crossing(xs, ys, expected_slope, what):
@@ -144,4 +190,21 @@ def loop_offsets(windows, pump_slope):
                              f"against a flip at {flip * 1e12:.2f} ps from the requests")
     reset = np.mean([min(window.up_width, window.down_width) for window in windows])
     return {"loop_balance_ps": balance * 1e12, "sd_flip_ps": flip * 1e12, "pfd_reset_ps": reset * 1e12,
-            "pump_slope_ratio": slope / pump_slope}
+            "pump_slope_ratio": slope / pump_slope,
+            "pfd_close_margin_ps": min(window.close_margin for window in windows) * 1e12}
+
+
+def range_ends(windows, pump_slope, reach):
+    """The pump's response and the PFD's close margin at the two ends of the range about balance.
+
+    Each window must lie at least `reach` from the balance that the windows themselves give, one
+    on each side.
+    """
+    errors = [window.error for window in windows]
+    balance, slope = zero_crossing(errors, [window.step for window in windows], pump_slope, "PFD range")
+    offsets = sorted(error - balance for error in errors)
+    if offsets[0] > -reach or offsets[-1] < reach:
+        raise ModelError(f"the range windows sit {offsets[0] * 1e12:.1f} and {offsets[-1] * 1e12:.1f} ps from "
+                         f"balance, inside +-{reach * 1e12:.1f} ps")
+    return {"balance": balance, "slope_ratio": slope / pump_slope, "low": offsets[0], "high": offsets[-1],
+            "close_margin": min(window.close_margin for window in windows)}
