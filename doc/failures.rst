@@ -66,6 +66,7 @@ Detector and pump
 - A bench average over a span that a cut run never reached printed 0 instead of failing. The end-of-run check is a value found at the last time point.
 - The pump bench first biased the pump from ideal 30 µA sources at full code. Biased by the bias block at icp 0 and 1, the servo's p half ran in triode at vctrl 0.15 V (pgate 0.46 V against tail_p 0.48 V at icp 0, tt), because pgate rises as the pump current falls. Up then fell 13% short of down at icp 0 (tt) and 8.4% at icp 1 (ss). The p source, its replica, the servo mirror and the p pair are rvt now, and the worst match over every code, the three vctrl points and the three corners is 2.2% (ss, icp 7, 0.5 V).
 - The reset pulse was 35.7 ps at tt and 48.9 ps at ss against 20 to 40 ps, and it spreads 1.8 times from ff to ss, so only a tt value near 28 ps fits every corner. Dropping the two delay inverters gave 18 to 33 ps but brought back a small-signal gain 1.5 times the large-signal gain. The set node pull-ups are 6 fins and the slow edges of the switch drivers 3 fins instead, which gives 21.3, 27.9 and 37.9 ps at ff, tt and ss with that ratio at 1.2 to 1.3.
+- At ss the pump pulses reach the switches after win has closed, which looked as if the window gate cut them. It does not in the loop. On the whole top (div16 clocked by the ring, injection on, icp 7) the reset clears the later set node before the window gate (open) falls at every end of the range of T/8 either side of balance: by 8.9 ps at ss and 4.8 GHz with the reference late, and by 13 to 27 ps at the other ends at tt, ss and ff, 4.0 and 4.8 GHz. The vctrl step follows the error in sign and size over that span, within 6 µV of a straight line. The margin leans on the injection, which delays the window's close by about 0.39 ps for each ps that the reference is late. A bench that drives p1 from a source closes the window at its free-running place and would show the late end cut at ss, so the margin is read on the model bench's offset deck, where p1 comes through the mux.
 
 Behavioural loop
 ----------------
