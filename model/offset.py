@@ -138,7 +138,8 @@ def read_window(wave, ring_edge, before, after, supply):
     """
     half = supply / 2
     if after > wave.time[-1]:
-        raise ModelError(f"the run ends at {wave.time[-1] * 1e12:.1f} ps, before vctrl is read at {after * 1e12:.1f} ps")
+        raise ModelError(f"the run ends at {wave.time[-1] * 1e12:.1f} ps, before vctrl is read at "
+                         f"{after * 1e12:.1f} ps")
     opening, closing = select_window(wave, ring_edge, supply)
     span = (closing - opening) / 2
     ring = nearest(ring_pair(wave), ring_edge, span, "p3/n3")
