@@ -76,6 +76,7 @@ Detector and pump
 - A bench average over a span that a cut run never reached printed 0 instead of failing. The end-of-run check is a value found at the last time point.
 - The pump bench first biased the pump from ideal 30 µA sources at full code. Biased by the bias block at icp 0 and 1, the servo's p half ran in triode at vctrl 0.15 V (pgate 0.46 V against tail_p 0.48 V at icp 0, tt), because pgate rises as the pump current falls. Up then fell 13% short of down at icp 0 (tt) and 8.4% at icp 1 (ss). The p source, its replica, the servo mirror and the p pair are rvt now, and the worst match over every code, the three vctrl points and the three corners is 2.2% (ss, icp 7, 0.5 V).
 - The reset pulse was 35.7 ps at tt and 48.9 ps at ss against 20 to 40 ps, and it spreads 1.8 times from ff to ss, so only a tt value near 28 ps fits every corner. Dropping the two delay inverters gave 18 to 33 ps but brought back a small-signal gain 1.5 times the large-signal gain. The set node pull-ups are 6 fins and the slow edges of the switch drivers 3 fins instead, which gives 21.3, 27.9 and 37.9 ps at ff, tt and ss with that ratio at 1.2 to 1.3.
+- At ss the pump pulses reach the switches after win has closed, which looked as if the window gate cut them. It does not in the loop. On the whole top (div16 clocked by the ring, injection on, icp 7) the reset clears the later set node before the window gate (open) falls at every end of the range of T/8 either side of balance: by 8.9 ps at ss and 4.8 GHz with the reference late, and by 13 to 27 ps at the other ends at tt, ss and ff, 4.0 and 4.8 GHz. The vctrl step follows the error in sign and size over that span, within 6 µV of a straight line. The margin leans on the injection, which delays the window's close by about 0.39 ps for each ps that the reference is late. A bench that drives p1 from a source closes the window at its free-running place and would show the late end cut at ss, so the margin is read on the model bench's offset deck, where p1 comes through the mux.
 
 Behavioural loop
 ----------------
@@ -119,6 +120,8 @@ Model
 - In an ngspice control block, ``let const.name = ...`` creates nothing unless the vector is already in the const plot, and a vector named ``c`` reads as the speed of light. The pump deck declares every vector it keeps before the first analysis.
 - The offset runs first held the ring bench's 4 GHz band and vctrl (band 10 at 0.233 V, tt), while the controller's band search, which picks the band nearest 4 GHz at the preset level, locked in band 13. The loop balance that TRIM steers to was then measured at another operating point than the one the loop and the lock bench run at. BAND and TRACK settle band and icp before the PFD or the detector act, so a first lock run on the fitted set with the three offset figures at zero now gives both, and the offset runs are made at that band and icp with the vctrl at which the block models reach 4 GHz there. At tt the balance moved by 0.10 ps and the flip point by 0.11 ps, and the trim code stayed at 63.
 - That first run took band and icp from the codes it locked with, and at ss it did not lock: with the offsets at zero the PFD's balance sat exactly on the detector's flip point, lock never qualified and cal_fail was set after 10.6 µs. Band and icp are now read from the state trace where TRACK hands over to ALIGN, which needs no lock.
+- At ss the offset runs found no PFD pulse inside their window (band 6 at 0.366 V and icp 7, and likewise band 5 at 0.264 V and icp 3), so the model bench wrote no parameter set there. The deck drew win and winb as ideal edges exactly T/4 either side of p3's crossing and read only the pump pulses that started inside them. At ss fb rises about 28 ps after the ring edge and the pulses reach the pump switches some 35 ps later, as the drawn window closed (476 against 474.7 ps). div16's own window closes later, because its closing p1 edge comes through the mux and stage 1 and so carries the injection. On the whole top at ss it closed 77 to 101 ps after the ring edge at 4 GHz and 69 to 89 ps at 4.8 GHz, with the reference up to T/8 either side of balance. The offset deck now runs div16 itself on the ring, started in state 13 so that the window opens on the third rising edge of p3, and a pulse counts if it starts before vctrl is read.
+- The offset deck first drove p3 and n3 from a source pair through two ring stages. That pair crossed with p3 about 1 ps nearer its differential crossing than the ring's own pair does, and the balance read 1.05 ps above the whole top's (−1.11 against −2.16 ps at tt, band 13, vctrl 0.315 V, icp 7, and the same at ss, band 6, vctrl 0.366 V). Three and four driven stages read −2.97 and −2.32 ps at tt, so the skew does not settle along a driven chain. The ring itself read −2.38 ps, and with the output buffer and its sampling switch on p2 and n2 −2.15 ps at tt and −2.12 ps at ss, against −2.16 ps on the whole top at both. The deck now runs the ring with that load.
 
 Controller
 ----------
