@@ -14,36 +14,39 @@ sys.path.insert(0, str(ROOT))
 
 from gibrax import MeasurementError  # noqa: E402
 from gibrax.waveform import read_wrdata  # noqa: E402
-from model.controller import icp_rule  # noqa: E402
-from model.figures import (SIGN_OFF_REFERENCE, STEP_WINDOW, gain_spread, pump_current, step_ratio,  # noqa: E402
-                           supply_jitter, tracking_figures, worst_bandwidth)
+from model.controller import read_codes, run_lock, worst_lock  # noqa: E402
+from model.figures import (REFERENCES, SIGN_OFF_REFERENCE, STEP_WINDOW, locked_bandwidth, pump_current,  # noqa: E402
+                           supply_jitter, worst_bandwidth)
 from model.figures import coupling as least_coupling  # noqa: E402
 from model.fit import Printed, inject_parameters, pump_parameters, ring_basics, ring_tables, trim_parameters  # noqa: E402
 from model.loop import RATIO, ModelError  # noqa: E402
-from model.offset import loop_offsets, read_window, reference_latencies, ring_pair  # noqa: E402
+from model.offset import (loop_offsets, range_ends, read_window, reference_latencies, ring_pair,  # noqa: E402
+                          window_edge)
 from model.params import read_parameters, write_parameters  # noqa: E402
+from model.ring import model_vctrl  # noqa: E402
 
 DECKS = {
     "ring": ROOT / "benches" / "ring.sp",
     "trim": ROOT / "benches" / "trim.sp",
-    "inject": ROOT / "benches" / "inject.sp",
     "pump": ROOT / "benches" / "pump.sp",
     "offset": ROOT / "benches" / "offset.sp",
 }
+INJECT_BENCH = ROOT / "benches" / "inject.py"
+CODES = ROOT / "model" / "codes_tt.txt"
+CODES_CORNER = "tt"
 ABORT = re.compile(r"^\s*Error|timestep too small|simulation\(s\) aborted", re.I | re.M)
 OUTPUT_PERIOD = 1 / (RATIO * SIGN_OFF_REFERENCE)
 
 # offset runs
-PAIR_DELAY = 100e-12
-LATENCY_EDGE = 300e-12           # reference edge of the latency run, after a rest from the operating point
-LATENCY_WINDOW = (250e-12, 650e-12)
-LATENCY_STOP = 700e-12
-EARLIEST_EDGE = 200e-12          # earliest reference edge of the offset run
-OFFSET_SPREAD = 3e-12            # the two windows sit this far either side of the guessed balance
-WINDOW_GAP = 4                   # output periods between the two windows (the reference runs at 1 GHz)
-SETTLE = 200e-12                 # after a window closes, before vctrl, early and valid are read
-WAVES = ["v(ref_in)", "v(ref_inj)", "v(ref_injb)", "v(ref_pfd_s)", "v(p3)", "v(n3)", "v(vctrl)", "v(upb)", "v(dn)",
-         "v(xdet.ring_req)", "v(xdet.ref_req)", "v(early)", "v(valid)"]
+WINDOW_EDGE = 2.85               # output periods from the start to the rising ring edge in div16's window
+LATENCY = 125e-12                # first guess of ref_in to the mux's reference crossing
+OFFSET_SPREAD = 3e-12            # the two offset runs sit this far either side of the guessed balance
+RANGE_REFERENCE = max(REFERENCES)  # the range runs are made at 4.8 GHz, where T/8 is shortest
+RANGE_SLACK = 1e-12              # how far inside T/8 a range run may land
+SETTLE = 200e-12                 # after a quarter period past the ring edge, before vctrl, early and valid are read
+WAVES = ["v(ref_in)", "v(ref_inj)", "v(ref_injb)", "v(ref_pfd_s)", "v(p3)", "v(n3)", "v(win)", "v(vctrl)", "v(upb)",
+         "v(dn)", "v(xpfd.open)", "v(xpfd.up_setb)", "v(xpfd.dn_setb)", "v(xdet.ring_req)", "v(xdet.ref_req)",
+         "v(early)", "v(valid)"]
 
 
 CPU_SECONDS = {}                 # child CPU time of each run
@@ -116,6 +119,22 @@ def run_deck(place, run, parameters=None, folder=None):
     return log
 
 
+def inject_run(place):
+    """The inject bench's own script at this corner, in a folder of this bench, and what it printed."""
+    folder = place.folder / "inject"
+    folder.mkdir(parents=True, exist_ok=True)
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    before = child_cpu()
+    result = subprocess.run([sys.executable, str(INJECT_BENCH)], cwd=ROOT, env=environment, capture_output=True,
+                            text=True)
+    CPU_SECONDS["inject"] = child_cpu() - before
+    (folder / "command.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        last = (result.stderr.strip().splitlines() or [f"exit code {result.returncode}"])[-1]
+        raise BenchError(f"the inject bench failed ({last}); see {folder / 'command.log'}")
+    return result.stdout
+
+
 def child_cpu():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -127,54 +146,136 @@ def bits(prefix, value, width):
 
 # OFFSET RUNS
 
-def offset_runs(place, basics, icp, capacitance, current):
+def window_runs(place, tag, band, vctrl, icp, period, errors):
+    """div16's window on the ring, with the reference placed for each error about the balance guess.
+
+    A latency run with the reference near the window gives the ring edge in the window, the
+    reference's latencies, the guess and the ring's period before the window. The injection
+    reaches p3 only after the window's ring edge, which therefore stays where it is whatever
+    the reference does.
+    """
+    common = {"vctrl_hold": vctrl, **bits("band_bit", band, 5), **bits("icp_bit", icp, 3)}
+    expected = WINDOW_EDGE * period
+    stop = expected + period + SETTLE
+
+    def run(folder, rise):
+        run_deck(place, "offset", {**common, "ref_rise": rise, "stop": stop}, folder)
+        return read_wrdata(folder / "offset.txt", WAVES)
+
+    rise = expected - LATENCY
+    wave = run(place.folder / f"{tag}_latency", rise)
+    latencies = reference_latencies(wave, rise, place.vdd)
+    edge = window_edge(wave, place.vdd)
+    earlier = ring_pair(wave)
+    earlier = earlier[earlier < edge]
+    if earlier.size == 0:
+        raise ModelError("no ring edge before the window's")
+    ring_period = edge - earlier[-1]
+    readings = []
+    for index, error in enumerate(errors, start=1):
+        wave = run(place.folder / f"{tag}_{index}", edge - latencies.injection - latencies.balance_guess - error)
+        readings.append(read_window(wave, edge, edge - period / 2, edge + period / 4 + SETTLE, place.vdd))
+    return readings, latencies.balance_guess, ring_period
+
+
+def offset_runs(place, band, vctrl, icp, capacitance, current):
     """Where the PFD balances and sign_det flips, and the PFD's reset pulse, at the loop's codes."""
-    common = {"vctrl_hold": basics["ring_vctrl_4g_v"], **bits("band_bit", basics["ring_band_4g"], 5),
-              **bits("icp_bit", icp, 3), "pair_delay": PAIR_DELAY}
-
-    # latency run: one reference edge in a wide window
-    folder = place.folder / "offset_latency"
-    run_deck(place, "offset", {**common, "ref_rise1": LATENCY_EDGE, "ref_rise2": 10e-9,
-                               "open1": LATENCY_WINDOW[0], "close1": LATENCY_WINDOW[1],
-                               "open2": 10e-9, "close2": 10.1e-9, "stop": LATENCY_STOP}, folder)
-    wave = read_wrdata(folder / "offset.txt", WAVES)
-    latencies = reference_latencies(wave, LATENCY_EDGE, place.vdd)
-
-    # two windows either side of the guess, on ring edges a whole number of periods apart
-    errors = [latencies.balance_guess - OFFSET_SPREAD, latencies.balance_guess + OFFSET_SPREAD]
-    edges = ring_pair(wave)
-    first = edges[edges - latencies.injection - errors[0] >= EARLIEST_EDGE]
-    if first.size == 0:
-        raise BenchError("the latency run has no ring edge late enough for the first window")
-    centres = [first[0], first[0] + WINDOW_GAP * OUTPUT_PERIOD]
-    rises = [centre - latencies.injection - error for centre, error in zip(centres, errors)]
-    windows = [(centre - OUTPUT_PERIOD / 4, centre + OUTPUT_PERIOD / 4) for centre in centres]
-    stop = windows[1][1] + SETTLE + 20e-12
-    folder = place.folder / "offset"
-    run_deck(place, "offset", {**common, "ref_rise1": rises[0], "ref_rise2": rises[1],
-                               "open1": windows[0][0], "close1": windows[0][1],
-                               "open2": windows[1][0], "close2": windows[1][1], "stop": stop}, folder)
-    wave = read_wrdata(folder / "offset.txt", WAVES)
-    readings = [read_window(wave, centre, opening, closing, opening - 20e-12, closing + SETTLE, place.vdd)
-                for centre, (opening, closing) in zip(centres, windows)]
+    readings, guess, ring_period = window_runs(place, "offset", band, vctrl, icp, OUTPUT_PERIOD,
+                                               [-OFFSET_SPREAD, OFFSET_SPREAD])
     figures = loop_offsets(readings, current / capacitance)
-    figures["balance_guess_ps"] = latencies.balance_guess * 1e12
+    figures["balance_guess_ps"] = guess * 1e12
+    figures["offset_ring_ghz"] = 1e-9 / ring_period
     for index, reading in enumerate(readings, start=1):
         figures[f"offset_error_{index}_ps"] = reading.error * 1e12
         figures[f"offset_step_{index}_uv"] = reading.step * 1e6
     return figures
 
 
-# LOCK TIME
+def range_runs(place, band, vctrl, icp, capacitance, current):
+    """The pump's response and the PFD's close margin with the reference T/8 either side of balance."""
+    period = 1 / (RATIO * RANGE_REFERENCE)
+    readings, _, ring_period = window_runs(place, "range", band, vctrl, icp, period, [-period / 8, period / 8])
+    ends = range_ends(readings, current / capacitance, period / 8 - RANGE_SLACK)
+    return {"pfd_close_margin_4g8_ps": ends["close_margin"] * 1e12, "range_slope_ratio_4g8": ends["slope_ratio"],
+            "range_balance_4g8_ps": ends["balance"] * 1e12, "range_low_4g8_ps": ends["low"] * 1e12,
+            "range_high_4g8_ps": ends["high"] * 1e12, "range_band_4g8": band, "range_icp_4g8": icp,
+            "range_vctrl_4g8_v": vctrl, "range_ring_4g8_ghz": 1e-9 / ring_period}
 
-def lock_time(parameters_file, reference):
-    """lock_time_us from the controller's RTL closed around the SystemVerilog block models.
 
-    That Verilator run reads the parameter file (+params=FILE) and a reference rate, and prints
-    lock_time_us. It is called from here once it is in the project. Until then no lock time is
-    printed, so the lock_time row reads nothing and stays open.
+# CONTROLLER
+
+def build_logic(place):
+    """The logic bench's Verilator binary, built from the sources in this tree into the bench's folder.
+
+    Each corner builds its own, so that it always matches the RTL beside it (a fault's patched copy
+    too) and corners running side by side share no build. It is built unoptimised, which halves
+    the compile and still runs a lock case in about 2 s.
     """
-    raise BenchError("the controller's lock-time run (its RTL with the block models) is not built")
+    folder = place.folder / "logic"
+    folder.mkdir(parents=True, exist_ok=True)
+    models = [ROOT / "models" / "gibrax_params.sv"]
+    models += sorted(path for path in (ROOT / "models").glob("*.sv") if path.name != "gibrax_params.sv")
+    sources = models + sorted((ROOT / "rtl").glob("*.sv")) + [ROOT / "tb" / "logic_bench.sv"]
+    command = ["verilator", "--binary", "--timing", "-j", "1", "--timescale", "1fs/1fs", "-Wno-fatal", "-Wno-lint",
+               "-Wno-style", "--top-module", "logic_bench", "-Mdir", str(folder / "obj"), "-o", "../logic_bench",
+               "-MAKEFLAGS", "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0"] + [str(path) for path in sources]
+    before = child_cpu()
+    try:
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    except OSError as error:
+        raise BenchError(f"cannot run Verilator: {error}") from None
+    CPU_SECONDS["logic_build"] = child_cpu() - before
+    (folder / "verilator.log").write_text(result.stdout + result.stderr)
+    binary = folder / "logic_bench"
+    if result.returncode != 0 or not binary.is_file():
+        raise BenchError(f"the controller's logic bench did not build; see {folder / 'verilator.log'}")
+    return binary
+
+
+def lock_runs(binary, parameters_file, references, folder, tag):
+    """The logic bench's lock case at each reference rate, on one parameter set."""
+    locks = []
+    before = child_cpu()
+    for reference in references:
+        log = folder / f"lock_{tag}_{round(reference / 1e6)}.log"
+        lock = run_lock(binary, parameters_file, reference, log)
+        for name, detail in lock.other_failures:
+            print(f"note: lock run {tag} at {reference / 1e6:g} MHz failed its {name} check ({detail})")
+        locks.append(lock)
+    CPU_SECONDS["lock"] = CPU_SECONDS.get("lock", 0.0) + child_cpu() - before
+    return locks
+
+
+def loop_pick(binary, place, values):
+    """Band and icp that the controller picks at the sign-off reference, for the offset runs.
+
+    BAND and TRACK settle both before the PFD or the detector acts, so a traced lock run on the
+    fitted set with the offset figures still at zero hands ALIGN the codes that the whole set
+    will, whether or not it locks later. The final lock runs check that.
+    """
+    provisional = place.folder / "params_pick.txt"
+    write_parameters(provisional, {**values, "loop_balance_ps": 0.0, "sd_flip_ps": 0.0, "pfd_reset_ps": 0.0}, [
+        f"provisional set of benches/model.py at corner {place.name}, for the controller's band and icp only",
+        "loop_balance_ps, sd_flip_ps and pfd_reset_ps are zero here, not measured"])
+    (lock,) = lock_runs(binary, provisional, [SIGN_OFF_REFERENCE], place.folder, "pick")
+    if lock.tracked is None:
+        raise BenchError(f"TRACK never handed over to ALIGN in the pick run (state {lock.state} at its end)")
+    return lock.tracked
+
+
+def codes_current(lock):
+    """1 when the codes that the controller locks with at the sign-off reference equal the committed ones.
+
+    The committed file is read first, so that a missing one fails even where the loop did not lock.
+    """
+    committed = read_codes(CODES)
+    if not lock.locked:
+        print(f"note: no codes_current, since the controller did not lock at {lock.reference / 1e6:g} MHz")
+        return None
+    if lock.codes != committed:
+        print(f"note: the controller picks {lock.codes} at {lock.reference / 1e6:g} MHz on this fit, "
+              f"{CODES.name} holds {committed}: run make params codes")
+    return int(lock.codes == committed)
 
 
 # MAIN
@@ -182,6 +283,9 @@ def lock_time(parameters_file, reference):
 def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+
+def print_cpu():
     for run, seconds in CPU_SECONDS.items():
         print(f"cpu_{run}_s = {seconds:.3g}")
     print(f"cpu_min = {child_cpu() / 60:.3g}")
@@ -201,6 +305,10 @@ def main():
             problems.append(run)
             return None
 
+    # CONTROLLER BUILD
+    # first, so that an RTL that does not build fails before the block runs
+    binary = build_logic(place)
+
     # RING
     ring = Printed(run_deck(place, "ring"), "ring")
     basics = ring_basics(ring)
@@ -210,69 +318,123 @@ def main():
 
     # TRIM AND INJECTION
     values.update(attempt("trim", lambda: trim_parameters(Printed(run_deck(place, "trim"), "trim"))) or {})
-    values.update(attempt("inject", lambda: inject_parameters(Printed(run_deck(place, "inject"), "inject"))) or {})
+    values.update(attempt("inject", lambda: inject_parameters(Printed(inject_run(place), "inject"))) or {})
 
     # PUMP
     pump_run = Printed(run_deck(place, "pump", {"vctrl_hold": basics["ring_vctrl_4g_v"], "window": STEP_WINDOW}),
                        "pump")
     values.update(pump_parameters(pump_run, STEP_WINDOW, place.vdd))
 
-    # OFFSETS, at the icp that the controller picks at the sign-off reference
-    icp = icp_rule(step_ratio(values, SIGN_OFF_REFERENCE, basics["ring_kv_ghz_per_v"]))
-    offsets = offset_runs(place, basics, icp, values["cp_cap_pf"] * 1e-12, pump_current(values, icp))
-    values.update({name: offsets[name] for name in ("loop_balance_ps", "sd_flip_ps", "pfd_reset_ps")})
-    figures.update(offsets)
-    figures["offset_icp"] = icp
-
     if problems:
         print_figures(figures)
         raise BenchError(f"no parameter file, since the {' and '.join(problems)} runs did not give their parameters")
 
+    # OFFSETS
+    # at the band and icp that the controller picks at the sign-off reference, and the vctrl
+    # at which the block models lock there
+    pick = loop_pick(binary, place, values)
+    vctrl = model_vctrl(values, pick["band"], RATIO * SIGN_OFF_REFERENCE / 1e9)
+    try:
+        offsets = offset_runs(place, pick["band"], vctrl, pick["icp"], values["cp_cap_pf"] * 1e-12,
+                              pump_current(values, pick["icp"]))
+    except (ModelError, MeasurementError) as failure:
+        raise BenchError(f"the offset runs at band {pick['band']}, icp {pick['icp']} and vctrl {vctrl:.4f} V "
+                         f"gave no offsets: {failure}") from None
+    values.update({name: offsets[name] for name in ("loop_balance_ps", "sd_flip_ps", "pfd_reset_ps")})
+    figures.update(offsets)
+    figures["offset_band"] = pick["band"]
+    figures["offset_icp"] = pick["icp"]
+    figures["offset_vctrl_v"] = vctrl
+
     # PARAMETER FILE
-    runs = ", ".join(str(DECKS[run].relative_to(ROOT)) for run in DECKS)
+    runs = ", ".join(str(path.relative_to(ROOT)) for path in [*DECKS.values(), INJECT_BENCH])
     parameters_file = place.folder / "params.txt"
     write_parameters(parameters_file, values, [
         f"generated by benches/model.py (signoff bench model) at corner {place.name}, do not edit",
-        f"fitted from the runs of {runs} at that corner, in {place.folder}"])
+        f"fitted from the runs of {runs} at that corner",
+        "inj_step_ps_k is the phase step from the neutral point (ring minus reference less inj_neutral_ps), "
+        "cases in rising order of step, as the ring model looks up S_c",
+        f"offset runs at band {pick['band']}, icp {pick['icp']} and vctrl {vctrl:.4f} V, the controller's pick at "
+        f"{SIGN_OFF_REFERENCE / 1e6:g} MHz"])
+
+    # LOCK FROM RESET
+    # The controller's RTL with the block models, on the file just written. A run that ends
+    # without lock is a result: the figures that need it are left out, so their rows read no
+    # value and fail.
+    locks = lock_runs(binary, parameters_file, REFERENCES, place.folder, "fit")
+    sign_off = next(lock for lock in locks if lock.reference == SIGN_OFF_REFERENCE)
+    if sign_off.tracked != pick:
+        print_figures(figures)
+        raise BenchError(f"TRACK handed {pick} to ALIGN with the offsets at zero, but {sign_off.tracked} on the "
+                         f"fitted set, so the offset runs were made at the wrong codes")
 
     # ROWS
-    # The model answers from the file just written, as the block models will.
+    # The model answers from the file just written, as the block models do.
     parameters = read_parameters(parameters_file)
-    results = tracking_figures(parameters)
-    bandwidth, worst = worst_bandwidth(results)
-    sign_off = next(result for result in results if result.reference == SIGN_OFF_REFERENCE)
-    jitter = supply_jitter(parameters, sign_off.gain)
-
     figures["sc_min"] = least_coupling(parameters)
     figures["ks"] = parameters["ring_ks"]
-    for result in results:
-        rate = round(result.reference / 1e6)
-        figures[f"band_at_{rate}"] = result.band
-        figures[f"kv_ghz_per_v_at_{rate}"] = result.kv / 1e9
-        figures[f"icp_at_{rate}"] = result.pick
-        figures[f"ki_at_{rate}"] = result.gain
-        for code, value in enumerate(result.bandwidths):
-            figures[f"tracking_bw_mhz_at_{rate}_icp{code}"] = value / 1e6
-    figures["ki_spread"] = gain_spread(results)
-    figures["tracking_bw_mhz"] = bandwidth / 1e6
-    figures["sj_settled_pp_ps"] = jitter["settled"] * 1e12
-    figures["sj_tone_pp_ps"] = jitter["tone"] * 1e12
-    figures["sj_transient_pp_ps"] = jitter["transient"] * 1e12
-    figures["sj_pp_ps"] = jitter["worst"] * 1e12
-    print(f"note: tracking_bw_mhz is the worst at {round(worst.reference / 1e6)} MHz in, at the icp that "
-          "model.controller.icp_rule picks, since the controller's lock-time run does not exist yet")
+    for lock in locks:
+        rate = round(lock.reference / 1e6)
+        figures[f"locked_at_{rate}"] = int(lock.locked)
+        if not lock.locked:
+            print(f"note: the controller did not lock at {rate} MHz (state {lock.state} at the end)")
+            continue
+        figures[f"lock_time_us_{rate}"] = lock.time_us
+        figures[f"band_at_{rate}"] = lock.band
+        figures[f"trim_at_{rate}"] = lock.trim
+        figures[f"icp_at_{rate}"] = lock.icp
+        figures[f"ki_at_{rate}"] = lock.ki
+        figures[f"vote_wait_at_{rate}"] = lock.vote_wait
+        figures[f"tracking_bw_mhz_at_{rate}"] = locked_bandwidth(parameters, lock) / 1e6
 
-    # LOCK TIME
+    if all(lock.locked for lock in locks):
+        bandwidth, worst = worst_bandwidth(parameters, locks)
+        figures["lock_time_us"] = worst_lock(locks).time_us
+        figures["tracking_bw_mhz"] = bandwidth / 1e6
+        print(f"note: tracking_bw_mhz is the worst at {round(worst.reference / 1e6)} MHz in, at icp {worst.icp} "
+              f"that the controller picked there")
+    else:
+        print("note: no lock_time_us or tracking_bw_mhz, since the controller did not lock at every reference")
+
+    if sign_off.locked:
+        jitter = supply_jitter(parameters, sign_off.ki)
+        figures["sj_settled_pp_ps"] = jitter["settled"] * 1e12
+        figures["sj_tone_pp_ps"] = jitter["tone"] * 1e12
+        figures["sj_transient_pp_ps"] = jitter["transient"] * 1e12
+        figures["sj_pp_ps"] = jitter["worst"] * 1e12
+    else:
+        print(f"note: no sj_pp_ps, since it needs K_i at the locked point at {SIGN_OFF_REFERENCE / 1e6:g} MHz")
+
+    # PFD OVER THE RANGE
+    # at the band and icp that TRACK hands over at the fastest reference
+    fast = next(lock for lock in locks if lock.reference == RANGE_REFERENCE)
     try:
-        print(f"lock_time_us = {lock_time(parameters_file, SIGN_OFF_REFERENCE):.6g}")
-    except BenchError as missing:
-        print(f"model: lock_time_us not run: {missing}", file=sys.stderr)
+        if fast.tracked is None:
+            raise ModelError(f"TRACK never handed over to ALIGN at {RANGE_REFERENCE / 1e6:g} MHz")
+        band, icp = fast.tracked["band"], fast.tracked["icp"]
+        vctrl = model_vctrl(parameters, band, RATIO * RANGE_REFERENCE / 1e9)
+        figures.update(range_runs(place, band, vctrl, icp, parameters["cp_cap_pf"] * 1e-12,
+                                  pump_current(parameters, icp)))
+    except (ModelError, MeasurementError) as failure:
+        print(f"note: no pfd_close_margin_4g8_ps, since the range runs gave none: {failure}")
+    except BenchError:
+        print_figures(figures)
+        raise
     print_figures(figures)
+
+    # COMMITTED CODES
+    # after the other figures, so that a missing codes file leaves them in the log
+    if place.name == CODES_CORNER:
+        current = codes_current(sign_off)
+        if current is not None:
+            print(f"codes_current = {current}")
+    print_cpu()
 
 
 if __name__ == "__main__":
     try:
         main()
     except (BenchError, ModelError, MeasurementError) as failure:
+        print_cpu()
         print(f"model: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -9,6 +9,8 @@ Reference path
 - The first trim bank (a 1-fin driver into 2-fin units) stepped 1.46 ps a code, because the driver was too weak for the load it switched. A 3-fin driver brought the step to 0.49 ps.
 - The trim's phase splitter alone left out and outb 2.7 ps apart at tt and 4.0 ps at ss, because a pass gate and an inverter answer differently. Cross-coupled keeper pairs on the split and on the outputs bring the skew under 0.03 ps at every corner.
 - A splitter balanced to ±0.4 ps before the keepers were added moved to +1.3 ps with them, because the keepers have their own n/p imbalance. The splitter and the keepers are sized together (a 2-fin pass gate with both keeper pairs).
+- The trim bench read out rising 0.506 ps after outb falling at ss (0.446 ps at tt, 0.370 ps at ff), over the 0.5 ps budget, at every code. Its load on each output is a plain inverter of 15 p-fins and 12 n-fins, which was the shaper's input before the shaper was starved and its p inverter cut to 12 fins. With the shaper itself as the load (band 11, vctrl 0.30 V), the same trim reads 0.060 ps at tt, 0.014 ps at ss and 0.045 ps at ff, and inside the shaper bench's netlist at most 0.055, 0.011 and 0.035 ps over codes 0, 1, 63, 64, 126 and 127. Plain inverters of 12 p-fins and 12 n-fins read 0.16 to 0.27 ps, and 0.07 to 0.12 ps once 20 fF slows their outputs, so both the p/n balance and the Miller charge of the stand-in count. The trim was kept as it was, and its pair skew is judged with the shaper as its load.
+- Resizing the splitter to suit the plain-inverter load was tried and dropped. A pass gate of 3 n-fins and 1 p-fin (still 4 fins on split) read 0.006 to 0.009 ps on the trim bench at every corner, but −0.39 ps at tt, −0.50 ps at ss and −0.33 ps at ff with the shaper in place, and it moved the shaper bench's pair skew difference at ss from −0.32 to −0.56 ps. A third p-fin on the split inverter as well read 0.02 to 0.03 ps on the bench and −0.48 ps at ss in place. A bench sweep of 144 sizings of the pass gate, split inverter, invert stage and keepers found no other sizing that held both edges within 0.15 ps at every corner. Both sizings only moved the error from the bench into the loop.
 - The trim bench once read its code sweep 3.9 ps away from a repeated edge at code 64, and an 18 ps short range (43 ps against 62 ps), because each code started with ref_in high and dropped it only 120 ps before the measured edge: the 3-fin driver had not finished charging the load bank at high codes. A bench with ref_in resting low at the operating point, as it rests for 2 ns in the loop, gives the same delay on the first edge as on the second, third and fourth at every code tried (0, 1, 37, 63 to 68, 96, 99, 126, 127; diagnostic run at tt).
 - The trim bench first took 149 s at one corner, from a whole replica trim on ref_pfd and a fixed 300 ps run for every code. An input-stage replica and a stop time that follows the code cut it to about 75 s.
 - A shaper that was an exact copy of a ring stage left its pair 9.2 ps apart on the top (ref_injb falling before ref_inj rises) against 4.2 ps between n3 and p3, so each mux leg saw about 2.5 ps of opposite offset and the lock error read +1.58 ps at the pairs' crossings but −1.30 ps from p3 to ref_inj. A ring stage gets its input's falling half first, which starts its rising output early, while the trim's pair arrives unskewed and with fast edges. In the shaper bench the copy crossed 1.4 to 1.7 times as wide as the ring at every corner and band tried. The shaper's p starving is now 37 fins against the ring's 30 and its p inverter 12 fins against 15, which brings the two skews within 0.35 ps of each other at the 4 GHz band of every corner. On the top the two readings of the lock error now agree within 0.1 ps.
@@ -18,6 +20,7 @@ Reference path
 - The kick also sped p3 and n3 at the very edge that is injected, so the ring's pair read 4.2 ps apart there. Without it the ring's pair crosses 5.8 ps apart on the top, as in the shaper bench, and the shaper was matched to that.
 - The shaper's skew depends on how stiff its bias is. On a tap of 400 fF it crossed 2 ps wider than on the ring's own lines, where its edge kicks its bias as a ring stage's edge does. The tap's MOS capacitors bring it to the ring line's gate capacitance, so both see the same kick and the skew match holds with the tap.
 - A shaper bench whose load mux held its ring inputs static read the shaper's skew 0.5 ps wider than one that switches them with the reference, as p3 and n3 switch in lock. The bench switches them from a second reference path, and that path and the load mux run from a bias block of their own, so that their edges do not disturb the ring being measured.
+- Once the trim bench carried the bias block for its shaper, ngspice's sparse solver found no operating point at code 24 at tt (gmin and source stepping both failed), and the bench gave no figures. KLU converges at every code and corner, with the same figures, so the trim bench uses KLU as the ring bench does.
 
 Select generator
 ----------------
@@ -46,6 +49,15 @@ Oscillator and bias
 - K_v was a ±30 mV secant about a point drawn on a straight line between the band's two ends, and vctrl_4g one step along it. The tuning curve is far from straight (at tt it rises 5.2 GHz/V up to 0.29 V and 2.2 GHz/V from there to 0.36 V), so K_v read 2.8, 1.1 and 2.4 GHz/V at tt, ss and ff where the slope at 4 GHz is 6.6, 2.5 and 8.1 GHz/V, and the vctrl_4g given at tt (0.277 V) runs at 4.22 GHz. The bench now measures the band's tuning curve, runs at the 4 GHz point read off it, steps once along the curve's slope, and takes K_v from points 10 mV either side.
 - With two overlapping periods as the settling test, one job (band 28 at 0.15 V, tt) passed 0.13% slow while the ring was still settling after its band switch. The test now needs three periods to agree.
 - A band suffix built with ``set`` lost its leading zero, because ``set`` stores 07 as the number 7. The suffix is set with its underscore (_07), which stays a string.
+- The throttled copy of the reference bent the tuning curve hard. In the 4 GHz band at tt the ring rose 5.2 GHz/V below 0.29 V and 0.6 GHz/V near 0.5 V, about nine times apart, because the throttle (Ntune) runs into the capping leg above 0.3 V. The band search, run at the 0.33 V preset, left the loop on the flat part, where K_v fell from 2.2 to 1.0 GHz/V across one band step at tt (1.4 to 0.7 at ss). The tuning current is now vctrl, less a threshold, over 30 kΩ, and the ring's slope along the whole fine range varies 1.4 times at tt and 1.5 times at ss and ff.
+- A 50 kΩ resistor under the throttle, with the capping leg kept, did not straighten the curve. The leg's gate sits at g1 (0.31 V), so the stack had no room for the resistor's drop and the current stopped rising at 0.3 V (9% of fine range at tt and 6% at ss, from a DC sweep with the ring's frequency fitted against bias current). The tuning device now drains into its own PMOS diode, and two mirrors bring the current to vbp.
+- The resistor-made tuning current was rejected once for its small fine range at ss (an earlier note above). Sized for ss, it gives 23.2% of fine range there and 14.9% least overlap, against 17.9% and 10.1% for the throttled copy.
+- With the new tuning path alone, K_s at ss read 0.598 against 0.596 before. The reference current rose 0.54 of a relative supply step at tt (0.66 at ss), because Nref_p1's drain moves with vdd while its diode's does not. A PMOS cascode on Nref_p1, gated from pg, brought that to 0.22 to 0.25 and K_s to 0.05, 0.37 to 0.48 and −0.19 at tt, ss and ff, but the pump deck's DC sweeps then found no operating point at 4 of 8 vctrl values at ff, and with other sizes at 0.15 V at tt. A second cascode on Nref_n2, gated from g1, made the ring bench's own operating point fail at tt with vctrl at 0.43 and 0.5 V. Small changes anywhere in the block moved these failures about, and without the cascodes none failed. The reference is as it was.
+- The supply sensitivity is cut outside the reference's loop instead. Every copy into vbp or vtn sits under a slvt cascode gated from its own mirror's diode, which takes the ring's bias current from 0.45, 0.53 and 0.44 of a relative supply step to 0.27 to 0.31, 0.37 to 0.40 and 0.24 to 0.28 at tt, ss and ff (DC, vctrl 0.27 to 0.35 V). No operating point failed in 30 pump-deck runs (vctrl 0.15 to 0.5 V at every corner) and 45 ring-bench starts.
+- The cascode under Nfix takes its drain from 0.3 V to 0.12 V and removes the drain-induced part of its current, about 10%. Rref went from 14.5 to 14.2 kΩ and Rtune from 40 to 30 kΩ to keep the band plan and the fine range.
+- The eighths DAC compressed and was too coarse at the bottom. Code 7 gave 5.1 to 6.9 times code 0 instead of 8, because its legs sank from vbp_cp, which fell from 0.39 V to 0.17 V at ss as the current rose, and codes 0 and 1 were a factor 2 apart. The DAC is now geometric, each icp bit switching one mirror ratio, and the last mirror sources into vbn_cp.
+- Geometric ratios of exactly 5/4, 8/5 and 5/2 gave 4.2 to 4.6 times from code 0 to code 7 instead of 5.0, because each mirror loses 3 to 5% as its drains move with the current. The switches made it worse at ss, where a 1-fin switch in the pump diode dropped 0.1 V and the 2-fin lvt switch in the first mirror 0.12 V. The ratios are now 5/4, 20/12 and 8/3, with 4-fin slvt switches that drop under 50 mV.
+- The preset at 0.33 V sat where the old curve was flattest. With the straighter curve the ring's slope is steadiest near 0.28 V at every corner, so Rbot is now 2.9 kΩ (0.282, 0.274 and 0.294 V at tt, ss and ff).
 
 Detector and pump
 -----------------
@@ -64,6 +76,7 @@ Detector and pump
 - A bench average over a span that a cut run never reached printed 0 instead of failing. The end-of-run check is a value found at the last time point.
 - The pump bench first biased the pump from ideal 30 µA sources at full code. Biased by the bias block at icp 0 and 1, the servo's p half ran in triode at vctrl 0.15 V (pgate 0.46 V against tail_p 0.48 V at icp 0, tt), because pgate rises as the pump current falls. Up then fell 13% short of down at icp 0 (tt) and 8.4% at icp 1 (ss). The p source, its replica, the servo mirror and the p pair are rvt now, and the worst match over every code, the three vctrl points and the three corners is 2.2% (ss, icp 7, 0.5 V).
 - The reset pulse was 35.7 ps at tt and 48.9 ps at ss against 20 to 40 ps, and it spreads 1.8 times from ff to ss, so only a tt value near 28 ps fits every corner. Dropping the two delay inverters gave 18 to 33 ps but brought back a small-signal gain 1.5 times the large-signal gain. The set node pull-ups are 6 fins and the slow edges of the switch drivers 3 fins instead, which gives 21.3, 27.9 and 37.9 ps at ff, tt and ss with that ratio at 1.2 to 1.3.
+- At ss the pump pulses reach the switches after win has closed, which looked as if the window gate cut them. It does not in the loop. On the whole top (div16 clocked by the ring, injection on, icp 7) the reset clears the later set node before the window gate (open) falls at every end of the range of T/8 either side of balance: by 8.9 ps at ss and 4.8 GHz with the reference late, and by 13 to 27 ps at the other ends at tt, ss and ff, 4.0 and 4.8 GHz. The vctrl step follows the error in sign and size over that span, within 6 µV of a straight line. The margin leans on the injection, which delays the window's close by about 0.39 ps for each ps that the reference is late. A bench that drives p1 from a source closes the window at its free-running place and would show the late end cut at ss, so the margin is read on the model bench's offset deck, where p1 comes through the mux.
 
 Behavioural loop
 ----------------
@@ -115,6 +128,10 @@ Model
 - The pump run's operating point at ff failed at icp 3 once the current measurements were moved out from between the transients. The shunt fixed that too.
 - Operating points took 16 of the pump run's 23 s at ff. The currents are read from DC sweeps of icp0 and icp1 at each level of icp2, each point starting from the last, which brought the run to 12 s.
 - In an ngspice control block, ``let const.name = ...`` creates nothing unless the vector is already in the const plot, and a vector named ``c`` reads as the speed of light. The pump deck declares every vector it keeps before the first analysis.
+- The offset runs first held the ring bench's 4 GHz band and vctrl (band 10 at 0.233 V, tt), while the controller's band search, which picks the band nearest 4 GHz at the preset level, locked in band 13. The loop balance that TRIM steers to was then measured at another operating point than the one the loop and the lock bench run at. BAND and TRACK settle band and icp before the PFD or the detector act, so a first lock run on the fitted set with the three offset figures at zero now gives both, and the offset runs are made at that band and icp with the vctrl at which the block models reach 4 GHz there. At tt the balance moved by 0.10 ps and the flip point by 0.11 ps, and the trim code stayed at 63.
+- That first run took band and icp from the codes it locked with, and at ss it did not lock: with the offsets at zero the PFD's balance sat exactly on the detector's flip point, lock never qualified and cal_fail was set after 10.6 µs. Band and icp are now read from the state trace where TRACK hands over to ALIGN, which needs no lock.
+- At ss the offset runs found no PFD pulse inside their window (band 6 at 0.366 V and icp 7, and likewise band 5 at 0.264 V and icp 3), so the model bench wrote no parameter set there. The deck drew win and winb as ideal edges exactly T/4 either side of p3's crossing and read only the pump pulses that started inside them. At ss fb rises about 28 ps after the ring edge and the pulses reach the pump switches some 35 ps later, as the drawn window closed (476 against 474.7 ps). div16's own window closes later, because its closing p1 edge comes through the mux and stage 1 and so carries the injection. On the whole top at ss it closed 77 to 101 ps after the ring edge at 4 GHz and 69 to 89 ps at 4.8 GHz, with the reference up to T/8 either side of balance. The offset deck now runs div16 itself on the ring, started in state 13 so that the window opens on the third rising edge of p3, and a pulse counts if it starts before vctrl is read.
+- The offset deck first drove p3 and n3 from a source pair through two ring stages. That pair crossed with p3 about 1 ps nearer its differential crossing than the ring's own pair does, and the balance read 1.05 ps above the whole top's (−1.11 against −2.16 ps at tt, band 13, vctrl 0.315 V, icp 7, and the same at ss, band 6, vctrl 0.366 V). Three and four driven stages read −2.97 and −2.32 ps at tt, so the skew does not settle along a driven chain. The ring itself read −2.38 ps, and with the output buffer and its sampling switch on p2 and n2 −2.15 ps at tt and −2.12 ps at ss, against −2.16 ps on the whole top at both. The deck now runs the ring with that load.
 
 Controller
 ----------
@@ -125,3 +142,18 @@ Controller
 - The half-step test stepped back before the loop had settled and froze 0.252 ps from balance against a half step of 0.243 ps (tt, 300 MHz, −7.3 ps of offset). The last search step now waits 3.75 S_c/K_i and the test 4.
 - Lock qualification expected the detector's side at the final code even when the balance lay on that code, so it failed four times and set cal_fail (ff, +10 ps of offset). The side is checked only where the half-step test put the balance far enough from the code.
 - With lor called after six div cycles, eight windows were injected with no reference edge. While injecting, three div cycles are enough, which leaves five.
+- TRACK took every code's gain as (icp + 1)/8 of the gain at icp 7, the law of the first pump DAC. With the geometric DAC that pick spread K_i 1.63 times over the corners and references (0.0089 at tt and 250 MHz with icp 2, 0.0145 at ff and 200 MHz with icp 1), against the 1.5 that the tracking loop allows. The pick now scales by 1.25 a code, and the chosen code's gain is measured before tau is set from it (1.28 times on the same runs).
+- Measuring the chosen code's gain over its whole move to zero left the error 3 counts off whenever the scaled gain was about 4% wrong, and one more 128-cycle count followed (593 cycles in TRACK at tt and 300 MHz, against 425 now). The measuring move now stops 12 counts short of zero and is counted over 64 cycles with the mean-phase estimate, so the last move starts from a measured gain and ends within 2 counts.
+- A measuring move that started 2 counts from zero and crossed it to 12 beyond changed the count by 10, under the 16 that rate a gain, so TRACK spent a further move and count at the neighbouring code (691 cycles in TRACK and 10.46 µs to lock at ss and 200 MHz, with code 5's pump current raised 25% to force the retry). A move that crosses zero now goes at least 24 counts (558 cycles and 9.81 µs).
+- The illegal-start case of the logic bench asked for exactly the nearest band, while the lock case accepts a neighbour. On the ff set at 250 MHz bands 20 and 21 sit 21.6 and 21.8 counts either side of the target at the preset, which a 64-cycle count cannot tell apart, so the case failed on a tie three times. It now takes the lock case's rule.
+
+Injection mux
+-------------
+
+- Injection legs of 7 of 15 p-fins and 5 of 12 n-fins gave S_c of 0.42 to 0.47 at tt (band 13), 0.43 to 0.45 at ss and 0.41 to 0.51 at ff over steps of ±2, ±5 and ±20 ps, so the bandwidth reached 0.106 of the reference at tt and 0.117 at ff against 0.1. The lock transient had suggested 0.3 to 0.4 for small errors only because it read the error from zero, 1.6 ps away from the neutral point. One n-fin of the leg moves S_c by about 0.055 and one p-fin by about 0.025 (tt). 6 p-fins and 5 n-fins still gave 0.40 to 0.45 at tt and were not taken further. The legs are now 7 p-fins and 4 n-fins, with S_c of 0.36 to 0.44 over every step and corner.
+- The first bench applied its steps from zero error. The neutral point sits at +1.7 ps at tt, +3.5 ps at ss and +1.2 ps at ff, so a step to +2 ps was 0.3 to 0.8 ps from it at tt and ff and on its other side at ss, and its S_c meant little. The steps are now placed from the neutral point, and the raw error is printed beside each step.
+- A straight line through the ±2 and ±5 ps cases put the neutral point 0.09 ps off at ff, because the shift bends with the step (S_c rises from 0.36 at −20 ps to 0.44 at +20 ps there), and the two 2 ps steps then read 0.386 and 0.423. A parabola through the four cases gives 0.41 and 0.40.
+- Two MOS capacitors standing for the PFD shaper's starving devices, with the gate on vbn or vbp and every other terminal on a rail, made the operating point fail in gmin and source stepping, in one run or another at every corner. A ring stage held still with its inputs at the rails now loads the bias, and converges.
+- The ring runs 0.31 to 0.37% fast in the edges before the window, because the starved nodes start full. A vctrl search aimed at 4.000 GHz on those edges left the ring 0.8% slow after the window at ss. The search aims 0.35% high and ends with one more secant step that is not run.
+- That last step moves the window edge by about 5 ps. Steps placed from the search's own run then missed their tolerance at ss for five rounds, and the bench gave up. Steps are now placed only from runs at the final vctrl.
+- The runt check at 4.8 GHz takes in p3's own falling edge, which starts 4.7 to 10.9 ps after the window closes, inside the ±15 ps span, and read 51 mV at tt with no runt present. The runt row reads the 4 GHz runs, and the 4.8 GHz figure is printed beside it.

@@ -16,7 +16,6 @@ BENCH = BUILD / "logic_bench"
 RESET_TEST = BUILD / "reset_test"
 CORNERS = ("tt", "ss", "ff")
 FITTED = ROOT / "models" / "params"
-HAND_WRITTEN = ROOT / "tests" / "cases"
 
 TRIM_OFFSETS_PS = (-20.0, -13.7, -7.3, -2.1, 0.0, 3.9, 10.6, 16.2, 20.0)
 ILLEGAL_STATES = (0x55, 0xA5, 0x24)
@@ -84,20 +83,15 @@ def simulate(run):
 
 
 def parameter_sets(folder):
-    if folder:
-        sets = {corner: pathlib.Path(folder) / f"{corner}.txt" for corner in CORNERS}
-        note = f"parameter sets from {folder}"
-    elif all((FITTED / f"{corner}.txt").is_file() for corner in CORNERS):
-        sets = {corner: FITTED / f"{corner}.txt" for corner in CORNERS}
-        note = "fitted parameter sets models/params/{tt,ss,ff}.txt"
-    else:
-        sets = {corner: HAND_WRITTEN / f"params_{corner}_like.txt" for corner in CORNERS}
-        note = ("the fitted parameter sets models/params/{tt,ss,ff}.txt do not exist yet, "
-                "so this bench runs on the hand-written test sets tests/cases/params_{tt,ss,ff}_like.txt")
-    missing = [str(path) for path in sets.values() if not path.is_file()]
-    if missing:
-        raise SystemExit(f"logic bench: missing parameter files {', '.join(missing)}")
-    return sets, note
+    """The sets that exist, and the corners whose set is missing, which count as failures."""
+    folder = pathlib.Path(folder) if folder else FITTED
+    paths = {corner: folder / f"{corner}.txt" for corner in CORNERS}
+    sets = {corner: path for corner, path in paths.items() if path.is_file()}
+    missing = [corner for corner in CORNERS if corner not in sets]
+    if not sets:
+        raise SystemExit(f"logic bench: no parameter set in {folder} (make params writes the fitted sets)")
+    shown = folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder
+    return sets, missing, f"parameter sets {shown}/{{{','.join(sets)}}}.txt"
 
 
 def first_runs(sets):
@@ -179,7 +173,8 @@ def lint_and_synthesis():
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--params", help="folder with tt.txt, ss.txt and ff.txt")
-    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--jobs", type=int, default=int(os.environ.get("LOGIC_JOBS", "2")),
+                        help="simulations at once (default 2, or LOGIC_JOBS)")
     options = parser.parse_args()
 
     build = subprocess.run(["make", "-s", "logic"], cwd=ROOT)
@@ -187,7 +182,7 @@ def main():
         print("logic bench: the build failed", file=sys.stderr)
         return 1
 
-    sets, note = parameter_sets(options.params)
+    sets, missing, note = parameter_sets(options.params)
     print(f"note: {note}")
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=options.jobs) as pool:
@@ -202,7 +197,9 @@ def main():
                 failures.append(f"{run.label()}: {name}: {detail}")
     for run in unfinished:
         failures.append(f"{run.label()}: did not finish: {run.problem}")
-    for corner in CORNERS:
+    for corner in missing:
+        failures.append(f"{corner}: no parameter set, so none of its cases ran (make params writes it)")
+    for corner in sets:
         if not any(run.corner == corner and run.name == "retry" for run in done):
             failures.append(f"{corner} retry: not run, as the lock run at 250 MHz chose no band")
 
