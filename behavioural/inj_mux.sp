@@ -18,8 +18,8 @@ Bselect select vss v = 0.5 + 0.5*tanh((v(sel) - v(selb))/edge_knee)
 * gates load ref and refb only while sel is high. When the window opens, the plates go to
 * the levels that the leg gates held from p3 and n3 (low and high), which ref and refb
 * also have then, so opening the window does not kick the pair.
-Cleg_ref ref leg_ref {12*fin_cap} ; 7 p and 5 n fins
-Cleg_refb refb leg_refb {12*fin_cap}
+Cleg_ref ref leg_ref {11*fin_cap} ; 7 p and 4 n fins
+Cleg_refb refb leg_refb {11*fin_cap}
 Bleg_ref leg_ref vss v = v(ref,vss)*(1 - v(select))
 Bleg_refb leg_refb vss v = v(refb,vss)*(1 - v(select)) + v(vdd,vss)*v(select)
 
