@@ -112,9 +112,10 @@ logic-lint:
 	yosys -q -p "read_slang $(LOGIC_RTL) --top gibrax_ctrl; synth -top gibrax_ctrl; check -assert; select -assert-none t:\$$_DLATCH_* t:\$$dlatch"
 
 # BEHAVIOURAL LOOP
-# Every make run remakes the block runs at tt and the fit from them, so no value of an
-# earlier run reaches the deck. The deck then closes the loop on the behavioural blocks
-# around the controller's RTL, which d_cosim runs through Verilator.
+# Every make run runs the model bench at tt, and the few block runs that it does not make,
+# and fits the behavioural blocks to them, so no value of an earlier run reaches the deck.
+# The deck then closes the loop on the behavioural blocks around the controller's RTL,
+# which d_cosim runs through Verilator, at the codes the controller locked with on the model.
 CELLS := $(shell python3 -c 'import tomllib; print(*tomllib.load(open("signoff/gibrax.toml", "rb"))["library"]["cells"])')
 BEHAVIOURAL := $(BUILD)/behavioural/tt
 COSIM := $(BUILD)/cosim/gibrax_cosim.so

@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
-"""Block runs at one corner for the behavioural fit: the model bench's runs and a few of our own."""
+"""Block runs for the behavioural loop at one corner: the model bench, then the few runs it does not make."""
 
 import argparse
 import importlib.util
+import os
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -14,17 +16,18 @@ sys.path.insert(0, str(ROOT))
 
 from gibrax import MeasurementError  # noqa: E402
 from gibrax.waveform import crossings, read_wrdata  # noqa: E402
-from model.controller import icp_rule  # noqa: E402
-from model.figures import SIGN_OFF_REFERENCE, STEP_WINDOW, pump_current, step_ratio  # noqa: E402
-from model.fit import Printed, inject_parameters, pump_parameters, ring_basics, ring_tables, trim_parameters  # noqa: E402
+from model.figures import SIGN_OFF_REFERENCE  # noqa: E402
+from model.fit import Printed  # noqa: E402
 from model.loop import ModelError  # noqa: E402
 from model.offset import reference_latencies  # noqa: E402
+from model.params import read_parameters  # noqa: E402
 
-spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+MODEL_BENCH = ROOT / "benches" / "model.py"
+spec = importlib.util.spec_from_file_location("model_bench", MODEL_BENCH)
 bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)
 
-# Our own runs join the model bench's table, so that it runs them with the same header and netlist.
+# Our own runs join the model bench's table, so that run_deck runs them as it runs its own.
 bench.DECKS.update({
     "ref_buf": ROOT / "benches" / "ref_buf.sp",
     "outbuf": ROOT / "benches" / "outbuf.sp",
@@ -32,6 +35,9 @@ bench.DECKS.update({
 })
 
 VDD = re.compile(r"^\.param\b.*\bvdd\s*=\s*([0-9.eE+-]+)", re.I | re.M)
+RATE = round(SIGN_OFF_REFERENCE / 1e6)
+LATENCY_RUN = Path("model") / "offset_latency" / "offset.txt"   # the model bench's first offset run
+LATENCY_WAVES = ["v(ref_in)", "v(ref_inj)", "v(ref_injb)", "v(ref_pfd_s)", "v(p3)", "v(n3)", "v(fb)"]
 FB_WINDOW = 50e-12       # an fb edge this soon after a p3 edge is that edge's
 
 
@@ -41,6 +47,41 @@ def header_supply(header):
         raise bench.BenchError(f"{header} sets no vdd")
     return float(match.group(1))
 
+
+# MODEL BENCH
+
+def model_bench(place):
+    """The model bench at this corner in a folder of this run, as signoff would run it."""
+    folder = place.folder / "model"
+    folder.mkdir(parents=True, exist_ok=True)
+    environment = dict(os.environ, SIGNOFF_CORNER=place.name, SIGNOFF_HEADER=str(place.header),
+                       SIGNOFF_NETLIST=str(place.netlist), SIGNOFF_DIR=str(folder), SIGNOFF_VDD=f"{place.vdd:.9g}")
+    result = subprocess.run([sys.executable, str(MODEL_BENCH)], cwd=ROOT, env=environment, capture_output=True,
+                            text=True)
+    (folder / "command.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        last = (result.stderr.strip().splitlines() or [f"exit code {result.returncode}"])[-1]
+        raise bench.BenchError(f"the model bench failed ({last}); see {folder / 'command.log'}")
+    return read_parameters(folder / "params.txt"), result.stdout
+
+
+def loop_codes(printed):
+    """Where the behavioural loop runs: the offset runs' operating point and the codes the controller locked with.
+
+    Both come from the model bench's controller on the set it fitted, and must agree on band and icp.
+    """
+    if printed.number(f"locked_at_{RATE}") != 1:
+        raise ModelError(f"the controller did not lock on the fitted model at {RATE} MHz")
+    figures = {name: printed.number(name) for name in ("offset_band", "offset_icp", "offset_vctrl_v")}
+    figures.update({f"{code}_at_{RATE}": printed.number(f"{code}_at_{RATE}") for code in ("band", "trim", "icp")})
+    for code in ("band", "icp"):
+        if figures[f"{code}_at_{RATE}"] != figures[f"offset_{code}"]:
+            raise ModelError(f"the controller locked with {code} {figures[f'{code}_at_{RATE}']:g}, "
+                             f"the offset runs were made at {figures[f'offset_{code}']:g}")
+    return figures
+
+
+# OFFSET LATENCY RUN
 
 def fb_gate_delay(wave, supply):
     """p3 to fb at mid-supply, mean over the p3 edges that fb follows.
@@ -61,24 +102,21 @@ def fb_gate_delay(wave, supply):
     return float(np.mean(delays))
 
 
-def offset_figures(place, values):
-    """PFD balance, detector flip and reset width, and the reference path's latencies."""
-    basics = {name: values[name] for name in ("ring_band_4g", "ring_kv_ghz_per_v", "ring_vctrl_4g_v")}
-    icp = icp_rule(step_ratio(values, SIGN_OFF_REFERENCE, basics["ring_kv_ghz_per_v"]))
-    offsets = bench.offset_runs(place, basics, icp, values["cp_cap_pf"] * 1e-12, pump_current(values, icp))
-    figures = {name: offsets[name] for name in ("loop_balance_ps", "sd_flip_ps", "pfd_reset_ps")}
-
-    wave = read_wrdata(place.folder / "offset_latency" / "offset.txt", bench.WAVES + ["v(fb)"])
-    latencies = reference_latencies(wave, bench.LATENCY_EDGE, place.vdd)
-    figures.update({
-        "offset_icp": icp,
+def latency_figures(wave, supply):
+    """The reference path's latencies from ref_in's crossing, as the behavioural deck reads them, and the fb gate."""
+    rises = crossings(wave.time, wave["v(ref_in)"], "rise", supply / 2)
+    if rises.size == 0:
+        raise ModelError("ref_in never rises in the latency run")
+    latencies = reference_latencies(wave, float(rises[0]), supply)
+    return {
         "latency_inject_ps": latencies.injection * 1e12,
         "latency_detector_ps": latencies.detector * 1e12,
         "ring_skew_ps": latencies.ring_skew * 1e12,
-        "fb_gate_ps": fb_gate_delay(wave, place.vdd) * 1e12,
-    })
-    return figures
+        "fb_gate_ps": fb_gate_delay(wave, supply) * 1e12,
+    }
 
+
+# BUFFERS AND BIAS
 
 def printed_pair(place, run, names):
     printed = Printed(bench.run_deck(place, run), run)
@@ -109,27 +147,14 @@ def main():
     place = bench.Corner(arguments.corner, arguments.header.resolve(), arguments.netlist.resolve(),
                          arguments.folder.resolve(), header_supply(arguments.header))
     place.folder.mkdir(parents=True, exist_ok=True)
-    values = {"vdd_v": place.vdd}
-    absent = []
 
-    # RING, TRIM, INJECTION AND PUMP
-    ring = Printed(bench.run_deck(place, "ring"), "ring")
-    values.update(ring_basics(ring))
-    values.update(ring_tables(ring, values))
-    values.update(trim_parameters(Printed(bench.run_deck(place, "trim"), "trim")))
-    try:
-        values.update(inject_parameters(Printed(bench.run_deck(place, "inject"), "inject")))
-    except bench.BenchError as missing:
-        if not bench.DECKS["inject"].is_file():
-            absent.append(str(missing))
-        else:
-            raise
-    pump_run = Printed(bench.run_deck(place, "pump", {"vctrl_hold": values["ring_vctrl_4g_v"], "window": STEP_WINDOW}),
-                       "pump")
-    values.update(pump_parameters(pump_run, STEP_WINDOW, place.vdd))
-
-    # OFFSETS AND LATENCIES
-    values.update(offset_figures(place, values))
+    # MODEL BENCH
+    before = bench.child_cpu()
+    parameters, printed = model_bench(place)
+    model_cpu = bench.child_cpu() - before
+    values = dict(parameters)
+    values.update(loop_codes(Printed(printed, "model")))
+    values.update(latency_figures(read_wrdata(place.folder / LATENCY_RUN, LATENCY_WAVES), place.vdd))
 
     # BUFFERS AND BIAS
     values.update(printed_pair(place, "ref_buf", ("delay_ps", "edge_ps")))
@@ -138,15 +163,13 @@ def main():
 
     # FIGURES FILE
     lines = [f"# generated by behavioural/block_runs.py at corner {place.name}, do not edit",
-             f"# block runs in {place.folder}"]
-    lines += [f"# not run: {reason}" for reason in absent]
+             f"# model bench (benches/model.py) and block runs in {place.folder}"]
     lines += [f"{name} = {value:.9g}" for name, value in values.items()]
     (place.folder / "figures.txt").write_text("\n".join(lines) + "\n")
+    print(f"cpu_model_bench_s = {model_cpu:.3g}")
     for run, seconds in bench.CPU_SECONDS.items():
         print(f"cpu_{run}_s = {seconds:.3g}")
     print(f"cpu_min = {bench.child_cpu() / 60:.3g}")
-    for reason in absent:
-        print(f"block_runs: not run: {reason}", file=sys.stderr)
 
 
 if __name__ == "__main__":
