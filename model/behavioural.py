@@ -7,15 +7,17 @@ from pathlib import Path
 
 import numpy as np
 
+from model.figures import SIGN_OFF_REFERENCE
 from model.loop import RATIO, ModelError
 from model.params import BANDS, ICP_CODES, INJECT_CASES, TRIM_CODES
+from model.ring import frequency
 
 LINE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*(\S+)$")
 CORNER = re.compile(r"\b(vdd|res_scale|cap_scale|wire_scale|inject_wire_scale)\s*=\s*([0-9.eE+-]+)")
 
-REFERENCE = 250e6
-TARGET_GHZ = RATIO * REFERENCE / 1e9
-KV_SPAN = 0.010             # V either side of vctrl_4g, where the ring bench takes K_v
+RATE = round(SIGN_OFF_REFERENCE / 1e6)
+TARGET_GHZ = RATIO * SIGN_OFF_REFERENCE / 1e9
+KV_SPAN = 0.010             # V either side of a point, as the ring bench takes K_v
 TUNE_CLEARANCE = 0.015      # tuning points this close to vctrl_4g give way to the K_v points
 SMALL_STEP_PS = 10.0        # inject cases below this size set the coupling the loop settles with
 RING_GATE_FINS = 27         # 15 p and 12 n fins on every ring node
@@ -24,6 +26,7 @@ WIRE_FF = 0.15              # fF of local wire on every ring node
 SHAPER_GUESS = 1 / (8 * TARGET_GHZ * 1e9)    # one ring stage, the shaper's delay before the deck's fit
 BAND_FIT_LIMIT = 0.05       # largest relative frequency error of the fitted band capacitors
 INJECTION = "the injection mux (mux_share, mux_ref_lag, target_sc, target_neutral) from the inject bench"
+CODES = "the codes and operating point of the controller on the fitted model"
 
 
 def read_figures(path):
@@ -144,14 +147,6 @@ def band_shape(slow, fast, band_4g):
     if worst > BAND_FIT_LIMIT:
         raise ModelError(f"binary band capacitors miss the band table by {worst:.1%}, over {BAND_FIT_LIMIT:.0%}")
     return fixed, switched, worst
-
-
-def band_for_target(slow, fast, target=TARGET_GHZ):
-    """The band whose fine range reaches the target and whose centre is nearest it in period."""
-    reaching = [band for band in range(BANDS) if slow[band] <= target <= fast[band]]
-    if not reaching:
-        raise ModelError(f"no band reaches {target} GHz")
-    return min(reaching, key=lambda band: abs(2 / (slow[band] + fast[band]) - 1 / target))
 
 
 # TUNING
@@ -294,10 +289,14 @@ def derive(values, corner):
     if point < 2:
         figures.missing.setdefault("the bias lines and stage currents", []).append(
             "bias_vctrl_v_k, bias_vbn_v_k, bias_vbp_v_k, stage_dn_ua_k, stage_up_ua_k")
+    codes = figures.need([f"band_at_{RATE}", f"trim_at_{RATE}", f"icp_at_{RATE}", "offset_vctrl_v"], CODES)
 
+    band_share = None
     if slow and fast and basics:
         band_4g = int(basics[0])
         fixed, switched, worst = band_shape(slow, fast, band_4g)
+        if codes:
+            band_share = fixed + sum(bit * value for bit, value in zip(bits(int(codes[0])), switched))
         add("BAND BANK", "band_fixed_share", fixed, f"band table, fixed share of the node (worst band {worst:.2%} off)")
         add("BAND BANK", "ring_known_cap", f"{{{RING_GATE_FINS + TAP_FINS}*fin_cap + {WIRE_FF}f*wire_scale}}",
             "every ring node's gates, tap and wire, which the other blocks place")
@@ -305,8 +304,6 @@ def derive(values, corner):
             "the fixed share less what the other blocks place")
         for bit, value in enumerate(switched):
             add("BAND BANK", f"band_cap_b{bit}", f"{{ring_node_cap*{value:.9g}}}", "band table, binary step")
-        law_band = band_for_target(slow, fast)
-        add("RING", "ring_band_law", law_band, f"band that centres 4 GHz on the table, against band_4g {band_4g}")
 
     if basics and len(tune) >= 2 and len(sweep) >= 2:
         sweep_v, vbn, vbp = bias_lines(*zip(*[row[:3] for row in sweep]))
@@ -321,8 +318,11 @@ def derive(values, corner):
         current = np.interp(basics[1], sweep_v, [(row[3] + row[4]) / 2 for row in sweep]) * 1e-6
         add("RING", "ring_current", float(current), "bias sweep deck, mean of a stage's pull-up and pull-down "
             "current at mid-supply, at vctrl_4g")
-        add("RING", "ring_node_cap", float(current / (4 * supply * TARGET_GHZ * 1e9)),
-            "starting value; the deck fits it so that the ring runs at 4.000 GHz at vctrl_4g")
+        if codes and band_share is not None:
+            running = np.interp(codes[3], [p[0] for p in points], [p[1] for p in points]) / TARGET_GHZ
+            add("RING", "ring_node_cap", float(current * running / (4 * supply * TARGET_GHZ * 1e9) / band_share),
+                "node capacitance in band_4g, starting value; the deck fits it so that the ring runs at "
+                "4.000 GHz in band_start at vctrl_start")
 
     preset = figures.need(["vctrl_preset_v", "preset_res_kohm"], "the preset")
     if preset:
@@ -346,14 +346,16 @@ def derive(values, corner):
     fb_gate = figures.one("fb_gate_ps", "the fb gate")
     if fb_gate is not None:
         add("DIV16", "div_fb_gate", fb_gate * 1e-12, "offset latency run, p3 to fb")
-        add("PFD", "pfd_ref_gate", fb_gate * 1e-12, "starting value, the fb gate's copy; the deck fits it to the balance")
+        add("PFD", "pfd_ref_gate", fb_gate * 1e-12,
+            "starting value, the fb gate's copy; the deck fits it to the balance")
 
     # REFERENCE PATH
     buffer = figures.need(["ref_buf_delay_ps", "ref_buf_edge_ps"], "the reference buffer")
     if buffer:
         add("REFERENCE PATH", "refbuf_delay", buffer[0] * 1e-12, "ref_buf bench, delay_ps")
         add("REFERENCE PATH", "refbuf_edge", buffer[1] * 1e-12, "ref_buf bench, edge_ps")
-        add("REFERENCE PATH", "trim_edge", buffer[1] * 1e-12, "the buffer's edge, since the shaper sets the edge at the mux")
+        add("REFERENCE PATH", "trim_edge", buffer[1] * 1e-12,
+            "the buffer's edge, since the shaper sets the edge at the mux")
     if figures.need([f"trim_delay_ps_{code:03d}" for code in range(TRIM_CODES)], "the trim table"):
         delays = trim_table(values)
         functions.append(("REFERENCE PATH", step_function("trim_table", [delay * 1e-12 for delay in delays]),
@@ -364,10 +366,6 @@ def derive(values, corner):
             add("REFERENCE PATH", "trim_delay", base, "starting value from the offset latency run; "
                 "the deck fits it to ref_in to ref_inj")
             add("TARGETS", "target_latency", latency * 1e-12, "offset latency run, ref_in to the ref_inj pair")
-        offsets = figures.need(["loop_balance_ps", "sd_flip_ps"], "the trim code and the detector")
-        if offsets:
-            add("CODES", "trim_start", trim_code(delays, *offsets),
-                "code that puts the PFD's balance on the detector's flip, as TRIM would")
 
     # SIGN DETECTOR
     flip = figures.one("sd_flip_ps", "the sign detector")
@@ -397,13 +395,18 @@ def derive(values, corner):
         add("TARGETS", "target_neutral", neutral * 1e-12, "inject bench, neutral_ps")
 
     # CODES AND START
-    if basics:
-        add("CODES", "band_start", int(basics[0]), "ring bench, band_4g")
-        add("TARGETS", "vctrl_start", basics[1], "ring bench, vctrl_4g")
-        add("TARGETS", "target_kv", basics[2] * 1e9, "ring bench, K_v at 4 GHz")
-    icp = figures.one("offset_icp", "the pump code")
-    if icp is not None:
-        add("CODES", "icp_start", int(icp), "icp that the controller's rule picks from the pump step, as in the offset runs")
+    # The controller's codes on the model fitted from the same block runs, and the vctrl at
+    # which the block models run at 4 GHz in its band, where the offset runs were made.
+    if codes:
+        band, trim, icp, vctrl = codes
+        add("CODES", "band_start", int(band), f"band the controller locked with on the fitted model, {RATE} MHz")
+        add("CODES", "trim_start", int(trim), f"trim the controller locked with on the fitted model, {RATE} MHz")
+        add("CODES", "icp_start", int(icp), f"icp the controller locked with on the fitted model, {RATE} MHz")
+        add("TARGETS", "vctrl_start", vctrl, "offset runs' vctrl, 4 GHz on the block models in band_start")
+        if slow and fast and len(tune) >= 2:
+            kv = (frequency(values, int(band), vctrl + KV_SPAN) - frequency(values, int(band), vctrl - KV_SPAN)) / (
+                2 * KV_SPAN)
+            add("TARGETS", "target_kv", kv * 1e9, "K_v of the block models in band_start at vctrl_start")
 
     figures.check()
     return rows, functions
@@ -433,11 +436,13 @@ def main(arguments):
     if len(arguments) != 4:
         raise ModelError("usage: python3 -m model.behavioural FIGURES HEADER CORNER OUT")
     figures_path, header, corner_name, out = arguments
-    rows, functions = derive(read_figures(figures_path), read_corner(header))
+    values = read_figures(figures_path)
+    rows, functions = derive(values, read_corner(header))
     Path(out).write_text(render(rows, functions, figures_path, corner_name))
     for _, name, value, _ in rows:
-        if name in ("band_start", "ring_band_law", "trim_start", "icp_start"):
+        if name in ("band_start", "trim_start", "icp_start", "vctrl_start"):
             print(f"{name} = {value}")
+    print(f"trim_from_offsets = {trim_code(trim_table(values), values['loop_balance_ps'], values['sd_flip_ps'])}")
 
 
 if __name__ == "__main__":

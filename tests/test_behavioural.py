@@ -2,9 +2,8 @@ import subprocess
 
 import pytest
 
-from model.behavioural import (band_for_target, band_shape, bias_lines, derive, pwl_function, read_corner,
-                               read_figures, render, share_tables, small_coupling, step_function, trim_code,
-                               tuning_points)
+from model.behavioural import (band_shape, bias_lines, derive, pwl_function, read_corner, read_figures, render,
+                               share_tables, small_coupling, step_function, trim_code, tuning_points)
 from model.loop import ModelError
 
 CORNER = {"vdd": 0.7, "res_scale": 1.0, "cap_scale": 1.0, "wire_scale": 1.0, "inject_wire_scale": 1.0}
@@ -70,13 +69,6 @@ def test_short_band_table_fails():
     slow, fast = band_table(6.0, SWITCHED)
     with pytest.raises(ModelError):
         band_shape(slow[:31], fast[:31], 10)
-
-
-def test_band_for_target_takes_the_centre_nearest():
-    slow = [5.0, 4.2, 3.7, 3.3]
-    fast = [6.0, 5.0, 4.4, 3.9]
-    # band 1 centres 4.6 GHz and band 2 4.05 GHz, both reach 4 GHz
-    assert band_for_target(slow + [1.0] * 28, fast + [2.0] * 28) == 2
 
 
 # TUNING
@@ -257,12 +249,41 @@ def test_ring_current_is_the_stage_current_at_vctrl_4g(figures):
     low = (figures[f"stage_dn_ua_{point}"] + figures[f"stage_up_ua_{point}"]) / 2
     high = (figures[f"stage_dn_ua_{point + 1}"] + figures[f"stage_up_ua_{point + 1}"]) / 2
     assert min(low, high) * 1e-6 <= values["ring_current"] <= max(low, high) * 1e-6
-    assert values["band_start"] == figures["ring_band_4g"]
 
 
-def test_trim_start_follows_the_balance_and_flip(figures):
-    rows, _ = derive({**figures, "loop_balance_ps": 2.0, "sd_flip_ps": 0.0}, CORNER)
-    later = {row[1]: row[2] for row in rows}["trim_start"]
-    rows, _ = derive({**figures, "loop_balance_ps": -2.0, "sd_flip_ps": 0.0}, CORNER)
-    earlier = {row[1]: row[2] for row in rows}["trim_start"]
-    assert later > 64 > earlier
+def parameters_of(figures):
+    rows, _ = derive(figures, CORNER)
+    return {row[1]: row[2] for row in rows}
+
+
+def test_codes_are_the_controllers(figures):
+    values = parameters_of({**figures, "band_at_250": 12, "trim_at_250": 70, "icp_at_250": 3,
+                            "offset_vctrl_v": 0.31})
+    assert (values["band_start"], values["trim_start"], values["icp_start"]) == (12, 70, 3)
+    assert values["vctrl_start"] == 0.31
+
+
+def test_derive_stops_without_the_controllers_codes(figures):
+    del figures["trim_at_250"]
+    with pytest.raises(ModelError, match="codes .* needs trim_at_250"):
+        derive(figures, CORNER)
+
+
+def test_node_capacitance_starts_at_the_loops_band(figures):
+    # the same ring at 4 GHz in a band with more capacitance switched in needs less per node in band_4g
+    band = int(figures["ring_band_4g"])
+    slower = parameters_of({**figures, "band_at_250": band + 2})["ring_node_cap"]
+    own = parameters_of({**figures, "band_at_250": band, "offset_vctrl_v": figures["ring_vctrl_4g_v"]})
+    assert slower < own["ring_node_cap"]
+    current = own["ring_current"]
+    assert own["ring_node_cap"] == pytest.approx(current / (4 * 0.7 * 4e9), rel=1e-6)
+
+
+def test_kv_follows_the_span_of_the_loops_band(figures):
+    spans = []
+    gains = []
+    for band in (12, 15):
+        spans.append(figures[f"ring_f_fast_ghz_{band:02d}"] - figures[f"ring_f_slow_ghz_{band:02d}"])
+        gains.append(parameters_of({**figures, "band_at_250": band, "offset_vctrl_v": 0.33})["target_kv"])
+    assert gains[0] > 0 and gains[1] > 0
+    assert gains[0] / gains[1] == pytest.approx(spans[0] / spans[1], rel=1e-6)
