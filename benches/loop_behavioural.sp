@@ -123,8 +123,8 @@ Xtrim ref_trim t0 t1 t2 t3 t4 t5 t6 ref_t ref_tb vdd 0 trim
 Xshape ref_t ref_tb ref_inj ref_injb vbn vbp b0 b1 b2 b3 b4 vdd 0 ref_shaper
 Xtrim_pfd ref_pfd low low low low low low high ref_pfd_t ref_pfd_tb vdd 0 trim
 Xshape_pfd ref_pfd_t ref_pfd_tb ref_pfd_s ref_pfd_sb vbn vbp b0 b1 b2 b3 b4 vdd 0 ref_shaper
-Cdummy_pfd ref_pfd_s 0 {15*fin_cap} ; ref_inj's mux and detector gates
-Cdummy_pfdb ref_pfd_sb 0 {19*fin_cap}
+Cdummy_pfd ref_pfd_s 0 {14*fin_cap} ; ref_inj's mux leg and detector gates
+Cdummy_pfdb ref_pfd_sb 0 {18*fin_cap} ; as ref_pfd_s, and the pfd gate
 
 * PUMP
 Xpfd ref_pfd_s fb winb pen fup fdn up upb dn dnb vdd 0 pfd
@@ -419,8 +419,10 @@ let figure = knobs[3]*1e12
 echo "trim_delay_ps = $&figure"
 
 * CLOSED LOOP
-* Run 1 starts on frequency with the ring 20 ps late at the mux, run 2 in phase and 0.1 %
-* fast. Both start in INJECT with the fitted codes, as the controller's registers set them.
+* Run 1 starts on frequency with the ring 20 ps late at the mux and ends in INJECT. Run 2
+* starts in phase and 0.1 % fast and lasts until the controller has qualified lock (INJECT,
+* then LOCKED with the trim held by hand). Both start in INJECT with the codes that the
+* controller locked with on the fitted model, written into its registers.
 * en_time is drawn through the last pass's two windows, since the reference's edge also
 * moves a little with the window around it.
 foreach run 1 2
@@ -435,6 +437,7 @@ foreach run 1 2
     let run_values[0] = vctrl_start
     let run_values[1] = phase_step
     set cycles = 20
+    set state_end = 4
     let run_values[2] = 0
   else
     set name_start = freq_start_error_ps
@@ -446,7 +449,8 @@ foreach run 1 2
     set name_locked = freq_locked
     let run_values[0] = vctrl_start + freq_step*f_target/target_kv
     let run_values[1] = 0
-    set cycles = 80
+    set cycles = 210
+    set state_end = 6
     let run_values[2] = (release[0] + 16*t_out - en_base[1])*freq_step/(1 + freq_step)
   end
   let run_slope[0] = (probe[1] - probe[0])/(probe_en[1] - probe_en[0])
@@ -480,7 +484,7 @@ foreach run 1 2
   reset
   save v(p3) v(n3) v(ref_inj) v(ref_injb) v(clk_out) v(vctrl) v(win)
   save v(b0) v(b1) v(b2) v(b3) v(b4) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(icp0) v(icp1) v(icp2)
-  save v(state0) v(state1) v(state2) v(cal_fail)
+  save v(state0) v(state1) v(state2) v(cal_fail) v(lock) v(lor) v(div)
   let run_stop[0] = release[0] + 17*t_out + ($cycles + 0.5)*ref_period
   let setting = run_stop[0]
   tran 1p $&setting 0 1p uic
@@ -590,6 +594,30 @@ foreach run 1 2
     let k = k + 1
   end
 
+  * LOCK AND LOSS OF REFERENCE
+  * lor reaches the deck as the controller drives it, so a loss of reference called in
+  * either run fails the run. The controller's div domain leaves reset on the first div
+  * edges, whose time is printed because lor is called falsely when the first of them
+  * comes in the reference cycle before the reference count wraps to zero.
+  let lock_peak = -1
+  let lor_peak = -1
+  let div_start = -1
+  meas tran lock_peak max v(lock) > /dev/null
+  meas tran lor_peak max v(lor) > /dev/null
+  meas tran div_start when v(div)=$&half rise=1 > /dev/null
+  if (lock_peak < 0) | (lor_peak < 0) | (div_start < 0)
+    let failures[0] = failures[0] + 1
+  end
+  let lock_time = -1
+  if lock_peak > half
+    let search = release[0]
+    meas tran lock_time when v(lock)=$&half rise=1 td=$&search > /dev/null
+  end
+  let lor_time = -1
+  if lor_peak > half
+    meas tran lor_time when v(lor)=$&half rise=1 > /dev/null
+  end
+
   * VERDICT
   if failures[0] > 0
     echo "$name_locked = 0"
@@ -633,7 +661,7 @@ foreach run 1 2
     let figure = codes[3]
     echo "state = $&figure"
   end
-  if (codes[0] ne band_start) | (codes[1] ne trim_start) | (codes[2] ne icp_start) | (codes[3] ne 4)
+  if (codes[0] ne band_start) | (codes[1] ne trim_start) | (codes[2] ne icp_start) | (codes[3] ne $state_end)
     let held_band = codes[0]
     let held_trim = codes[1]
     let held_icp = codes[2]
@@ -641,9 +669,27 @@ foreach run 1 2
     echo "run $run: the controller held band $&held_band, trim $&held_trim, icp $&held_icp in state $&held_state"
     let unlocked[0] = unlocked[0] + 1
   end
+  if lor_peak > half
+    let figure = (lor_time - release[0])*1e9
+    echo "run $run: lor set $&figure ns after the restart"
+    let unlocked[0] = unlocked[0] + 1
+  end
+  if $run = 1
+    let figure = div_start*1e9
+    echo "div_start_ns = $&figure"
+  end
   if $run = 2
+    let figure = codes[3]
+    echo "freq_state = $&figure"
     let figure = (t_out/free_period - 1)*100
     echo "freq_start_offset_pct = $&figure"
+    if lock_time > 0
+      let figure = (lock_time - release[0])*1e9
+      echo "lock_ns = $&figure"
+    else
+      echo "run 2: the controller never set lock"
+      let unlocked[0] = unlocked[0] + 1
+    end
   end
   let figure = error[0]*1e12
   echo "$name_start = $&figure"

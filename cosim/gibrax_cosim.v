@@ -32,10 +32,9 @@ module gibrax_cosim (
   assign pins_out = {band, trim, icp, align, inj_en, pen, fup, fdn, preset, lock, lor, cal_fail, reg_rdata[2:0]};
 
   // REGISTER WRITES
-  // The writes change on the falling edge and are taken on the next rising edge. The first
-  // one lands a cycle after the reset synchroniser releases. A cycle earlier puts the div
-  // domain's first sample of the reference count on 000, its reset value, and lor is then
-  // set three div cycles into INJECT.
+  // Manual band, trim and icp, then a restart in INJECT. The writes change on the falling
+  // edge and are taken on the next rising edge, the first a cycle after the reference
+  // domain's reset synchroniser has released.
   localparam logic [3:0] STATUS = 4'h0, BAND = 4'h1, TRIM = 4'h2, ICP = 4'h3, CONTROL = 4'h4;
   localparam logic [2:0] INJECT = 3'd4;
 
