@@ -20,7 +20,7 @@ from model.figures import (REFERENCES, SIGN_OFF_REFERENCE, STEP_WINDOW, locked_b
 from model.figures import coupling as least_coupling  # noqa: E402
 from model.fit import Printed, inject_parameters, pump_parameters, ring_basics, ring_tables, trim_parameters  # noqa: E402
 from model.loop import RATIO, ModelError  # noqa: E402
-from model.offset import (loop_offsets, range_ends, read_window, reference_latencies, ring_pair,  # noqa: E402
+from model.offset import (loop_offsets, range_ends, range_shift, read_window, reference_latencies, ring_pair,  # noqa: E402
                           window_edge)
 from model.params import read_parameters, write_parameters  # noqa: E402
 from model.ring import model_vctrl  # noqa: E402
@@ -194,8 +194,18 @@ def offset_runs(place, band, vctrl, icp, capacitance, current):
 def range_runs(place, band, vctrl, icp, capacitance, current):
     """The pump's response and the PFD's close margin with the reference T/8 either side of balance."""
     period = 1 / (RATIO * RANGE_REFERENCE)
-    readings, _, ring_period = window_runs(place, "range", band, vctrl, icp, period, [-period / 8, period / 8])
-    ends = range_ends(readings, current / capacitance, period / 8 - RANGE_SLACK)
+    slope = current / capacitance
+    requested = [-period / 8, period / 8]
+    readings, _, ring_period = window_runs(place, "range", band, vctrl, icp, period, requested)
+    try:
+        ends = range_ends(readings, slope, period / 8 - RANGE_SLACK)
+    except ModelError as failure:
+        # The balance guess from latencies can miss by a few ps, so the pair is placed once more about the balance read.
+        shift = range_shift(readings, requested, slope)
+        print(f"note: {failure}; the range runs are made again {shift * 1e12:+.1f} ps over")
+        requested = [error + shift for error in requested]
+        readings, _, ring_period = window_runs(place, "range_again", band, vctrl, icp, period, requested)
+        ends = range_ends(readings, slope, period / 8 - RANGE_SLACK)
     return {"pfd_close_margin_4g8_ps": ends["close_margin"] * 1e12, "range_slope_ratio_4g8": ends["slope_ratio"],
             "range_balance_4g8_ps": ends["balance"] * 1e12, "range_low_4g8_ps": ends["low"] * 1e12,
             "range_high_4g8_ps": ends["high"] * 1e12, "range_band_4g8": band, "range_icp_4g8": icp,

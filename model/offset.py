@@ -195,6 +195,19 @@ def loop_offsets(windows, pump_slope):
             "pfd_close_margin_ps": min(window.close_margin for window in windows) * 1e12}
 
 
+def range_shift(windows, requested, pump_slope):
+    """How far to move the requested errors so that their middle lands on the balance they give.
+
+    The windows' own errors follow the requested ones with an unknown offset, so the shift
+    is the balance minus the middle of the read errors.
+    """
+    errors = [window.error for window in windows]
+    if len(errors) != len(requested):
+        raise ModelError(f"{len(requested)} errors requested but {len(errors)} windows read")
+    balance, _ = zero_crossing(errors, [window.step for window in windows], pump_slope, "PFD range")
+    return balance - (max(errors) + min(errors)) / 2
+
+
 def range_ends(windows, pump_slope, reach):
     """The pump's response and the PFD's close margin at the two ends of the range about balance.
 

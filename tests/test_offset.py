@@ -4,7 +4,7 @@ import pytest
 from conftest import trapezoid
 from gibrax.waveform import Waveform
 from model.loop import ModelError
-from model.offset import Window, loop_offsets, range_ends, read_window, reference_latencies, window_edge, zero_crossing
+from model.offset import Window, loop_offsets, range_ends, range_shift, read_window, reference_latencies, window_edge, zero_crossing
 
 PS = 1e-12
 VDD = 0.7
@@ -215,6 +215,22 @@ def test_range_ends(order):
 def test_range_windows_short_of_the_ends_fail():
     with pytest.raises(ModelError):
         range_ends([window(-25e-12, True), window(20e-12, False)], 3.8e6, 25e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_range_shift_centres_the_pair_on_balance(order):
+    windows = [window(-23.8e-12, True, balance=-2.1e-12), window(28.0e-12, False, balance=-2.1e-12)][::order]
+    shift = range_shift(windows, [-26e-12, 26e-12], 3.8e6)
+    assert shift == pytest.approx(-4.2e-12)
+    moved = [window(error + shift, True, balance=-2.1e-12) for error in (-23.8e-12, 28.0e-12)]
+    ends = range_ends(moved, 3.8e6, 25e-12)
+    assert ends["low"] == pytest.approx(-25.9e-12)
+    assert ends["high"] == pytest.approx(25.9e-12)
+
+
+def test_range_shift_with_a_missing_window_fails():
+    with pytest.raises(ModelError):
+        range_shift([window(-25e-12, True)], [-26e-12, 26e-12], 3.8e6)
 
 
 def test_range_with_a_reversed_or_saturated_pump_fails():
