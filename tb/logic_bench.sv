@@ -311,6 +311,86 @@ module logic_bench;
     model_clean("registers");
   endtask
 
+  // watches lor for a number of reference cycles
+  task automatic hold_no_lor(int cycles, output int raised_after);
+    raised_after = -1;
+    for (int k = 0; k < cycles && raised_after < 0; k++) begin
+      @(posedge ref_clk);
+      if (lor) raised_after = k;
+    end
+  endtask
+
+  task automatic start_in_inject(logic [4:0] band_set, logic [6:0] trim_set, logic [2:0] icp_set);
+    write_reg(BAND_REG, 8'(band_set));
+    write_reg(TRIM_REG, 8'(trim_set));
+    write_reg(ICP_REG, 8'(icp_set));
+    write_reg(CONTROL, {1'b1, INJECT, 1'b0, 1'b1, 1'b1, 1'b1});
+  endtask
+
+  // CASE: MANUAL STARTS IN INJECT WITH THE REFERENCE RUNNING
+  // A start from LOCKED keeps the div domain running. A start written while
+  // RESET still holds the divider lets the div domain leave its reset with
+  // injection already on. That start is made eight times, one reference cycle
+  // later each time, so the div domain's release meets each of the eight
+  // values of the reference count.
+  task automatic case_inject_start();
+    bit         locked;
+    real        lock_us;
+    int         raised;
+    int         reached;
+    string      raised_at;
+    logic [4:0] band_kept;
+    logic [6:0] trim_kept;
+    logic [2:0] icp_kept;
+    logic       div_in_reset;
+
+    reset_release();
+    wait_lock(40.0, locked, lock_us);
+    check("inject_start_lock", locked, $sformatf("%.3f us", lock_us));
+    if (!locked) begin
+      model_clean("inject_start");
+      return;
+    end
+    band_kept = band;
+    trim_kept = trim;
+    icp_kept = icp;
+
+    // from LOCKED
+    start_in_inject(band_kept, trim_kept, icp_kept);
+    hold_no_lor(64, raised);
+    check("inject_start_no_lor", raised < 0,
+          raised < 0 ? "lor low for 64 cycles after the start from LOCKED"
+                     : $sformatf("lor %0d cycles after the start from LOCKED", raised));
+
+    // These starts skip ALIGN and begin at the preset level, so windows that
+    // miss the reference edge are expected there and the model is read before.
+    model_clean("inject_start");
+
+    // from a reset released with the reference running
+    reached = 0;
+    raised_at = "";
+    for (int delay = 0; delay < 8; delay++) begin
+      @(negedge ref_clk);
+      rst_n = 1'b0;
+      #(ref_period * 5.0);
+      @(negedge ref_clk);
+      rst_n = 1'b1;
+      repeat (3 + delay) @(posedge ref_clk);
+      start_in_inject(nearest_band(), trim_kept, icp_kept);
+      div_in_reset = !dut.div_rst_n;
+      @(posedge inj_en);
+      if (div_in_reset && dut.state == INJECT) reached++;
+      hold_no_lor(64, raised);
+      if (raised >= 0)
+        raised_at = {raised_at, $sformatf(" start %0d, %0d reference cycles after inj_en rose;", delay, raised)};
+    end
+    check("reset_start_reached", reached == 8,
+          $sformatf("%0d of 8 starts in INJECT with the div domain still in reset", reached));
+    check("reset_start_no_lor", raised_at == "",
+          raised_at == "" ? "lor low for 64 cycles after each of 8 starts from reset"
+                          : {"lor at", raised_at.substr(0, raised_at.len() - 2)});
+  endtask
+
   // CASE: NO BAND REACHES THE REFERENCE
   task automatic case_unreachable();
     bit   locked;
@@ -595,6 +675,7 @@ module logic_bench;
       "retry":       case_retry();
       "trim":        case_trim();
       "lor":         case_lor();
+      "inject_start": case_inject_start();
       default:       check("case", 1'b0, {"no case named ", case_name});
     endcase
     figure("sim_time_us", $realtime / 1.0e9);
