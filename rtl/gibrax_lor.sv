@@ -16,8 +16,16 @@ module gibrax_lor #(
   logic [2:0] count_last;
   logic [2:0] missing;
   logic       seen;
+  logic [1:0] settling;    // div cycles since reset, up to 3
+  logic       armed;
 
   assign seen = ref_count != count_last;
+
+  // The synchroniser leaves reset holding 000, which is no reference count, and
+  // a start in INJECT lets the div domain leave reset with injection already on.
+  // Nothing is counted missing until count_last holds a count that came through
+  // the synchroniser, on the fourth div cycle after reset.
+  assign armed = settling == 2'd3;
 
   // With injection on the ring runs at sixteen times the reference, so every
   // div cycle sees a new count and the loss can be called sooner. During the
@@ -29,16 +37,20 @@ module gibrax_lor #(
     if (!rst_n) begin
       count_last  <= '0;
       missing     <= '0;
+      settling    <= '0;
       lor         <= 1'b0;
     end else begin
       count_last  <= ref_count;
-      if (seen)
+      if (!armed)
+        settling <= settling + 2'd1;
+
+      if (seen || !armed)
         missing <= '0;
       else if (missing != 3'd7)
         missing <= missing + 3'd1;
 
       // a new loss wins over an acknowledge that is still high
-      if (!seen && missing >= limit - 3'd1)
+      if (armed && !seen && missing >= limit - 3'd1)
         lor <= 1'b1;
       else if (ack)
         lor <= 1'b0;
