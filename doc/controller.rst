@@ -107,6 +107,7 @@ Special cases
 
 - cal_fail is set, with injection and the pump off, when the band search ends at band 0 or 31 more than 10% off, when TRACK times out after 2048 cycles twice (the second time one band over, toward the target, from the preset level), when ALIGN sees no sign change in 256 cycles after four restarts, when the trim search needs a code beyond 0 or 127, or when lock fails to qualify four times. FAIL_CAUSE tells which.
 - lor is set in the div domain when the reference's Gray count has not changed for six div cycles, or three while injecting. It drops pen, inj_en, fup and fdn at once and stays set until the reference domain acknowledges it. The sequence then goes back to TRACK with the band kept, or to BAND if the search was under way.
+- The detector counts nothing missing for the first three div cycles after the div domain's reset, until a count that came through the synchroniser has reached count_last. A start in INJECT written while RESET holds the divider lets the div domain leave its reset with injection on, and the synchroniser's reset value (000) would otherwise count as a reference that had not moved.
 - A restart written to CONTROL aborts every search and enters the start state. With the manual bits set, band, trim or icp come from their registers, so a bench can start in INJECT with given codes. A manual trim skips TRIM, and a manual band skips BAND.
 
 Cycle budget
@@ -221,6 +222,9 @@ One lock from reset can be run alone, as ``build/logic/logic_bench +case=lock +p
    * - lor
      - Reference stopped for 10 cycles: lor within eight reference periods, pen and inj_en down with it, lor held while the reference is away, vctrl within 14 mV, lock again within 10 µs of its return
      - 200, 250 MHz
+   * - inject_start
+     - Restart in INJECT from LOCKED, then eight starts in INJECT written while RESET holds the divider, one reference cycle apart: lor low for 64 reference cycles after each. The model's assertions are read before the starts from reset, which skip ALIGN and begin at the preset level
+     - 200, 250, 300 MHz
    * - ki_spread
      - K_i of every lock run within a factor 1.5 over sets and references
      - across the lock runs

@@ -136,6 +136,7 @@ Controller
 - Measuring the chosen code's gain over its whole move to zero left the error 3 counts off whenever the scaled gain was about 4% wrong, and one more 128-cycle count followed (593 cycles in TRACK at tt and 300 MHz, against 425 now). The measuring move now stops 12 counts short of zero and is counted over 64 cycles with the mean-phase estimate, so the last move starts from a measured gain and ends within 2 counts.
 - A measuring move that started 2 counts from zero and crossed it to 12 beyond changed the count by 10, under the 16 that rate a gain, so TRACK spent a further move and count at the neighbouring code (691 cycles in TRACK and 10.46 µs to lock at ss and 200 MHz, with code 5's pump current raised 25% to force the retry). A move that crosses zero now goes at least 24 counts (558 cycles and 9.81 µs).
 - The illegal-start case of the logic bench asked for exactly the nearest band, while the lock case accepts a neighbour. On the ff set at 250 MHz bands 20 and 21 sit 21.6 and 21.8 counts either side of the target at the preset, which a 64-cycle count cannot tell apart, so the case failed on a tie three times. It now takes the lock case's rule.
+- A start in INJECT written to CONTROL while RESET still held the divider raised lor about three div cycles after the divider started, with the reference running. It was seen first in an ngspice cosimulation of the controller, and then in the logic bench's inject_start case in one start of eight, at every set and reference. The div domain left its reset with injection already on. Its count synchroniser and count_last come out of reset at 000, so the first two div cycles always saw no new count, and when the first count through the synchroniser was itself 000 a third did, by which time the synchronised injecting had set the limit to three. The detector now counts nothing missing until the fourth div cycle after reset, when count_last holds a count that came through the synchroniser. Arming it on the first change of the count was not taken, because a reference that stopped before that change would never be caught.
 
 Injection mux
 -------------
