@@ -111,7 +111,7 @@ def first_runs(sets):
                     runs.append(Run(corner, "align", ref, params=params, phase=phase, residual_sign=sign))
         for offset in TRIM_OFFSETS_PS:
             runs.append(Run(corner, "trim", 300.0, params=params, offset_ps=offset))
-        for ref in (200.0, 250.0):
+        for ref in (200.0, 250.0, 300.0):
             runs.append(Run(corner, "lor", ref, params=params))
         for ref in (200.0, 250.0, 300.0):
             runs.append(Run(corner, "inject_start", ref, params=params))
