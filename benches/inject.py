@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Phase steps through the injection mux on the open-loop ring: S_c, neutral point, select margins and runts."""
 
-import os
 import re
 import resource
 import subprocess
@@ -14,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from gibrax import MeasurementError  # noqa: E402
+from gibrax.bench import BenchError, corner, spiceinit  # noqa: E402
 from gibrax.inject import (couplings, fit_at, matched_shifts, neutral_point, phase_shift, quiet_margin,  # noqa: E402
                            runt)
 from gibrax.waveform import crossings, differential_crossings, mean_period, read_wrdata  # noqa: E402
@@ -48,32 +48,7 @@ SLOPE_GUESS = -0.96         # error against reference time: the window edge move
 RUNT_SPAN = 15e-12          # either side of each select crossing
 
 
-class BenchError(Exception):
-    pass
-
-
 # NGSPICE
-
-def corner():
-    try:
-        return {
-            "header": Path(os.environ["SIGNOFF_HEADER"]),
-            "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
-            "dir": Path(os.environ["SIGNOFF_DIR"]),
-            "vdd": float(os.environ["SIGNOFF_VDD"]),
-        }
-    except KeyError as missing:
-        raise BenchError(f"{missing} is not set: run this bench through signoff")
-
-
-def spiceinit(folder):
-    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
-    if not osdi.is_file():
-        raise BenchError(f"no BSIM-CMG model at {osdi}")
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(
-        f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\nosdi {osdi}\n")
-
 
 def simulate(jobs):
     """Runs the decks two at a time, one folder each, and reads back their waveforms."""
@@ -114,7 +89,7 @@ def johnson_bits(state):
 
 
 def deck(env, band, vctrl, inject, ref_time, stop):
-    vdd = env["vdd"]
+    vdd = env.vdd
     levels = {**{f"b{bit}": (band >> bit) & 1 for bit in range(5)},
               **{f"t{bit}": (64 >> bit) & 1 for bit in range(7)},
               "icp0": 1, "icp1": 0, "icp2": 0, "en": 1, "preset": 0, "align": 0, "inj_en": int(inject)}
@@ -273,7 +248,7 @@ def band_periods(env, folder):
     """Ring periods at two band codes, mid fine range, for a period taken as linear in the code."""
     jobs = [(folder / f"code{code}", deck(env, code, BAND_VCTRL, False, None, stop))
             for code, stop in zip(BAND_CODES, BAND_STOPS)]
-    periods = [mean_period(Run(wave, env["vdd"]).ring, SETTLE_FROM) for wave in simulate(jobs)]
+    periods = [mean_period(Run(wave, env.vdd).ring, SETTLE_FROM) for wave in simulate(jobs)]
     if not periods[1] > periods[0]:
         raise BenchError(f"the ring is no slower at band {BAND_CODES[1]} than at band {BAND_CODES[0]}")
     return periods
@@ -313,7 +288,7 @@ def find_vctrl(env, band, target, predicted, latency, folder, gain=KV_GUESS, tol
         ref_time = edge_guess - latency
         stop = edge_guess + (1.0 if index == 0 else 0.8) * period
         (wave,) = simulate([(folder / f"run{index}", deck(env, band, vctrl, True, ref_time, stop))])
-        run = Run(wave, env["vdd"], ref_time)
+        run = Run(wave, env.vdd, ref_time)
         if run.opens.size != 1:
             raise BenchError(f"search run {index} has {run.opens.size} windows before its stop")
         frequency = run.frequency(run.opens[0])
@@ -357,8 +332,8 @@ def tolerance(step):
 
 def main():
     env = corner()
-    work = env["dir"]
-    vdd = env["vdd"]
+    work = env.folder
+    vdd = env.vdd
 
     periods = band_periods(env, work / "band")
     band, predicted = band_for(periods, F_OUT)

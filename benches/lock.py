@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Whole transistor loop: vctrl for 4 GHz with injection off, then lock from a 20 ps phase error."""
 
-import os
 import re
 import resource
 import subprocess
@@ -14,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from gibrax import MeasurementError  # noqa: E402
+from gibrax.bench import BenchError, corner, spiceinit  # noqa: E402
 from gibrax.lock import CYCLES, lock_verdict, phase_errors  # noqa: E402
 from gibrax.spur import measure_spur  # noqa: E402
 from gibrax.waveform import (average_power, crossings, differential_crossings, mean_period,  # noqa: E402
@@ -38,31 +38,6 @@ PLACE_TOLERANCE = 0.5e-12
 # The controller does not act in this run. Its outputs are held at the band, trim and icp
 # that the controller's RTL picks on the block models fitted at tt (make codes writes them).
 CODES = ROOT / "model" / "codes_tt.txt"
-
-
-class BenchError(Exception):
-    pass
-
-
-def corner():
-    try:
-        return {
-            "header": Path(os.environ["SIGNOFF_HEADER"]),
-            "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
-            "dir": Path(os.environ["SIGNOFF_DIR"]),
-            "vdd": float(os.environ["SIGNOFF_VDD"]),
-        }
-    except KeyError as missing:
-        raise BenchError(f"{missing} is not set: run this bench through signoff")
-
-
-def spiceinit(folder):
-    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
-    if not osdi.is_file():
-        raise BenchError(f"no BSIM-CMG model at {osdi}")
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(
-        f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\nosdi {osdi}\n")
 
 
 def ngspice(folder, name, text):
@@ -109,7 +84,7 @@ def bits(prefix, value, width):
 # DECK
 
 def deck(env, codes, vctrl, stop, ref_delay, align_release, inject_at, probes):
-    vdd = env["vdd"]
+    vdd = env.vdd
     levels = {**bits("b", codes["band"], 5), **bits("t", codes["trim"], 7), **bits("icp", codes["icp"], 3),
               "en": 1, "preset": 0, "fup": 0, "fdn": 0}
     statics = "\n".join(f"v{name} {name}_src 0 {level * vdd}\nr{name} {name}_src {name} 1k"
@@ -175,7 +150,7 @@ def free_frequency(env, codes, vctrl, folder, index):
     text = deck(env, codes, vctrl, SEARCH_STOP, 2e-9, None, None, ["v(xg.p3)"])
     ngspice(folder, f"search{index}", text)
     wave = read_wrdata(folder / "waves.txt", ["v(xg.p3)"])
-    edges = crossings(wave.time, wave["v(xg.p3)"], "rise", env["vdd"] / 2)
+    edges = crossings(wave.time, wave["v(xg.p3)"], "rise", env.vdd / 2)
     return 1 / mean_period(edges, SEARCH_FROM, SEARCH_STOP), edges
 
 
@@ -215,7 +190,7 @@ def first_window(env, codes, vctrl, align_release, folder):
     probes = ["v(xg.p3)", "v(xg.n3)", "v(xg.win)", "v(xg.ref_inj)", "v(xg.ref_injb)"]
     ngspice(folder, "window", deck(env, codes, vctrl, stop, ref_delay, align_release, None, probes))
     wave = read_wrdata(folder / "waves.txt", probes)
-    level = env["vdd"] / 2
+    level = env.vdd / 2
     opens = crossings(wave.time, wave["v(xg.win)"], "rise", level)
     closes = crossings(wave.time, wave["v(xg.win)"], "fall", level)
     ring = differential_edges(wave, "v(xg.p3)", "v(xg.n3)")
@@ -258,7 +233,7 @@ def place_reference(env, codes, vctrl, ref_delay, align_release, inject_at, sele
 
 def main():
     env = corner()
-    work = env["dir"]
+    work = env.folder
     codes = controller_codes()
     vctrl, frequency, edges, runs = find_vctrl(env, codes, work / "search")
     align_release = quiet_point(edges, ALIGN_FIRST)
@@ -281,7 +256,7 @@ def main():
     ngspice(work / "lock", "lock", text)
 
     wave = read_wrdata(work / "lock" / "waves.txt", probes)
-    level = env["vdd"] / 2
+    level = env.vdd / 2
     reference = differential_edges(wave, "v(xg.ref_inj)", "v(xg.ref_injb)")
     reference = reference[reference > first_reference - T_OUT / 2]
     ring = differential_edges(wave, "v(xg.p3)", "v(xg.n3)")

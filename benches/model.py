@@ -6,13 +6,14 @@ import re
 import resource
 import subprocess
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from gibrax import MeasurementError  # noqa: E402
+from gibrax.bench import BenchError, corner  # noqa: E402
+from gibrax.bench import spiceinit as bench_spiceinit  # noqa: E402
 from gibrax.waveform import read_wrdata  # noqa: E402
 from model.controller import read_codes, run_lock, worst_lock  # noqa: E402
 from model.figures import (REFERENCES, SIGN_OFF_REFERENCE, STEP_WINDOW, locked_bandwidth, pump_current,  # noqa: E402
@@ -52,39 +53,11 @@ WAVES = ["v(ref_in)", "v(ref_inj)", "v(ref_injb)", "v(ref_pfd_s)", "v(p3)", "v(n
 CPU_SECONDS = {}                 # child CPU time of each run
 
 
-class BenchError(Exception):
-    pass
-
-
-@dataclass
-class Corner:
-    name: str
-    header: Path
-    netlist: Path
-    folder: Path
-    vdd: float
-
-
-def corner():
-    try:
-        return Corner(os.environ["SIGNOFF_CORNER"], Path(os.environ["SIGNOFF_HEADER"]),
-                      Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]),
-                      float(os.environ["SIGNOFF_VDD"]))
-    except KeyError as missing:
-        raise BenchError(f"{missing} is not set: run this bench through signoff")
-
-
 # NGSPICE
 
 def spiceinit(folder):
-    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
-    if not osdi.is_file():
-        raise BenchError(f"no BSIM-CMG model at {osdi}")
-    folder.mkdir(parents=True, exist_ok=True)
     # sourcepath lets the decks include parents such as circuits/ring.sp from the project's root
-    (folder / ".spiceinit").write_text(
-        f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nosdi {osdi}\n"
-        f"setcs sourcepath = ( $sourcepath {ROOT} )\n")
+    bench_spiceinit(folder, ["set numdgt=10", f"setcs sourcepath = ( $sourcepath {ROOT} )"])
 
 
 def run_deck(place, run, parameters=None, folder=None):

@@ -3,6 +3,7 @@ import stat
 
 import pytest
 
+from gibrax.bench import Corner
 from model.controller import Lock
 from model.loop import ModelError
 
@@ -25,7 +26,7 @@ def test_outside_signoff_fails(bench, monkeypatch):
 
 def test_missing_deck_fails_before_any_run(bench, tmp_path, monkeypatch):
     monkeypatch.setitem(bench.DECKS, "trim", tmp_path / "trim.sp")
-    place = bench.Corner("tt", tmp_path / "header.sp", tmp_path / "cells.sp", tmp_path, 0.7)
+    place = Corner("tt", tmp_path / "header.sp", tmp_path / "cells.sp", tmp_path, 0.7)
     with pytest.raises(bench.BenchError, match="trim run was not made"):
         bench.run_deck(place, "trim")
     assert not (tmp_path / "trim").exists()
@@ -43,7 +44,7 @@ def test_inject_bench_runs_in_its_own_folder(bench, tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setattr(bench, "INJECT_BENCH", script(tmp_path / "inject.py", (
         "import os\nprint('sc_0 = 0.4')\nprint('folder', os.environ['SIGNOFF_DIR'])\n")))
-    place = bench.Corner("tt", tmp_path / "header.sp", tmp_path / "cells.sp", tmp_path, 0.7)
+    place = Corner("tt", tmp_path / "header.sp", tmp_path / "cells.sp", tmp_path, 0.7)
     printed = bench.inject_run(place)
     assert "sc_0 = 0.4" in printed
     assert f"folder {tmp_path / 'inject'}" in printed
@@ -53,7 +54,7 @@ def test_inject_bench_runs_in_its_own_folder(bench, tmp_path, monkeypatch):
 def test_failed_inject_bench_fails(bench, tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "INJECT_BENCH", script(tmp_path / "inject.py", (
         "import sys\nprint('sc_0 = 0.4')\nprint('inject: no vctrl', file=sys.stderr)\nsys.exit(1)\n")))
-    place = bench.Corner("tt", tmp_path / "header.sp", tmp_path / "cells.sp", tmp_path, 0.7)
+    place = Corner("tt", tmp_path / "header.sp", tmp_path / "cells.sp", tmp_path, 0.7)
     with pytest.raises(bench.BenchError, match="inject bench failed .inject: no vctrl"):
         bench.inject_run(place)
 
@@ -62,7 +63,7 @@ def test_failed_inject_bench_fails(bench, tmp_path, monkeypatch):
 
 def test_no_verilator_fails(bench, tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
-    place = bench.Corner("tt", tmp_path / "header.sp", tmp_path / "cells.sp", tmp_path, 0.7)
+    place = Corner("tt", tmp_path / "header.sp", tmp_path / "cells.sp", tmp_path, 0.7)
     with pytest.raises(bench.BenchError, match="Verilator"):
         bench.build_logic(place)
 
@@ -70,7 +71,7 @@ def test_no_verilator_fails(bench, tmp_path, monkeypatch):
 def test_failed_build_fails(bench, tmp_path, monkeypatch):
     script(tmp_path / "verilator", "#!/bin/sh\necho '%Error: rtl/gibrax_track.sv:12: syntax error'\nexit 1\n")
     monkeypatch.setenv("PATH", str(tmp_path))
-    place = bench.Corner("tt", tmp_path / "header.sp", tmp_path / "cells.sp", tmp_path, 0.7)
+    place = Corner("tt", tmp_path / "header.sp", tmp_path / "cells.sp", tmp_path, 0.7)
     with pytest.raises(bench.BenchError, match="did not build"):
         bench.build_logic(place)
     assert "syntax error" in (tmp_path / "logic" / "verilator.log").read_text()

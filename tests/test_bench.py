@@ -1,0 +1,53 @@
+import pytest
+
+from gibrax.bench import BenchError, corner, spiceinit
+
+CORNER = {"SIGNOFF_CORNER": "ss", "SIGNOFF_HEADER": "/x/header.spice", "SIGNOFF_NETLIST": "/x/cells.spice",
+          "SIGNOFF_DIR": "/x/run", "SIGNOFF_VDD": "0.665"}
+
+
+def test_corner_reads_signoff_environment(monkeypatch):
+    for name, value in CORNER.items():
+        monkeypatch.setenv(name, value)
+    place = corner()
+    assert place.name == "ss"
+    assert str(place.header) == "/x/header.spice"
+    assert str(place.netlist) == "/x/cells.spice"
+    assert str(place.folder) == "/x/run"
+    assert place.vdd == pytest.approx(0.665)
+
+
+@pytest.mark.parametrize("missing", sorted(CORNER))
+def test_corner_without_a_variable_fails(monkeypatch, missing):
+    for name, value in CORNER.items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.delenv(missing)
+    with pytest.raises(BenchError, match=missing):
+        corner()
+
+
+def test_corner_with_a_garbled_supply_fails(monkeypatch):
+    for name, value in CORNER.items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7V")
+    with pytest.raises(BenchError):
+        corner()
+
+
+def test_spiceinit_writes_one_thread_and_the_model(monkeypatch, tmp_path):
+    kit = tmp_path / "kit"
+    osdi = kit / "asap7/models/osdi/bsimcmg.osdi"
+    osdi.parent.mkdir(parents=True)
+    osdi.write_text("")
+    monkeypatch.setenv("PDK_ROOT", str(kit))
+    spiceinit(tmp_path / "run", ["set numdgt=10"])
+    lines = (tmp_path / "run" / ".spiceinit").read_text().splitlines()
+    assert "set num_threads=1" in lines
+    assert f"osdi {osdi}" in lines
+    assert lines[-1] == "set numdgt=10"
+
+
+def test_spiceinit_without_the_model_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(BenchError, match="BSIM-CMG"):
+        spiceinit(tmp_path / "run")
