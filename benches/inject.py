@@ -103,8 +103,8 @@ def deck(env, band, vctrl, inject, ref_time, stop):
     counter = " ".join(f"v(xdiv.x{bit}.z)={vdd * (1 - level)}"
                        for bit, level in enumerate(johnson_bits(START_STATE)))
     return f"""Gibrax injection mux phase step
-.include {env['header']}
-.include {env['netlist']}
+.include {env.header}
+.include {env.netlist}
 .include {ROOT}/circuits/ring.sp
 .include {ROOT}/circuits/div16.sp
 .include {ROOT}/circuits/ref_shaper.sp

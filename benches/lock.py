@@ -104,8 +104,8 @@ def deck(env, codes, vctrl, stop, ref_delay, align_release, inject_at, probes):
     ports = ("ref_in clk_out b0 b1 b2 b3 b4 t0 t1 t2 t3 t4 t5 t6 icp0 icp1 icp2 align inj_en pen fup fdn "
              "preset en early valid div q0 q1 q2 q3 q4 q5 q6 q7 ref_clk vctrl vdd 0")
     return f"""Gibrax whole loop on transistors
-.include {env['header']}
-.include {env['netlist']}
+.include {env.header}
+.include {env.netlist}
 .include {ROOT}/circuits/ring.sp
 .include {ROOT}/circuits/div16.sp
 .include {ROOT}/circuits/ref_shaper.sp

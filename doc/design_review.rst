@@ -3,7 +3,7 @@ Design review
 
 The plan (Gibrax architecture) was reviewed before any circuit was drawn, from the specification and the plan alone, by working concrete cases through the plan's own loop equations. No circuit simulation was run for the review. Every finding changed the plan, and the first transistor loop is built to the changed plan.
 
-The last column names the test or run that covers each finding. Most of those benches are not built yet, and the column says so plainly. Each such bench or row stands in ``signoff/pending`` until it runs.
+The last column names the test or run that covers each finding. Where a bench is not built yet, the column says so plainly. Each such bench or row stands in ``signoff/pending`` until it runs.
 
 First review
 ------------
@@ -21,12 +21,12 @@ First review
      - TRACK counted div (ring/16), one count in 128 cycles is 0.78%. INJECT could inherit up to 1.08% of frequency error against the 0.53% that injection holds, and the error passes the T/4 window edge within four cycles.
      - high
      - div16 is a Johnson counter and gives its state q[7:0], which the controller samples each reference cycle, so TRACK counts ring cycles (0.05% in 128 cycles). TRACK steps are one window long. Lock is qualified on valid and a balanced early.
-     - div16 gives q0 to q7 (div16 bench, tt). The model run entering ALIGN at +0.75% is not built (controller, block models).
+     - div16 gives q0 to q7 (div16 bench). The logic bench locks from reset on the tt, ss and ff sets at 200, 250 and 300 MHz, with TRACK counting ring cycles from q, and runs ALIGN with both residual signs over 8 restart phases.
    * - R2
      - TRACK had no exit. At ss a band whose fine range stops at 4.71 GHz holds vctrl on its rail and nothing sets cal_fail.
      - high
      - TRACK times out after 2048 cycles, retries one band over, then sets cal_fail.
-     - Logic bench cases (ring one band short, unreachable target). Not built.
+     - Logic bench on the tt, ss and ff sets: TRACK timeout and retry one band over (the band chosen at 250 MHz made unable to reach), and a reference that no band reaches (cal_fail with injection off).
    * - R3
      - sign_det compared ref_inj with fb, which lags p3 by the window gate, so the trim balanced the wrong edge (10 to 15 ps of static error).
      - high
@@ -41,32 +41,32 @@ First review
      - TRIM voted within 16 cycles of a step, but a trim step reaches the detector only through the integral path (35 cycles at tt, 55 at ss), so the code overshoots.
      - high
      - Successive approximation with each vote taken 3·S_c/K_i cycles after its step (128 by default).
-     - Model TRIM from −20 to +20 ps at tt and ss with 300 MHz in. Not built (controller, block models).
+     - Logic bench on the tt, ss and ff sets: TRIM from −20 to +20 ps at 300 MHz. The fault trim_vote_before_wait (votes taken before the wait) fails the logic bench.
    * - R6
      - On loss of reference, the next fb sets DN and nothing resets it, so vctrl slews about 90 mV before lor is seen.
      - high
      - The PFD is also held in reset while the window is closed. lor drops pen and inj_en from the div domain and restarts the sequence at TRACK.
-     - pfd_cp bench, reference stopped for 10 cycles (tt). The model case with the reference returning is not built.
+     - pfd_cp bench, reference stopped for 10 cycles, at tt, ss and ff (row pump_on_lost_reference). Logic bench on the tt, ss and ff sets at 200, 250 and 300 MHz: reference stopped for 10 cycles and restarted, lor held until acknowledged, restart at TRACK. Its inject_start case starts the loop in INJECT from LOCKED and eight times from a reset with the reference running, and lor must stay low for 64 reference cycles.
    * - R7
      - sel placed by a fixed delay after p3 closes 46 ps late at ff and 200 MHz.
      - high
      - The window is retimed by p1 and n1, a quarter period either side of p3, with each edge within ±(T/4 − t_edge/2).
-     - div16 bench at 4.8 GHz, tt, prints the margins. The inject bench at ss and ff, at inject_wire_scale 2, and its delayed-sel fault are not built.
+     - div16 bench and inject bench at 4.8 GHz at tt, ss and ff (rows div16_open_margin, div16_close_margin, select_open_margin, select_close_margin). inject_wire_scale 2 and a delayed-sel fault are not run.
    * - R8
      - Sixteen binary bands span at most 1.79 times, and no lowest-band frequency serves both ff and ss.
      - high
      - 5-bit band bank.
-     - ring bench at tt. Corners and crossings are not run yet.
+     - ring bench at tt, ss and ff, all 32 codes. Crossings are not run yet.
    * - R9
      - An S_c window up to 0.46 gives 0.1013 of the reference, above the row's 0.1.
      - medium
      - S_c aimed at 0.39 and held within 0.34 to 0.44, with the exact discrete-time 3 dB point.
-     - Unit test of the conversion and the inject bench. Not built.
+     - Unit tests of the conversion. inject bench at tt, ss and ff (row phase_step_bandwidth): S_c 0.37 to 0.44 over steps of ±2, ±5 and ±20 ps.
    * - R10
      - One single-ended ref on both injection legs flips outn's leg a quarter period early and leaves a runt.
      - medium
      - The trim's last stage gives ref_inj and ref_injb with matched delays.
-     - Built so. trim bench prints the out/outb skew at tt. The inject bench's runt check is not built.
+     - trim bench (row trim_pair_skew) and inject bench (row select_runt) at tt, ss and ff.
    * - R11
      - The lock run from reset of the sequence needs hours of CPU, and signoff stops a bench at 30 minutes unless it sets its own.
      - medium
@@ -76,12 +76,12 @@ First review
      - The tracking bandwidth reaches 2.06 MHz at ff and 2.57 MHz at 200 MHz in.
      - medium
      - Aim at 1.2 MHz and hold K_i within a factor of 1.5 with icp.
-     - Model bench row at every corner and reference. Not built.
+     - model bench (row tracking_bw, the worst of 200, 250 and 300 MHz at the icp that the controller picks): 1.41, 1.48 and 1.25 MHz at tt, ss and ff.
 
 Second review
 -------------
 
-A second reading of the plan and the specification found five more cases, with no simulation. All five held for the plan as it then stood. The div16 bench now runs S1 and S2 at every corner; the parts that S3 to S5 need are not built yet.
+A second reading of the plan and the specification found five more cases, with no simulation. All five held for the plan as it then stood. S5 waits for the loop bench.
 
 .. list-table::
    :header-rows: 1
@@ -101,17 +101,17 @@ A second reading of the plan and the specification found five more cases, with n
      - The Johnson counter had no clear. From an illegal power-up state it decodes more than one window in 16 cycles, and the band search reads a wrong count.
      - high
      - align is an asynchronous clear of all eight stages. The controller must hold it through RESET.
-     - div16 bench at tt (cleared from an illegal state), a row of the project's configuration. The controller's part is not built.
+     - div16 bench (cleared from an illegal state, row counter_clear) at tt, ss and ff. Logic bench: the counter started in illegal states, with align held through RESET.
    * - S3
      - The smallest ALIGN pump step (3.75 µA for one 125 ps window into 4 pF) moves the drift by only 0.18 ps a cycle, against up to 4 ps a cycle of TRACK residual, so early may never change sign.
      - high
      - The ALIGN frequency step must exceed the TRACK residual (about 0.15%, at a higher icp). Both residual signs are to be tested over all restart phases.
-     - Not built (controller and block models).
+     - Logic bench on the tt, ss and ff sets: ALIGN with both residual signs over 8 restart phases.
    * - S4
      - Nothing sets icp for the corner and reference, so K_i leaves its factor of 1.5 and the trim's votes can come before the loop has settled.
      - medium
      - The controller measures the frequency change of a pump step in TRACK and sets icp and the vote wait from it, with redundancy in the trim search.
-     - Not built (controller). Checked later at 200 and 300 MHz.
+     - Logic bench on the tt, ss and ff sets at 200, 250 and 300 MHz: K_i 0.0091 to 0.0117, a spread of 1.28 against at most 1.5.
    * - S5
      - No ngspice run shows the transistor detector and pump settling the loop at ss or ff. In a ten-cycle run injection makes nearly all the correction, so a weak pump passes.
      - medium
@@ -146,12 +146,12 @@ The first transistor loop showed that the mux's neutral point sat 12 ps from the
      - K_v is 3.4, 1.3 and 2.9 GHz/V at tt, ss and ff, so at one icp K_i varies 2.6 times. At ss a vote taken 128 cycles after a step still sees 8.5% of it, and the trim can freeze 2.7 ps from balance.
      - medium
      - The controller sets icp from the frequency change of its own TRACK pump steps, for equal K_i at every corner, or scales the vote wait with the reference period.
-     - Model TRIM at ss with 300 MHz in. Not built (controller).
+     - Logic bench: TRIM from −20 to +20 ps on the ss set at 300 MHz, with icp chosen in TRACK.
    * - T4
      - With ring-shaped reference edges S_c follows the fin share. At 7 of 15 p-fins it could pass 0.44 at ff, and the exact 3 dB point reaches 0.1 of the reference at S_c = 0.456.
      - low
      - Measured 0.39 to 0.43 at tt over steps of −17 to +24 ps. If the inject bench finds more than 0.44 at ff, the legs go to 6 p-fins.
-     - inject bench at every corner. Not built.
+     - inject bench at tt, ss and ff: S_c reaches 0.443 at ff for the +20 ps step, over the 0.44 at which the legs were to go to 6 p-fins. The n legs went to 4 fins instead, and the bandwidth there is 0.096 of the reference against 0.1.
    * - T5
      - The spe bench seeds mismatch only on pfd, cp, sign_det and inj_mux. 10 mV on a shaper's starving device moves its edge by about 4% of T/8, so the two shapers differ by about 2.6 ps σ, which the trim must absorb and which is never tested.
      - low
@@ -159,3 +159,88 @@ The first transistor loop showed that the mux's neutral point sat 12 ps from the
      - spe bench. Not built.
 
 Checked in that reading and found consistent: the shaper's delay cancels between the PFD's balance and the mux's, supply jitter (9.3 ps at 4 GHz, 11.6 ps at 3.2 GHz), the shaper's share of random jitter, the spur with T1's error (−40.6 dBc), power (8 µW more), the start-up modes, and the window at 4.8 GHz.
+
+Review of the typical loop
+--------------------------
+
+The first transistor loop was read as at a design review: the landed netlists, the benches, the lock waveforms, and the block figures at tt, ss and ff from a whole ``signoff run`` on a clean clone. No simulation was made for the reading itself. V4, V8, V9, V11 and V12 belong to the loop at every corner and are not covered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - ref_shaper left its pair 9.2 ps apart against the ring's 4.2 ps, so each mux leg saw about 2.5 ps of opposite offset, and the lock error read +1.58 ps at the pairs' crossings but −1.30 ps from p3 to ref_inj.
+     - high
+     - The shaper's own p starving (37 fins) and p inverter (12 fins) match its pair's skew to the ring's, and it takes its bias through 100 kΩ into a tap of its own (V13).
+     - shaper bench (row reference_pair_skew, within ±1 ps): 0.02, −0.23 and +0.45 ps at tt, ss and ff. Lock bench at tt (row lock_reading_gap, at most 0.5 ps): the two readings of the error differ by at most 0.26 ps over the last 8 cycles.
+   * - V2
+     - Injection legs of 7 of 15 p-fins gave S_c 0.472 on the top, a bandwidth of 1/9.5 of the reference, outside 1/16 to 1/10.
+     - high
+     - Injection legs of 7 p-fins and 4 n-fins against main legs of 8 and 8, sized on the inject bench.
+     - inject bench (row phase_step_bandwidth) at tt, ss and ff, steps of ±2, ±5 and ±20 ps: S_c 0.37 to 0.44, bandwidth 0.076 to 0.090, 0.079 to 0.082 and 0.075 to 0.096 of the reference. The +20 ps step at ff is the closest to the limit.
+   * - V3
+     - The lock row passed with 1.81 ps against 2 ps on a trim code taken from the behavioural loop.
+     - high
+     - The lock bench holds the band, trim and icp that the controller's RTL picks on the set fitted at tt (``model/codes_tt.txt``, written by ``make codes``), and prints where they came from.
+     - model bench at tt (row codes_current: the RTL's pick on this run's fit equals the held codes). Lock bench at tt with band 9, trim 58 and icp 3.
+   * - V4
+     - The sign detector's offset was estimated at 0.59 ps σ, over its 1.5 ps share of the static phase error at 4σ.
+     - high
+     - None yet.
+     - The spe bench, not built.
+   * - V5
+     - The behavioural fit kept mux_leg_sat, mux_pass_lag, tap_fin_cap and the ring map from earlier fits, and its band law picked band 11 where the ring bench gave 10.
+     - high
+     - Every parameter of the model is fitted in the model bench's own run at its corner, from the ring, inject, trim, pump-step and offset runs that it makes there. Nothing is carried between runs or typed in.
+     - model bench at tt, ss and ff (``params.txt`` of each run). The behavioural deck's own fit is in the behavioural loop's section of the design failures.
+   * - V6
+     - The ring bench swept 14 of the 32 band codes, so band_overlap judged only 10 of the 31 adjacent pairs.
+     - medium
+     - The bench sweeps all 32 codes at vctrl 0.15 and 0.50 V at every corner, in Gray order, each reading taken once its last three periods agree within 2·10⁻⁴.
+     - ring bench (band_overlap) at tt, ss and ff: least overlap 31.2, 15.0 and 47.4%.
+   * - V7
+     - The PFD's reset pulse was 48.9 ps at ss against the 40 ps it was sized for.
+     - medium
+     - The set node pull-ups and the slow edges of the switch drivers were resized for about 28 ps at tt, which holds every corner inside 20 to 40 ps.
+     - pfd_cp bench (row pfd_reset): 27.9, 37.9 and 21.3 ps. model bench at 4.8 GHz with div16's own window (row pfd_close_margin): the pulse ends 12.1, 6.1 and 14.7 ps before the window closes.
+   * - V8
+     - The pump is matched only to its replica, and 10 mV σ at the bias diodes' overdrive gives about 12 ps σ of PFD offset at icp 1.
+     - high
+     - None yet.
+     - 30 seeded draws on cp and bias, not run.
+   * - V9
+     - The div16 bench loads sel, selb and fb with fewer fins than the mux and the PFD hang on them, and drives p1 and n1 with faster edges than the ring's.
+     - medium
+     - None yet.
+     - Not run. The inject bench reads the select margins on the ring itself with the real mux (rows select_open_margin and select_close_margin): 14.2, 12.1 and 15.9 ps open, 7.4, 4.5 and 9.8 ps close at 4.8 GHz.
+   * - V10
+     - The pfd_cp bench biased the pump from ideal 30 µA sources at full scale, while the loop runs it from the bias block at icp 1.
+     - medium
+     - The bench biases the pump from the bias block at every icp code the loop uses. The p source, its replica, the servo mirror and the p pair are rvt, since with the bias block at low codes the servo's p half ran in triode.
+     - pfd_cp bench at tt, ss and ff: up/down match 0.61, 2.24 and 0.28% (row cp_match), gain of each code against code 0 printed.
+   * - V11
+     - The sign_det bench drives perfect complementary pairs, so its flip point is zero by symmetry.
+     - medium
+     - None yet.
+     - Not run. The model bench's offset runs read the detector's flip on the ring with the real shaper and mux: −0.46, +0.79 and −0.76 ps at tt, ss and ff.
+   * - V12
+     - The lock run showed the injection's correction but not the pump's, so a dead or reversed pump would pass.
+     - high
+     - None yet.
+     - The loop bench's run with a frequency offset, not built.
+   * - V13
+     - In the typical lock run the cycle across each reference edge ran 2.8 ps short and the next three long, a spur of −38 dBc at twice the reference rate. Both shapers hung on the ring's undecoupled vbn and vbp.
+     - high
+     - A probe run found each shaper edge moving vbn and vbp by 1.5 to 1.9 mV. Each shaper takes its bias through 100 kΩ into a tap of its own with MOS capacitors equal to the ring line's gate load.
+     - Short whole-top runs at tt: the spur at twice the reference rate fell from −37.2 to −47.6 dBc. Lock bench at tt: largest spur −48.1 dBc, at twice the reference rate.
+   * - V14
+     - signoff ran no sign_det, outbuf or ref_buf bench, since no row read them, so their figures were checked nowhere.
+     - medium
+     - Rows of the project's own configuration from the plan's block budgets for every block bench.
+     - outbuf_duty (48 to 52% at 3.2, 4.0 and 4.8 GHz), outbuf_edge, ref_buf_skew, trim_pair_skew, pfd_reset, cp_match, div16 margins, sign_det resolution and flip point, at tt, ss and ff.

@@ -8,7 +8,7 @@ We treat edge replacement as injection locking. A four-stage pseudo-differential
  ref_in ─► ref_buf ─┬─ ref_pfd ─► trim (code 64) ─► ref_shaper ─ ref_pfd_s ─► pfd ◄── fb ───┐
                     ├─ ref_trim ─► trim ─► ref_shaper ─ ref_inj, ref_injb ─┬─► inj_mux        │
                     │               ▲ t[6:0]                               └─► sign_det       │
-                    └─ ref_clk ─► controller (static codes for now)                           │
+                    └─ ref_clk ─► controller (rtl/) ─ band, trim, icp, enables                │
                                                                                                │
    pfd ─ up, dn ─► cp ─ vctrl ─► bias ─ vbn, vbp ─► ring: inj_mux + 3 ring_stage              │
                                                     band_bank on every node                   │
@@ -20,86 +20,137 @@ We treat edge replacement as injection locking. A four-stage pseudo-differential
                                   └─ div, q[7:0] ─► controller
 ```
 
-Both reference paths pass through a ref_shaper, a copy of a ring stage with the ring's bias and band, so the mux, the sign detector and the PFD compare ring-shaped edges with ring-shaped edges. The shaper's delay is in both paths and cancels between the PFD's balance and the mux's. The mux carries a dummy leg that takes the injection leg's gate load on the ring input while sel is high, so p3's load is the same in every cycle.
+Both reference paths pass through a ref_shaper, a copy of a ring stage with a bias tap of its own, so the mux, the sign detector and the PFD compare ring-shaped edges with ring-shaped edges. The shaper's delay is in both paths and cancels between the PFD's balance and the mux's. The mux carries a dummy leg that takes the injection leg's gate load on the ring input while sel is high, so p3's load is the same in every cycle. The controller (``rtl/``, see `doc/controller.rst`) searches the band with vctrl preset, brings the ring onto sixteen times the reference with the pump, picks icp from the frequency change of its own pump steps, restarts div16 on a reference edge, switches injection and the PFD on, and trims the static phase error by the sign detector's votes.
+
+## Status
+
+`signoff run signoff/gibrax.toml` on a clean clone ends **SIGNOFF OPEN**: every row that fails is listed in `signoff/pending`, because its bench is not built yet (the loop bench, the spe bench, random jitter, the controller's layout) or its figure is not met@@LOCKSTATUS@@. Only SIGNOFF PASS is signed off.
 
 ## Results
 
-Every figure in the table is a schematic figure (transistors, ideal R and C, estimated wire loads, no layout), from the run named beside it. Nothing here is extracted. Rows that are not met, or not built, are listed in `signoff/pending`.
+Schematic figures come from transistor runs (ideal R and C, estimated wire loads, no layout). Model figures come from the controller's RTL closed around the real-number block models, whose parameters the model bench fits to its own transistor runs at that corner. Nothing here is extracted. Every run named below was made on 2026-12-21 with `signoff sim signoff/gibrax.toml BENCH --corner C` on the committed sources, and `signoff run` remakes all of them in CI.
 
-| Figure | Limit | tt | ss | ff | Run |
+| Figure (row) | Limit | tt | ss | ff | Run | Kind |
+|---|---|---|---|---|---|---|
+@@LOCKROWS@@
+| Supply jitter, 1 mV p-p at 25 MHz (supply_jitter) | ≤ 15 ps | 0.76 ps | 6.56 ps | 3.24 ps | model | model |
+| Lock time from reset, worst of 200, 250, 300 MHz (lock_time) | ≤ 10 µs | 7.90 µs | 7.86 µs | 8.41 µs | model | model |
+| Tracking bandwidth, worst of 200, 250, 300 MHz (tracking_bw) | ≤ 2 MHz | 1.41 MHz | 1.48 MHz | 1.25 MHz | model | model |
+| Held codes equal the RTL's pick (codes_current) | 1 | 1 | | | model | model |
+| PFD pulse end before the window closes, 4.8 GHz (pfd_close_margin) | ≥ 0 | 12.1 ps | 6.1 ps | 14.7 ps | model | schematic |
+| PFD gain at ±T/8 against the pump's (pfd_range_gain) | 0.5 to 2 | 1.04 | 1.00 | 1.03 | model | schematic |
+| Phase-step bandwidth, worst of ±2, ±5, ±20 ps (phase_step_bandwidth) | 1/16 to 1/10 | 0.090 | 0.079 | 0.096 | inject | schematic |
+| S_c over the six steps | | 0.38 to 0.42 | 0.38 to 0.40 | 0.37 to 0.44 | inject | schematic |
+| Select window margins at 4.8 GHz, open and close | ≥ 0 | 14.2, 7.4 ps | 12.1, 4.5 ps | 15.9, 9.8 ps | inject | schematic |
+| Select runt on the mux (select_runt) | ≤ 70 mV | 30 mV | 31 mV | 26 mV | inject | schematic |
+| Lowest output frequency (range_low) | ≤ 3.2 GHz | 1.93 GHz | 1.48 GHz | 2.65 GHz | ring | schematic |
+| Highest output frequency (range_high) | ≥ 4.8 GHz | 7.05 GHz | 5.52 GHz | 8.94 GHz | ring | schematic |
+| Least overlap of adjacent bands, all 32 (band_overlap) | ≥ 5% | 31.2% | 15.0% | 47.4% | ring | schematic |
+| K_v at 4 GHz, band | | 4.43 GHz/V, 10 | 2.74 GHz/V, 4 | 5.78 GHz/V, 22 | ring | schematic |
+| K_s, relative frequency over relative supply | | 0.050 | 0.419 | −0.219 | ring | schematic |
+| Largest trim step (trim_step) | ≤ 1.5 ps | 0.50 ps | 0.50 ps | 0.52 ps | trim | schematic |
+| Trim range | | 61.9 ps | 63.3 ps | 64.2 ps | trim | schematic |
+| Trim out/outb skew (trim_pair_skew) | ≤ 0.5 ps | 0.12 ps | 0.13 ps | 0.07 ps | trim | schematic |
+| Reference pair skew against the ring's (reference_pair_skew) | ±1 ps | +0.02 ps | −0.23 ps | +0.45 ps | shaper | schematic |
+| PFD reset pulse (pfd_reset) | 20 to 40 ps | 27.9 ps | 37.9 ps | 21.3 ps | pfd_cp | schematic |
+| Pump up/down match (cp_match) | ≤ 5% | 0.61% | 2.24% | 0.28% | pfd_cp | schematic |
+| vctrl moved by 10 cycles without reference (pump_on_lost_reference) | ≤ 14 mV | 1.05 mV | 0.95 mV | 1.36 mV | pfd_cp | schematic |
+| div16 window margins at 4.8 GHz, open and close | ≥ 0 | 14.3, 11.3 ps | 10.1, 6.2 ps | 17.1, 14.5 ps | div16 | schematic |
+| Output duty cycle at 3.2, 4.0, 4.8 GHz (outbuf_duty) | 48 to 52% | 50.3, 50.3, 50.4% | 50.2, 50.2, 50.2% | 50.3, 50.4, 50.5% | outbuf | schematic |
+| Output edge (outbuf_edge) | ≤ 15 ps | 5.3 ps | 7.8 ps | 3.9 ps | outbuf | schematic |
+| ref_buf branch skew (ref_buf_skew) | ≤ 2 ps | 0.01 ps | 0.07 ps | 0.07 ps | ref_buf | schematic |
+| Sign detector resolution and flip point | ≤ 0.5 ps, ±0.2 ps | 0.50, −0.009 ps | 0.50, +0.003 ps | 0.49, −0.007 ps | sign_det | schematic |
+| Logic bench failures (logic_bench) | 0 | 0 | | | logic | model |
+| Outputs unknown after reset (logic_reset) | 0 | 0 | | | logic | Icarus |
+
+The model rows of tt, ss and ff each use the set fitted in that corner's run. The logic bench runs every case on all three committed sets (`models/params/`) at 200, 250 and 300 MHz, and prints a K_i spread of 1.28 over them (at most 1.5). The sign detector's resolution of 0.50 ps sits on its 0.5 ps budget, and the phase-step bandwidth at ff, from the +20 ps step, is 4% inside its limit.
+
+## Controller registers
+
+The register port runs on clk_ref. Writes take effect on the next reference edge, and reads are registered. `doc/registers.rst` gives the same map, and `doc/controller.rst` the sequence.
+
+| Address | Name | Bits | Access | Reset | Content |
 |---|---|---|---|---|---|
-| Loop locked from a 20 ps phase error (lock_typical) | 1 | 1 | | | lock bench |
-| Settling time into ±2 ps, from the first injected edge | | 44 ns | | | lock bench |
-| Phase error at the mux, last cycle (worst of the last 8) | ±2 ps | +1.58 ps (1.81 ps) | | | lock bench |
-| Supply power at 4.0 GHz, in lock | 6.5 mW | 0.31 mW | | | lock bench (the power row judges the loop bench, not built) |
-| Lowest output frequency | ≤ 3.2 GHz | 2.02 GHz | 1.54 GHz | 2.80 GHz | ring bench |
-| Highest output frequency | ≥ 4.8 GHz | 6.75 GHz | 5.47 GHz | 8.18 GHz | ring bench |
-| Least overlap of adjacent bands | ≥ 5% | 19.0% | 9.0% | 26.5% | ring bench |
-| Ring gain K_v near 4 GHz | | 2.8 GHz/V | 1.1 GHz/V | 2.4 GHz/V | ring bench |
-| Largest trim step | ≤ 1.5 ps | 0.60 ps | 0.50 ps | 0.51 ps | trim bench |
-| Trim range | ≥ 40 ps | 61.9 ps | 63.3 ps | 64.1 ps | trim bench |
-| vctrl moved by 10 cycles without reference | ≤ 14 mV (own row) | 5.4 mV | 4.2 mV | 6.9 mV | pfd_cp bench |
-| Window margin, opening and closing, at 4.8 GHz | | 14.3, 11.3 ps | 10.1, 6.2 ps | 17.1, 14.5 ps | div16 bench |
-
-The lock figures are from `signoff sim signoff/gibrax.toml lock --corner tt` on 2026-12-20, the run that `make lock` makes. In that run the bench took the pairs' crossings with two lines of its own; it now calls `differential_crossings` of the measurement package, the same computation. The ring bench sweeps 14 of the 32 band codes (0 to 8, 15, 16, 23, 24 and 31) at both ends of vctrl. The block figures are from `signoff sim signoff/gibrax.toml BENCH --corner C` runs of 2026-12-20 on the committed circuits; `signoff run` remakes all of them in CI.
-
-The behavioural loop (`make behavioural`, model, tt, run of 2026-12-20) has the transistor top's structure with behavioural blocks fitted to short transistor runs. It picks band 11, trim 64 and icp 1 (K_i 0.0127 a cycle, about 1.1 MHz of tracking bandwidth at S_c 0.46). From a 20 ps phase error it locks in 24 ns with a final error of −0.05 ps, and from a 0.1% frequency error in 160 ns with 0.1 ps.
+| 0x0 | STATUS | 2:0 | R | 0 | State: 0 RESET, 1 BAND, 2 TRACK, 3 ALIGN, 4 INJECT, 5 TRIM, 6 LOCKED, 7 FAILED |
+| | | 3, 4, 5 | R | 0 | lock, lor (reference domain), cal_fail |
+| 0x1 | BAND | 4:0 | R/W | 16 | Band in use; write sets the manual band |
+| 0x2 | TRIM | 6:0 | R/W | 64 | Trim code in use; write sets the manual code |
+| 0x3 | ICP | 2:0 | R/W | 0 | Pump code in use; write sets the manual code |
+| 0x4 | CONTROL | 0, 1, 2 | R/W | 0 | Band, trim (no trim search) and icp taken from their registers |
+| | | 6:4 | R/W | 0 | Start state, coded as in STATUS (7 starts at RESET) |
+| | | 7 | W | 0 | Restart in the start state, clearing cal_fail |
+| 0x5 | TAU | 7:0 | R/W | 16 | S_c/K_i in use, in units of 2 reference cycles; write sets it until TRACK measures one |
+| 0x6 | GAIN | 7:0 | R | 64 | Frequency change of one pump step at the icp in use (K_i times 4096) |
+| 0x7 | GAIN_TARGET | 7:0 | R/W | 43 | Gain that TRACK aims at when it picks icp (43 is K_i 0.0105) |
+| 0x8 | RESIDUAL | 7:0 | R | 0 | Frequency error at the end of TRACK, counts per 128 cycles, two's complement |
+| 0x9 | FAIL_CAUSE | 2:0 | R | 0 | 1 band out of reach, 2 TRACK timed out twice, 3 no sign change in ALIGN, 4 trim at an end, 5 lock not qualified |
+| 0xA to 0xF | | 7:0 | R | 0 | Read as zero |
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on every machine of ours (`signoff help`). It runs the benches declared in `signoff/gibrax.toml` at the typical, slow and fast corners, and judges every figure against the specification's limits, which `signoff/gibrax.limits.toml` holds unchanged. Only a run whose last line reads SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, the last line reads SIGNOFF OPEN.
+The project needs `signoff`, the sign-off command installed on every machine of ours (`signoff help`). It runs the benches declared in `signoff/gibrax.toml` at the typical, slow and fast corners, and judges every figure against the specification's limits, which `signoff/gibrax.limits.toml` holds unchanged. The project's own rows (block budgets, the reading gap, the tracking bandwidth) sit in `signoff/gibrax.toml`. Two deliberate faults are run after the benches, each a patch applied to a copy: `trim_vote_before_wait` must fail the logic bench, and `start_resistor_milliohm` must fail the supply jitter row. The last line of `signoff run` says what is signed off: only SIGNOFF PASS is. While rows stand in `signoff/pending`, it reads SIGNOFF OPEN.
 
 ## Commands
 
 From a fresh clone:
 
-- `make lock` runs the typical lock on transistors and draws `plots/lock_transient.png`.
 - `make test` is what CI runs (`.ci/run`): the Python tests, then `signoff run` on every configuration in `signoff/`, then the pending list.
+- `make lock` runs the typical lock on transistors and draws `plots/lock_transient.png`.
 
 Other targets:
 
-- `make behavioural` runs the loop on behavioural blocks and writes the static codes (`behavioural/codes_tt.txt`) that the lock run holds.
-- `make cost` measures what one BSIM-CMG device-step costs in ngspice.
+- `make params` runs the model bench at tt, ss and ff and writes the fitted sets `models/params/{tt,ss,ff}.txt` (generated, with their generator named in the first line).
+- `make codes` runs the controller's RTL on the tt set at 250 MHz and writes the band, trim and icp that the lock bench holds (`model/codes_tt.txt`, generated).
+- `make logic` builds the logic bench (Verilator) and the reset test (Icarus); `make logic-bench` runs every case as signoff does, and `make logic-lint` lints and synthesises the RTL with Yosys.
+@@BEHAVIOURAL@@- `make cost` measures what one BSIM-CMG device-step costs in ngspice.
 
-`make` installs pytest, NumPy and Matplotlib into `build/venv`. Besides that it needs ngspice 45, the ASAP7 kit under `$PDK_ROOT` (BSIM-CMG compiled for OSDI), Python 3.11 and `signoff`.
+`make` installs pytest, NumPy and Matplotlib into `build/venv`. Besides that it needs ngspice 45, the ASAP7 kit under `$PDK_ROOT` (BSIM-CMG compiled for OSDI), Python 3.11, Verilator, Icarus Verilog, Yosys and `signoff`. `.ci/run` installs the packages that are missing.
 
 ## Simulation cost
 
-The lock run was sized from a measured device-step cost. `make cost` runs a 25-stage inverter ring (50 kit devices) for 4 ns at a 1 ps maximum step. On this machine it took 25.5 µs of CPU per device-step (7.4 µs per device per Newton iteration, 3.5 iterations a step).
+CPU minutes a corner, from the runs of 2026-12-21 on this machine (one ngspice thread a run):
 
-The whole deck has 726 devices (725 in the top and the converter's sampling switch), which predicts 18.5 s of CPU per simulated nanosecond at a 1 ps maximum step. The typical lock run took 52.7 CPU minutes for about 120 ns simulated in nine runs, about 26 s per nanosecond or 1.7 minutes per reference cycle, 1.4 times the prediction (the TSPC flops, trims and pump take more iterations than an inverter). Over the 30-minute default, the lock bench sets its own limit of 90 minutes and runs to its end.
+| Bench | CPU minutes a corner | Corners |
+|---|---|---|
+| ring | 2.1 to 3.0 | tt, ss, ff |
+| inject | 3.0 to 3.3 | tt, ss, ff |
+| trim | 1.7 to 1.9 | tt, ss, ff |
+| shaper | 1.3 to 1.5 | tt, ss, ff |
+| pfd_cp | 4.0 to 4.2 | tt, ss, ff |
+| div16 | 1.2 to 1.3 | tt, ss, ff |
+| sign_det | 1.0 to 1.2 | tt, ss, ff |
+| ref_buf, outbuf | 0.2, 0.1 | tt, ss, ff |
+| model | 10.0 to 10.4 | tt, ss, ff |
+| logic | 0.9 (2.3 with the Verilator build) | once |
+| lock | @@LOCKCPU@@ | tt |
 
-## Lock on transistors
+The model bench is the longest block bench, and it runs again at every corner under the supply jitter fault. The lock bench is the slowest of all and sets the length of CI: @@CITIME@@.
 
-The lock bench (`benches/lock.py`) holds every block as transistors. The controller does not act in this run. Its outputs are held at the codes that the behavioural loop found (band 11, trim 64, icp 1), with enable on and preset off. The bench
+`make cost` runs a 25-stage inverter ring (50 kit devices) for 4 ns at a 1 ps maximum step. On this machine it took 25.5 µs of CPU per device-step (7.4 µs per device per Newton iteration, 3.5 iterations a step). The whole deck has 726 devices, which predicts 18.5 s of CPU per simulated nanosecond at a 1 ps maximum step. The typical lock run takes about 1.4 times that, since the TSPC flops, trims and pump take more iterations than an inverter.
 
-1. finds vctrl for 4.000 GHz on the whole deck with injection and pump off, by secant steps on 3 ns runs until the frequency is within 3·10⁻⁵;
-2. runs once more with the counter released, to find the first window and the reference's delay to the mux;
-3. moves the reference, by short runs cut after the first window, until its first injected edge arrives 20 ps ahead of the ring's (within 0.5 ps), with injection and the pump switched on one output period before that window;
-4. runs 20 reference cycles from there.
-
-It prints `locked = 1` only when each of the last 8 reference cycles holds exactly 16 output cycles and the phase error at the mux is within 2 ps in each. The error is the ring pair's rising differential crossing (p3 − n3 through zero) minus the reference pair's (ref_inj − ref_injb), positive when the ring is late, since the mux injects ref_inj into its p leg and ref_injb into its n leg. The bench also prints p3's mid-supply crossing against ref_inj's (`final_error_p3_ps`), which differs by about 2.8 ps because the shaper skews the reference pair more than the ring skews its own (see the design failures).
-
-In the run of 2026-12-20 the search found vctrl 0.2439 V for 4.000 GHz in five runs, and the error at the mux fell from 19.7 ps to 2.0 ps in ten reference cycles and then crept to +1.58 ps. vctrl moved 0.1 mV in the whole run. p3's own crossing ended 1.30 ps before ref_inj's.
-
-![Lock transient](plots/lock_transient.png)
+@@LOCKSECTION@@
 
 ## Open design items
 
-- The shaper leaves ref_injb falling 9.2 ps before ref_inj rises, against 4.2 ps between n3 and p3 (schematic, short injection runs of the whole top at band 11 and tt, 2026-12-20), so each mux leg alone sees a 2.5 ps offset of opposite sign. The lock bench therefore measures at the pairs' crossings; the fix belongs in the shaper.
-- The sign detector's offset is estimated at 0.59 ps σ from per-device sensitivities (schematic, tt, not yet a seeded mismatch run), over its share of the static phase error budget, and the shaped reference edge is expected to raise it (design review, T1).
-- The PFD's reset pulse is 48.9 ps at ss (schematic, pfd_cp bench, 2026-12-20), longer than the 40 ps it was sized for.
-- The ring's gain near 4 GHz spreads 2.6 times over the corners (schematic, ring bench, 2026-12-20), so icp must be set per corner by the controller (design review, S4 and T3).
+- The sign detector's offset is estimated at 0.59 ps σ from per-device sensitivities (schematic, tt, not yet a seeded mismatch run), over its share of the static phase error budget (design review, V4 and T1).
+- The pump matches up to down only through its replica, and mismatch between them is not run yet (design review, V8).
+- The div16 bench loads its outputs lighter than the mux and the PFD do (design review, V9). The inject bench reads the select margins on the ring with the real mux meanwhile.
+- The lock run shows the injection's correction, but no run yet shows the pump's share with the sign and rate the model gives (design review, V12).
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one subcircuit a file: leaf blocks, and the parents ring, div16, ref_shaper and gibrax |
-| behavioural/ | behavioural blocks with the same ports, their parameters and the static codes |
-| benches/ | block benches, the lock bench and the behavioural loop deck |
-| gibrax/ | edge, period and lock measurements used by the benches |
-| tests/ | tests of the measurements |
+| rtl/ | the controller, one SystemVerilog module a file, top `gibrax_ctrl` |
+| models/ | real-number models of every block, and the fitted parameter sets in `models/params/` |
+| model/ | the loop's equations, the fit and the controller's codes, in Python |
+| tb/ | the logic bench, the reset test and their runner |
+| behavioural/ | behavioural blocks with the same ports, fitted at tt |
+| cosim/ | the controller's wrapper for ngspice's d_cosim |
+| benches/ | block benches, the model bench, the lock bench and the behavioural loop deck |
+| gibrax/ | edge, period, lock, spur and injection measurements used by the benches |
+| tests/ | tests of the measurements and the model, their cases, and the deliberate faults |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review and design failures |
+| doc/ | controller, registers, design review and design failures |
 | plots/ | the lock transient, drawn by `make lock` from its run |
