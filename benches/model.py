@@ -6,13 +6,14 @@ import re
 import resource
 import subprocess
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from gibrax import MeasurementError  # noqa: E402
+from gibrax.bench import BenchError, corner  # noqa: E402
+from gibrax.bench import spiceinit as bench_spiceinit  # noqa: E402
 from gibrax.waveform import read_wrdata  # noqa: E402
 from model.controller import read_codes, run_lock, worst_lock  # noqa: E402
 from model.figures import (REFERENCES, SIGN_OFF_REFERENCE, STEP_WINDOW, locked_bandwidth, pump_current,  # noqa: E402
@@ -20,7 +21,7 @@ from model.figures import (REFERENCES, SIGN_OFF_REFERENCE, STEP_WINDOW, locked_b
 from model.figures import coupling as least_coupling  # noqa: E402
 from model.fit import Printed, inject_parameters, pump_parameters, ring_basics, ring_tables, trim_parameters  # noqa: E402
 from model.loop import RATIO, ModelError  # noqa: E402
-from model.offset import (loop_offsets, range_ends, read_window, reference_latencies, ring_pair,  # noqa: E402
+from model.offset import (loop_offsets, range_ends, range_shift, read_window, reference_latencies, ring_pair,  # noqa: E402
                           window_edge)
 from model.params import read_parameters, write_parameters  # noqa: E402
 from model.ring import model_vctrl  # noqa: E402
@@ -52,39 +53,11 @@ WAVES = ["v(ref_in)", "v(ref_inj)", "v(ref_injb)", "v(ref_pfd_s)", "v(p3)", "v(n
 CPU_SECONDS = {}                 # child CPU time of each run
 
 
-class BenchError(Exception):
-    pass
-
-
-@dataclass
-class Corner:
-    name: str
-    header: Path
-    netlist: Path
-    folder: Path
-    vdd: float
-
-
-def corner():
-    try:
-        return Corner(os.environ["SIGNOFF_CORNER"], Path(os.environ["SIGNOFF_HEADER"]),
-                      Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]),
-                      float(os.environ["SIGNOFF_VDD"]))
-    except KeyError as missing:
-        raise BenchError(f"{missing} is not set: run this bench through signoff")
-
-
 # NGSPICE
 
 def spiceinit(folder):
-    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
-    if not osdi.is_file():
-        raise BenchError(f"no BSIM-CMG model at {osdi}")
-    folder.mkdir(parents=True, exist_ok=True)
     # sourcepath lets the decks include parents such as circuits/ring.sp from the project's root
-    (folder / ".spiceinit").write_text(
-        f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nosdi {osdi}\n"
-        f"setcs sourcepath = ( $sourcepath {ROOT} )\n")
+    bench_spiceinit(folder, ["set numdgt=10", f"setcs sourcepath = ( $sourcepath {ROOT} )"])
 
 
 def run_deck(place, run, parameters=None, folder=None):
@@ -194,8 +167,18 @@ def offset_runs(place, band, vctrl, icp, capacitance, current):
 def range_runs(place, band, vctrl, icp, capacitance, current):
     """The pump's response and the PFD's close margin with the reference T/8 either side of balance."""
     period = 1 / (RATIO * RANGE_REFERENCE)
-    readings, _, ring_period = window_runs(place, "range", band, vctrl, icp, period, [-period / 8, period / 8])
-    ends = range_ends(readings, current / capacitance, period / 8 - RANGE_SLACK)
+    slope = current / capacitance
+    requested = [-period / 8, period / 8]
+    readings, _, ring_period = window_runs(place, "range", band, vctrl, icp, period, requested)
+    try:
+        ends = range_ends(readings, slope, period / 8 - RANGE_SLACK)
+    except ModelError as failure:
+        # The balance guess from latencies can miss by a few ps, so the pair is placed once more about the balance read.
+        shift = range_shift(readings, requested, slope)
+        print(f"note: {failure}; the range runs are made again {shift * 1e12:+.1f} ps over")
+        requested = [error + shift for error in requested]
+        readings, _, ring_period = window_runs(place, "range_again", band, vctrl, icp, period, requested)
+        ends = range_ends(readings, slope, period / 8 - RANGE_SLACK)
     return {"pfd_close_margin_4g8_ps": ends["close_margin"] * 1e12, "range_slope_ratio_4g8": ends["slope_ratio"],
             "range_balance_4g8_ps": ends["balance"] * 1e12, "range_low_4g8_ps": ends["low"] * 1e12,
             "range_high_4g8_ps": ends["high"] * 1e12, "range_band_4g8": band, "range_icp_4g8": icp,

@@ -120,7 +120,7 @@ Whole loop
 - The whole deck found no operating point at vctrl 0.222 V (gmin and source stepping failed) while it had at 0.200, 0.223 and 0.250 V, because only p1 and n1 carried initial conditions and Newton started the other ring nodes mid-rail. Every ring node now starts at a rail, with the travelling edge in stage 1 and p3 high.
 - The dummy legs' gates floated between windows, left at the level they had when the previous window closed. When sel rose they shared that charge onto p3, which rose 27 mV just before its edge and came 2.3 ps early in the selected cycle. On the whole top the neutral point sat 6.5 ps from the mid-supply crossing (ring first), although the mux bench, with its own sel source, showed 0.6 ps. At ff and −40 °C the floating gates also left the ring bench without an operating point. Each dummy gate now has a 2-fin clamp that holds it at the level its ring input has when the window opens (p3 low, n3 high).
 - The lock bench placed its first reference edge from a run with injection off and started at 13.9 ps instead of 20 ps, because with sel high the injection leg loads ref_inj and delays it. Short placement runs, which are the lock run cut after its first window, now move the reference until the start error is within 0.5 ps of 20 ps.
-- With the clamps in, the neutral point on the top at band 11 was still 1.9 ps from p3's mid-supply crossing (ring first), while a run with an ideal copy of p3 and n3 as the reference moved the ring by only 0.24 ps. The reference pair leaves the shaper with ref_injb falling 9.2 ps before ref_inj rises, against 4.2 ps between n3 and p3, so the n leg is injected earlier than the p leg. Measured at the pairs' differential crossings, which is what the mux injects, the neutral point is +0.9 ps and S_c 0.47. The lock bench now measures the error at the differential crossings and prints p3 against ref_inj beside it. The shaper's pair skew is not fixed yet.
+- With the clamps in, the neutral point on the top at band 11 was still 1.9 ps from p3's mid-supply crossing (ring first), while a run with an ideal copy of p3 and n3 as the reference moved the ring by only 0.24 ps. The reference pair leaves the shaper with ref_injb falling 9.2 ps before ref_inj rises, against 4.2 ps between n3 and p3, so the n leg is injected earlier than the p leg. Measured at the pairs' differential crossings, which is what the mux injects, the neutral point is +0.9 ps and S_c 0.47. The lock bench now measures the error at the differential crossings and prints p3 against ref_inj beside it. The shaper's pair skew was fixed later (see the reference path).
 
 Model
 -----
@@ -134,6 +134,7 @@ Model
 - That first run took band and icp from the codes it locked with, and at ss it did not lock: with the offsets at zero the PFD's balance sat exactly on the detector's flip point, lock never qualified and cal_fail was set after 10.6 µs. Band and icp are now read from the state trace where TRACK hands over to ALIGN, which needs no lock.
 - At ss the offset runs found no PFD pulse inside their window (band 6 at 0.366 V and icp 7, and likewise band 5 at 0.264 V and icp 3), so the model bench wrote no parameter set there. The deck drew win and winb as ideal edges exactly T/4 either side of p3's crossing and read only the pump pulses that started inside them. At ss fb rises about 28 ps after the ring edge and the pulses reach the pump switches some 35 ps later, as the drawn window closed (476 against 474.7 ps). div16's own window closes later, because its closing p1 edge comes through the mux and stage 1 and so carries the injection. On the whole top at ss it closed 77 to 101 ps after the ring edge at 4 GHz and 69 to 89 ps at 4.8 GHz, with the reference up to T/8 either side of balance. The offset deck now runs div16 itself on the ring, started in state 13 so that the window opens on the third rising edge of p3, and a pulse counts if it starts before vctrl is read.
 - The offset deck first drove p3 and n3 from a source pair through two ring stages. That pair crossed with p3 about 1 ps nearer its differential crossing than the ring's own pair does, and the balance read 1.05 ps above the whole top's (−1.11 against −2.16 ps at tt, band 13, vctrl 0.315 V, icp 7, and the same at ss, band 6, vctrl 0.366 V). Three and four driven stages read −2.97 and −2.32 ps at tt, so the skew does not settle along a driven chain. The ring itself read −2.38 ps, and with the output buffer and its sampling switch on p2 and n2 −2.15 ps at tt and −2.12 ps at ss, against −2.16 ps on the whole top at both. The deck now runs the ring with that load.
+- At ff the range runs at 4.8 GHz placed the reference −23.8 and +28.0 ps from the PFD's balance, against at least 25.0 ps on each side, so the bench printed no close margin or range gain there (model bench, ff). The pair was placed about the balance guessed from the reference's latencies, which missed the balance the windows read by 2.1 ps. The bench now places the pair once more about the balance that the first pair reads, when the first pair falls short.
 
 Controller
 ----------
@@ -148,6 +149,7 @@ Controller
 - Measuring the chosen code's gain over its whole move to zero left the error 3 counts off whenever the scaled gain was about 4% wrong, and one more 128-cycle count followed (593 cycles in TRACK at tt and 300 MHz, against 425 now). The measuring move now stops 12 counts short of zero and is counted over 64 cycles with the mean-phase estimate, so the last move starts from a measured gain and ends within 2 counts.
 - A measuring move that started 2 counts from zero and crossed it to 12 beyond changed the count by 10, under the 16 that rate a gain, so TRACK spent a further move and count at the neighbouring code (691 cycles in TRACK and 10.46 µs to lock at ss and 200 MHz, with code 5's pump current raised 25% to force the retry). A move that crosses zero now goes at least 24 counts (558 cycles and 9.81 µs).
 - The illegal-start case of the logic bench asked for exactly the nearest band, while the lock case accepts a neighbour. On the ff set at 250 MHz bands 20 and 21 sit 21.6 and 21.8 counts either side of the target at the preset, which a 64-cycle count cannot tell apart, so the case failed on a tie three times. It now takes the lock case's rule.
+- A start in INJECT written to CONTROL while RESET still held the divider raised lor about three div cycles after the divider started, with the reference running. It was seen first in an ngspice cosimulation of the controller, and then in the logic bench's inject_start case in one start of eight, at every set and reference. The div domain left its reset with injection already on. Its count synchroniser and count_last come out of reset at 000, so the first two div cycles always saw no new count, and when the first count through the synchroniser was itself 000 a third did, by which time the synchronised injecting had set the limit to three. The detector now counts nothing missing until the fourth div cycle after reset, when count_last holds a count that came through the synchroniser. Arming it on the first change of the count was not taken, because a reference that stopped before that change would never be caught.
 
 Injection mux
 -------------
