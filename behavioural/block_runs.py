@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from gibrax import MeasurementError  # noqa: E402
+from gibrax.bench import BenchError, Corner  # noqa: E402
 from gibrax.waveform import crossings, read_wrdata  # noqa: E402
 from model.figures import SIGN_OFF_REFERENCE  # noqa: E402
 from model.fit import Printed  # noqa: E402
@@ -44,7 +45,7 @@ FB_WINDOW = 50e-12       # an fb edge this soon after a p3 edge is that edge's
 def header_supply(header):
     match = VDD.search(Path(header).read_text())
     if not match:
-        raise bench.BenchError(f"{header} sets no vdd")
+        raise BenchError(f"{header} sets no vdd")
     return float(match.group(1))
 
 
@@ -61,7 +62,7 @@ def model_bench(place):
     (folder / "command.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         last = (result.stderr.strip().splitlines() or [f"exit code {result.returncode}"])[-1]
-        raise bench.BenchError(f"the model bench failed ({last}); see {folder / 'command.log'}")
+        raise BenchError(f"the model bench failed ({last}); see {folder / 'command.log'}")
     return read_parameters(folder / "params.txt"), result.stdout
 
 
@@ -144,7 +145,7 @@ def main():
     parser.add_argument("--folder", required=True, type=Path)
     arguments = parser.parse_args()
 
-    place = bench.Corner(arguments.corner, arguments.header.resolve(), arguments.netlist.resolve(),
+    place = Corner(arguments.corner, arguments.header.resolve(), arguments.netlist.resolve(),
                          arguments.folder.resolve(), header_supply(arguments.header))
     place.folder.mkdir(parents=True, exist_ok=True)
 
@@ -175,6 +176,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (bench.BenchError, ModelError, MeasurementError) as failure:
+    except (BenchError, ModelError, MeasurementError) as failure:
         print(f"block_runs: {failure}", file=sys.stderr)
         sys.exit(1)

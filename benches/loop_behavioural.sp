@@ -484,7 +484,7 @@ foreach run 1 2
   reset
   save v(p3) v(n3) v(ref_inj) v(ref_injb) v(clk_out) v(vctrl) v(win)
   save v(b0) v(b1) v(b2) v(b3) v(b4) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(icp0) v(icp1) v(icp2)
-  save v(state0) v(state1) v(state2) v(cal_fail) v(lock) v(lor) v(div)
+  save v(state0) v(state1) v(state2) v(cal_fail) v(lock) v(lor)
   let run_stop[0] = release[0] + 17*t_out + ($cycles + 0.5)*ref_period
   let setting = run_stop[0]
   tran 1p $&setting 0 1p uic
@@ -596,16 +596,12 @@ foreach run 1 2
 
   * LOCK AND LOSS OF REFERENCE
   * lor reaches the deck as the controller drives it, so a loss of reference called in
-  * either run fails the run. The controller's div domain leaves reset on the first div
-  * edges, whose time is printed because lor is called falsely when the first of them
-  * comes in the reference cycle before the reference count wraps to zero.
+  * either run fails the run.
   let lock_peak = -1
   let lor_peak = -1
-  let div_start = -1
   meas tran lock_peak max v(lock) > /dev/null
   meas tran lor_peak max v(lor) > /dev/null
-  meas tran div_start when v(div)=$&half rise=1 > /dev/null
-  if (lock_peak < 0) | (lor_peak < 0) | (div_start < 0)
+  if (lock_peak < 0) | (lor_peak < 0)
     let failures[0] = failures[0] + 1
   end
   let lock_time = -1
@@ -673,10 +669,6 @@ foreach run 1 2
     let figure = (lor_time - release[0])*1e9
     echo "run $run: lor set $&figure ns after the restart"
     let unlocked[0] = unlocked[0] + 1
-  end
-  if $run = 1
-    let figure = div_start*1e9
-    echo "div_start_ns = $&figure"
   end
   if $run = 2
     let figure = codes[3]

@@ -91,7 +91,7 @@ Behavioural loop
 - The behavioural replica and fb gates (16.9 and 25.4 ps) had been fitted to the trim's fast edge, which the shaper no longer passes on. Both were refitted on the top, where both gates see ring-shaped edges (19.9 and 20.0 ps).
 - The behavioural div16 opened its window one p3 edge after align fell, where the circuit counts fifteen n3 edges. With the controller releasing align on a reference edge, the first window came a whole number of periods from where the circuit puts it. The counter now runs on n3 and decodes state 15, as the circuit does.
 - In Verilator every flop starts at zero. With rst_n released before the first reference edge, the reset synchroniser's output never fell, the sequencer's flops missed their asynchronous reset, and align dropped for one cycle at the first edge. The deck holds rst_n low through the first rising and falling edge, so every flop takes its reset branch.
-- The controller set lor three div cycles into INJECT after a restart. The div domain leaves reset on the ring's first div edges, its first two samples of the reference count are the synchroniser's reset value 000, and when the first real sample is 000 as well, three samples in a row read no reference. The register writes had been moved a cycle later as the cure, which changes nothing. A digital run of the wrapper with the first div edge swept over 32 ns set lor whenever that edge came in the 4 ns before the reference edge that brings the count to 000 (9.0 to 13.0 ns in the deck's timing), in whichever cycle the writes were taken. The deck's first div edge comes at 15.0 ns, half a reference cycle clear, and a run in which lor rises fails. The hazard is in the controller and is open there.
+- The controller set lor three div cycles into INJECT after a restart. The div domain leaves reset on the ring's first div edges, its first two samples of the reference count are the synchroniser's reset value 000, and when the first real sample is 000 as well, three samples in a row read no reference. The register writes had been moved a cycle later as the cure, which changes nothing. A digital run of the wrapper with the first div edge swept over 32 ns set lor whenever that edge came in the 4 ns before the reference edge that brings the count to 000 (9.0 to 13.0 ns in the deck's timing), in whichever cycle the writes were taken. The deck's first div edge came at 15.0 ns, half a reference cycle clear. The detector now counts nothing missing until a count has come through the synchroniser, and the same sweep sets no lor at any start. The deck still fails a run in which lor rises.
 - A 2 ps step left up to 1 ps of run-to-run spread on a window's placement and 0.5 ps on the PFD balance. Part of it was en acting as a step, which started the ring at the first time point after the edge. en now acts through a ramp and the deck runs at 1 ps. A window then lands within 0.3 ps of the shift asked for and the balance repeats within 0.2 ps, while S_c still scatters by about 0.01 from window to window.
 - The injection leg's load on ref_injb was a capacitor whose far plate went from refb to ground when sel rose, which kicked ref_injb down as the window opened and moved the reference pair's crossing by up to 1.2 ps with the window's place. The plates now go to the levels that the leg gates held from p3 and n3, as in the circuit.
 - The offset runs give the PFD balance and the reference latency at trim code 64, while the probes run at the code the controller holds. Fitted against the code-64 figures, the loop settled 1 ps from the balance that TRIM would put on the detector's flip. The goals now move by the trim table's step.

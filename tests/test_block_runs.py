@@ -106,7 +106,7 @@ def fake_bench(tmp_path, text):
 
 
 def place(runs, tmp_path):
-    return runs.bench.Corner("tt", tmp_path / "header.sp", tmp_path / "cells.sp", tmp_path / "run", 0.7)
+    return runs.Corner("tt", tmp_path / "header.sp", tmp_path / "cells.sp", tmp_path / "run", 0.7)
 
 
 def test_model_bench_gives_its_set_and_output(runs, tmp_path, monkeypatch, parameters):
@@ -122,7 +122,7 @@ def test_model_bench_gives_its_set_and_output(runs, tmp_path, monkeypatch, param
 def test_failed_model_bench_fails(runs, tmp_path, monkeypatch):
     script = fake_bench(tmp_path, "print('model: the ring run failed', file=sys.stderr)\nsys.exit(1)\n")
     monkeypatch.setattr(runs, "MODEL_BENCH", script)
-    with pytest.raises(runs.bench.BenchError, match="the ring run failed"):
+    with pytest.raises(runs.BenchError, match="the ring run failed"):
         runs.model_bench(place(runs, tmp_path))
 
 
@@ -140,5 +140,5 @@ def test_header_supply(runs, tmp_path):
     header.write_text(".include x.pm\n.temp 25\n.param vdd=0.665 res_scale=1.2\n")
     assert runs.header_supply(header) == 0.665
     header.write_text(".include x.pm\n.param res_scale=1.2\n")
-    with pytest.raises(runs.bench.BenchError, match="sets no vdd"):
+    with pytest.raises(runs.BenchError, match="sets no vdd"):
         runs.header_supply(header)
