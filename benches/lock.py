@@ -24,7 +24,9 @@ RATIO = 16
 T_OUT = 1 / F_OUT
 T_REF = RATIO * T_OUT
 START_ERROR = 20e-12        # ring late at the first injected edge
-LOCK_CYCLES = 20            # reference cycles run after injection starts
+LOCK_CYCLES = 28            # reference cycles run after injection starts
+# A 2 ps limit moved no cycle's error by more than 0.08 ps against 1 ps over 28 cycles, at 59% of the CPU time.
+MAX_STEP = 2e-12
 SEARCH_RUNS = 8
 SEARCH_TOLERANCE = 3e-5     # relative frequency error that ends the vctrl search
 SEARCH_STOP = 3.0e-9
@@ -136,7 +138,7 @@ vsample sample_bias 0 0.35
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p {stop:.5e} 0 1p
+tran {MAX_STEP:.3g} {stop:.5e} 0 {MAX_STEP:.3g}
 wrdata waves.txt {' '.join(probes)}
 meas tran reached find v(vctrl) at={stop - 2e-12:.5e}
 .endc

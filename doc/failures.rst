@@ -109,6 +109,7 @@ Whole loop
 - The dummy legs' gates floated between windows, left at the level they had when the previous window closed. When sel rose they shared that charge onto p3, which rose 27 mV just before its edge and came 2.3 ps early in the selected cycle. On the whole top the neutral point sat 6.5 ps from the mid-supply crossing (ring first), although the mux bench, with its own sel source, showed 0.6 ps. At ff and −40 °C the floating gates also left the ring bench without an operating point. Each dummy gate now has a 2-fin clamp that holds it at the level its ring input has when the window opens (p3 low, n3 high).
 - The lock bench placed its first reference edge from a run with injection off and started at 13.9 ps instead of 20 ps, because with sel high the injection leg loads ref_inj and delays it. Short placement runs, which are the lock run cut after its first window, now move the reference until the start error is within 0.5 ps of 20 ps.
 - With the clamps in, the neutral point on the top at band 11 was still 1.9 ps from p3's mid-supply crossing (ring first), while a run with an ideal copy of p3 and n3 as the reference moved the ring by only 0.24 ps. The reference pair leaves the shaper with ref_injb falling 9.2 ps before ref_inj rises, against 4.2 ps between n3 and p3, so the n leg is injected earlier than the p leg. Measured at the pairs' differential crossings, which is what the mux injects, the neutral point is +0.9 ps and S_c 0.47. The lock bench now measures the error at the differential crossings and prints p3 against ref_inj beside it. The shaper's pair skew was fixed later (see the reference path).
+- With the codes that the controller picks on the tt set (band 9, trim 58, icp 3), the lock run of 20 reference cycles failed: the error fell from 20 ps to 2.17 ps by cycle 13, the first of the 8 judged, and to 1.43 ps at cycle 20. Injection brings the error near the mux's neutral point within about ten cycles, and the pump then pulls it toward the trimmed balance on the integral path's time constant, S_c/K_i of about 36 cycles at icp 3. The run is now 28 cycles long, and the last 8 are judged (1.42 ps at worst). A 2 ps step limit pays for the longer run: against 1 ps over the same 28 cycles, no cycle's error moved by more than 0.08 ps and the final error by 0.03 ps, at 23.9 CPU minutes against 40.6 (lock bench, tt). A 3 ps limit moved the final error by 0.09 ps and was not taken.
 
 Model
 -----

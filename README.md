@@ -24,7 +24,7 @@ Both reference paths pass through a ref_shaper, a copy of a ring stage with a bi
 
 ## Status
 
-`signoff run signoff/gibrax.toml` on a clean clone ends **SIGNOFF OPEN**: every row that fails is listed in `signoff/pending`, because its bench is not built yet (the loop bench, the spe bench, random jitter, the controller's layout) or its figure is not met@@LOCKSTATUS@@. Only SIGNOFF PASS is signed off.
+`signoff run signoff/gibrax.toml` on a clean clone ends **SIGNOFF OPEN**: every row that fails is listed in `signoff/pending`, because its bench is not built yet (the loop bench, the spe bench, random jitter, the controller's layout) or its figure is not met. Only SIGNOFF PASS is signed off.
 
 ## Results
 
@@ -32,7 +32,11 @@ Schematic figures come from transistor runs (ideal R and C, estimated wire loads
 
 | Figure (row) | Limit | tt | ss | ff | Run | Kind |
 |---|---|---|---|---|---|---|
-@@LOCKROWS@@
+| Loop locked from a 20 ps phase error (lock_typical) | 1 | 1 | | | lock | schematic |
+| Phase error at the mux, last cycle (worst of the last 8) | ±2 ps | +1.00 ps (1.42 ps) | | | lock | schematic |
+| The two readings of the error, largest gap (lock_reading_gap) | ≤ 0.5 ps | 0.26 ps | | | lock | schematic |
+| Largest spur in lock, at twice the reference rate | | −49.3 dBc | | | lock | schematic |
+| Supply power at 4.0 GHz, in lock | 6.5 mW | 0.31 mW | | | lock (the power row judges the loop bench, not built) | schematic |
 | Supply jitter, 1 mV p-p at 25 MHz (supply_jitter) | ≤ 15 ps | 0.76 ps | 6.56 ps | 3.24 ps | model | model |
 | Lock time from reset, worst of 200, 250, 300 MHz (lock_time) | ≤ 10 µs | 7.90 µs | 7.86 µs | 8.41 µs | model | model |
 | Tracking bandwidth, worst of 200, 250, 300 MHz (tracking_bw) | ≤ 2 MHz | 1.41 MHz | 1.48 MHz | 1.25 MHz | model | model |
@@ -122,13 +126,26 @@ CPU minutes a corner, from the runs of 2026-12-21 on this machine (one ngspice t
 | ref_buf, outbuf | 0.2, 0.1 | tt, ss, ff |
 | model | 10.0 to 10.4 | tt, ss, ff |
 | logic | 0.9 (2.3 with the Verilator build) | once |
-| lock | @@LOCKCPU@@ | tt |
+| lock | 23.9 | tt |
 
 The model bench is the longest block bench, and it runs again at every corner under the supply jitter fault. The lock bench is the slowest of all and sets the length of CI: @@CITIME@@.
 
 `make cost` runs a 25-stage inverter ring (50 kit devices) for 4 ns at a 1 ps maximum step. On this machine it took 25.5 µs of CPU per device-step (7.4 µs per device per Newton iteration, 3.5 iterations a step). The whole deck has 726 devices, which predicts 18.5 s of CPU per simulated nanosecond at a 1 ps maximum step. The typical lock run takes about 1.4 times that, since the TSPC flops, trims and pump take more iterations than an inverter.
 
-@@LOCKSECTION@@
+## Lock on transistors
+
+The lock bench (`benches/lock.py`) holds every block as transistors. The controller does not act in this run. Its outputs are held at the codes that the controller's RTL picks on the block models fitted at tt (`model/codes_tt.txt`, written by `make codes`: band 9, trim 58, icp 3), with enable on and preset off, and the bench prints where the codes came from. The model bench's codes_current row fails when those codes are no longer the RTL's pick on the set fitted in its own run. The bench
+
+1. finds vctrl for 4.000 GHz on the whole deck with injection and pump off, by secant steps on 3 ns runs until the frequency is within 3·10⁻⁵;
+2. runs once more with the counter released, to find the first window and the reference's delay to the mux;
+3. moves the reference, by short runs cut after the first window, until its first injected edge arrives 20 ps ahead of the ring's (within 0.5 ps), with injection and the pump switched on one output period before that window;
+4. runs 28 reference cycles from there, at a 2 ps step limit.
+
+It prints `locked = 1` only when each of the last 8 reference cycles holds exactly 16 output cycles and the phase error at the mux is within 2 ps in each. The error is the ring pair's rising differential crossing (p3 − n3 through zero) minus the reference pair's (ref_inj − ref_injb), positive when the ring is late, since the mux injects ref_inj into its p leg and ref_injb into its n leg. p3's mid-supply crossing against ref_inj's is printed beside it, and `reading_gap_ps` is the largest difference between the two readings over the judged cycles.
+
+In the run of 2026-12-21 (`signoff sim signoff/gibrax.toml lock --corner tt`, schematic) the search found vctrl 0.2514 V for 4.000 GHz in four runs. The error fell from 20.0 ps to 2.0 ps in 15 reference cycles (60 ns) as injection took out the step, and then to 1.00 ps at cycle 28 as the pump pulled the ring toward the trimmed balance. vctrl rose 0.26 mV over the run. The two readings of the error agree within 0.26 ps, and the largest spur of the output's time deviations is −49.3 dBc, at twice the reference rate. The run took 23.9 CPU minutes. The same run at a 1 ps limit (40.6 CPU minutes) gave errors within 0.08 ps of it in every cycle.
+
+![Lock transient](plots/lock_transient.png)
 
 ## Open design items
 
