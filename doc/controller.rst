@@ -237,7 +237,7 @@ Every run also fails on any model assertion or missing parameter, and a run that
 Results
 -------
 
-From ``signoff sim signoff/gibrax.toml logic`` on 2026-12-20, model. The ff set is fitted on the redesigned bias block. The tt set is still the one fitted before it (eighths pump DAC, preset at 0.33 V), because the model bench stops at tt in its trim run, and ss has no set, because it stops in its offset runs. Every lock case locked, and K_i spreads 1.30 times over the two sets.
+From ``signoff sim signoff/gibrax.toml logic`` on 2026-12-21, model, on the sets that the model bench fitted at tt, ss and ff that day (``models/params/``). Every case passed (219 runs, 933 checks, ``failures = 0``), the reset test left no output unknown, and K_i spreads 1.28 times over the three sets and three references.
 
 .. list-table::
    :header-rows: 1
@@ -253,51 +253,75 @@ From ``signoff sim signoff/gibrax.toml logic`` on 2026-12-20, model. The ff set 
      - Vote wait
    * - tt
      - 200
-     - 8.45
-     - 20
-     - 63
-     - 4
-     - 0.0116
-     - 96
+     - 7.90
+     - 16
+     - 58
+     - 2
+     - 0.0111
+     - 108
    * - tt
      - 250
-     - 6.79
-     - 13
-     - 63
-     - 6
-     - 0.0119
-     - 96
+     - 6.31
+     - 9
+     - 58
+     - 3
+     - 0.0110
+     - 108
    * - tt
      - 300
-     - 5.90
-     - 7
-     - 63
+     - 5.25
+     - 5
+     - 58
+     - 4
+     - 0.0104
+     - 102
+   * - ss
+     - 200
+     - 7.86
+     - 9
+     - 57
+     - 5
+     - 0.0106
+     - 96
+   * - ss
+     - 250
+     - 6.84
+     - 4
+     - 57
+     - 6
+     - 0.0114
+     - 102
+   * - ss
+     - 300
+     - 5.88
+     - 0
+     - 57
      - 7
      - 0.0112
-     - 108
+     - 102
    * - ff
      - 200
-     - 7.65
+     - 8.41
      - 31
-     - 58
+     - 56
      - 0
      - 0.0117
      - 102
    * - ff
      - 250
-     - 6.28
+     - 6.90
      - 21
-     - 58
+     - 56
      - 1
      - 0.0109
      - 102
    * - ff
      - 300
-     - 5.48
+     - 6.12
      - 13
-     - 58
+     - 56
      - 1
      - 0.0091
      - 126
 
-Four checks failed. Three are the illegal-start cases at ff and 250 MHz, where the search keeps band 21 and the bench expects 20. At the preset level the two bands are 21.6 and −21.8 counts from the target, a difference that a 64-cycle count cannot resolve, and the lock case, which accepts a neighbouring band, passes with band 21. The fourth is the missing ss set.
+At ss and 300 MHz TRACK picks the top pump code, and at ff and 200 MHz the bottom one, so those two cases sit at the ends of the pump DAC.
