@@ -100,7 +100,7 @@ Behavioural loop
 - meas in a control block keeps seven digits, so a time near 300 ns is rounded to 0.1 ps. Errors at the mux and pulse widths are taken with trig and targ.
 - vector(n) in an ngspice control block holds 0 to n - 1, not zeros, and a code read back from bits started at 1, 2 and 3.
 - The behavioural fit made its own copy of the model bench's runs and kept parts of earlier fits, its band law picked band 11 where the ring bench gave 10, and its icp came from a rule that the controller no longer follows. The block runs now run the model bench itself at the corner, and the deck holds the band, trim and icp that the controller locked with on the set just fitted, at the vctrl of the offset runs (band 9, trim 58, icp 3 and 0.270 V at tt). The trim that puts the PFD's balance on the detector's flip by the trim table is 58 as well.
-- The phase-step run carried to the controller's lock (210 cycles, since INJECT lasts 128 and qualification 64) took the deck to 17.5 CPU minutes. The frequency run is carried to lock instead, which also shows the pump pulling in, and the phase-step run stops after 20 cycles (14.3 CPU minutes).
+- The phase-step run carried to the controller's lock (210 cycles, since INJECT lasts 128 and qualification 64) took the deck to 17.5 CPU minutes. The frequency run is carried to lock instead, which also shows the pump pulling in, and the phase-step run stops after 20 cycles (12 to 14 CPU minutes in two runs).
 
 Sign detector and output buffer
 -------------------------------
