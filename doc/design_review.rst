@@ -198,7 +198,7 @@ The first transistor loop was read as at a design review: the landed netlists, t
      - The behavioural fit kept mux_leg_sat, mux_pass_lag, tap_fin_cap and the ring map from earlier fits, and its band law picked band 11 where the ring bench gave 10.
      - high
      - Every parameter of the model is fitted in the model bench's own run at its corner, from the ring, inject, trim, pump-step and offset runs that it makes there. Nothing is carried between runs or typed in.
-     - model bench at tt, ss and ff (``params.txt`` of each run). The behavioural deck's own fit is in the behavioural loop's section of the design failures.
+     - model bench at tt, ss and ff (``params.txt`` of each run). ``make behavioural`` at tt runs the model bench itself, adds only the ref_buf, outbuf and bias-sweep runs and the fb gate read from the model bench's latency run, and holds the codes that the controller locked with on that set (band 9, trim 58, icp 3 at 0.270 V, equal to ``model/codes_tt.txt``), with no band law of its own. From +20 ps its loop settles in 16 ns to −0.02 ps from the PFD's balance.
    * - V6
      - The ring bench swept 14 of the 32 band codes, so band_overlap judged only 10 of the 31 adjacent pairs.
      - medium

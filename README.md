@@ -69,6 +69,8 @@ Schematic figures come from transistor runs (ideal R and C, estimated wire loads
 
 The model rows of tt, ss and ff each use the set fitted in that corner's run. The logic bench runs every case on all three committed sets (`models/params/`) at 200, 250 and 300 MHz, and prints a K_i spread of 1.28 over them (at most 1.5). The sign detector's resolution of 0.50 ps sits on its 0.5 ps budget, and the phase-step bandwidth at ff, from the +20 ps step, is 4% inside its limit.
 
+The behavioural loop (`make behavioural`, tt, 2026-12-21, behavioural blocks fitted in the same run, with the controller's RTL in the deck through d_cosim) holds band 9, trim 58 and icp 3 at vctrl 0.270 V, the codes that the controller locked with on the model. From a 20 ps phase error it settles in 16 ns to 0.02 ps from the PFD's balance. Started 0.0875% fast and in phase, it is qualified as locked by the controller 776 ns after the restart, 0.03 ps from balance, and lor never rises.
+
 ## Controller registers
 
 The register port runs on clk_ref. Writes take effect on the next reference edge, and reads are registered. `doc/registers.rst` gives the same map, and `doc/controller.rst` the sequence.
@@ -106,7 +108,9 @@ Other targets:
 - `make params` runs the model bench at tt, ss and ff and writes the fitted sets `models/params/{tt,ss,ff}.txt` (generated, with their generator named in the first line).
 - `make codes` runs the controller's RTL on the tt set at 250 MHz and writes the band, trim and icp that the lock bench holds (`model/codes_tt.txt`, generated).
 - `make logic` builds the logic bench (Verilator) and the reset test (Icarus); `make logic-bench` runs every case as signoff does, and `make logic-lint` lints and synthesises the RTL with Yosys.
-@@BEHAVIOURAL@@- `make cost` measures what one BSIM-CMG device-step costs in ngspice.
+- `make behavioural` runs the model bench at tt, then the ref_buf, outbuf and bias-sweep runs, and fits the behavioural blocks to them. It then closes the loop on those blocks around the controller's RTL, which ngspice runs through d_cosim, started in INJECT through the registers at the codes that the controller locked with on the model. It prints the fit, the codes held, the phase error of a 20 ps step run and of a 0.1% frequency run, and the time to the controller's lock. It costs about 25 CPU minutes.
+- `make cosim` builds the controller's RTL with its wrapper `cosim/gibrax_cosim.v` into `build/cosim/gibrax_cosim.so` for ngspice's d_cosim (vlnggen with Verilator). `make behavioural` builds it when the RTL changes.
+- `make cost` measures what one BSIM-CMG device-step costs in ngspice.
 
 `make` installs pytest, NumPy and Matplotlib into `build/venv`. Besides that it needs ngspice 45, the ASAP7 kit under `$PDK_ROOT` (BSIM-CMG compiled for OSDI), Python 3.11, Verilator, Icarus Verilog, Yosys and `signoff`. `.ci/run` installs the packages that are missing.
 
@@ -163,7 +167,7 @@ In the run of 2026-12-21 (`signoff sim signoff/gibrax.toml lock --corner tt`, sc
 | models/ | real-number models of every block, and the fitted parameter sets in `models/params/` |
 | model/ | the loop's equations, the fit and the controller's codes, in Python |
 | tb/ | the logic bench, the reset test and their runner |
-| behavioural/ | behavioural blocks with the same ports, fitted at tt |
+| behavioural/ | behavioural blocks with the same ports, fitted at tt by `make behavioural` |
 | cosim/ | the controller's wrapper for ngspice's d_cosim |
 | benches/ | block benches, the model bench, the lock bench and the behavioural loop deck |
 | gibrax/ | edge, period, lock, spur and injection measurements used by the benches |
