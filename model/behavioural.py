@@ -1,6 +1,5 @@
 """Parameters of the behavioural blocks, derived from the block runs of one corner."""
 
-import math
 import re
 import sys
 from pathlib import Path
@@ -9,7 +8,7 @@ import numpy as np
 
 from model.figures import SIGN_OFF_REFERENCE
 from model.loop import RATIO, ModelError
-from model.params import BANDS, ICP_CODES, INJECT_CASES, TRIM_CODES
+from model.params import BANDS, ICP_CODES, INJECT_CASES, TRIM_CODES, read_values
 from model.ring import frequency
 
 LINE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*(\S+)$")
@@ -27,36 +26,6 @@ SHAPER_GUESS = 1 / (8 * TARGET_GHZ * 1e9)    # one ring stage, the shaper's dela
 BAND_FIT_LIMIT = 0.05       # largest relative frequency error of the fitted band capacitors
 INJECTION = "the injection mux (mux_share, mux_ref_lag, target_sc, target_neutral) from the inject bench"
 CODES = "the codes and operating point of the controller on the fitted model"
-
-
-def read_figures(path):
-    """'name = number' lines after a first comment line. Unlike a parameter file it may be partial."""
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise ModelError(f"{path}: cannot read ({error})") from None
-    if not lines or not lines[0].startswith("#"):
-        raise ModelError(f"{path}: the first line must be a comment naming the generator")
-    values = {}
-    for number, line in enumerate(lines, start=1):
-        line = line.strip()
-        if not line or line.startswith("#"):
-            continue
-        match = LINE.match(line)
-        if not match:
-            raise ModelError(f"{path}:{number}: not 'name = number': {line!r}")
-        name, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise ModelError(f"{path}:{number}: {text!r} is not a number") from None
-        if not math.isfinite(value):
-            raise ModelError(f"{path}:{number}: {name} is {text}")
-        if name in values:
-            raise ModelError(f"{path}:{number}: {name} given twice")
-        values[name] = value
-    return values
 
 
 def read_corner(path):
@@ -436,7 +405,7 @@ def main(arguments):
     if len(arguments) != 4:
         raise ModelError("usage: python3 -m model.behavioural FIGURES HEADER CORNER OUT")
     figures_path, header, corner_name, out = arguments
-    values = read_figures(figures_path)
+    values = read_values(figures_path)
     rows, functions = derive(values, read_corner(header))
     Path(out).write_text(render(rows, functions, figures_path, corner_name))
     for _, name, value, _ in rows:

@@ -78,8 +78,11 @@ def write_parameters(path, values, comments):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def read_parameters(path):
-    """A complete set, as a dict of floats. Any line that is not a comment, blank or 'name = number' fails."""
+def read_values(path):
+    """'name = number' lines after a first comment line, as a dict of floats, complete or not.
+
+    Any line that is not a comment, blank or 'name = number' fails, as does a value that is not finite.
+    """
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -101,8 +104,16 @@ def read_parameters(path):
             value = float(text)
         except ValueError:
             raise ModelError(f"{path}:{number}: {text!r} is not a number") from None
+        if not math.isfinite(value):
+            raise ModelError(f"{path}:{number}: {name} is {text}")
         if name in values:
             raise ModelError(f"{path}:{number}: {name} given twice")
         values[name] = value
+    return values
+
+
+def read_parameters(path):
+    """A complete set. A missing name fails as a garbled line does."""
+    values = read_values(path)
     check_complete(values, path)
     return values

@@ -2,9 +2,10 @@ import subprocess
 
 import pytest
 
-from model.behavioural import (band_shape, bias_lines, derive, pwl_function, read_corner, read_figures, render,
+from model.behavioural import (band_shape, bias_lines, derive, pwl_function, read_corner, render,
                                share_tables, small_coupling, step_function, trim_code, tuning_points)
 from model.loop import ModelError
+from model.params import read_values
 
 CORNER = {"vdd": 0.7, "res_scale": 1.0, "cap_scale": 1.0, "wire_scale": 1.0, "inject_wire_scale": 1.0}
 SWITCHED = [0.25, 0.5, 1.0, 2.0, 4.0]
@@ -160,10 +161,10 @@ def test_step_function_picks_each_code(tmp_path):
 
 # FILES
 
-def test_read_figures(tmp_path):
+def test_read_values(tmp_path):
     path = tmp_path / "figures.txt"
     path.write_text("# made here\nx = 1.5\n\n# note\ny = -2e-3\n")
-    assert read_figures(path) == {"x": 1.5, "y": -2e-3}
+    assert read_values(path) == {"x": 1.5, "y": -2e-3}
 
 
 @pytest.mark.parametrize("text", ["x = 1\n", "# head\nx = abc\n", "# head\nx = 1\nx = 2\n", "# head\nx 1\n",
@@ -172,12 +173,12 @@ def test_garbled_figures_fail(tmp_path, text):
     path = tmp_path / "figures.txt"
     path.write_text(text)
     with pytest.raises(ModelError):
-        read_figures(path)
+        read_values(path)
 
 
 def test_missing_figures_file_fails(tmp_path):
     with pytest.raises(ModelError, match="cannot read"):
-        read_figures(tmp_path / "none.txt")
+        read_values(tmp_path / "none.txt")
 
 
 def test_corner_header(tmp_path):
@@ -195,7 +196,7 @@ def test_corner_header(tmp_path):
 
 @pytest.fixture
 def figures(cases):
-    return read_figures(cases / "behavioural_figures.txt")
+    return read_values(cases / "behavioural_figures.txt")
 
 
 def test_derive_gives_every_parameter(figures):
