@@ -21,7 +21,7 @@ module gibrax_lor #(
 
   assign seen = ref_count != count_last;
 
-  // The synchroniser leaves reset holding 000, which is no reference count, and
+  // The synchroniser leaves reset holding 000, a value not taken from the reference, and
   // a start in INJECT lets the div domain leave reset with injection already on.
   // Nothing is counted missing until count_last holds a count that came through
   // the synchroniser, on the fourth div cycle after reset.
