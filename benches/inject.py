@@ -108,6 +108,7 @@ def deck(env, band, vctrl, inject, ref_time, stop):
 .include {ROOT}/circuits/ring.sp
 .include {ROOT}/circuits/div16.sp
 .include {ROOT}/circuits/ref_shaper.sp
+.option klu
 
 .subckt gate_load in vdd vss n=2 p=2
 Nn out in vss vss nmos_lvt l=20n nfin=n asej={{n*0.9e-15}} adej={{n*0.9e-15}} psej={{n*66n}} pdej={{n*66n}}
