@@ -162,3 +162,4 @@ Injection mux
 - The ring runs 0.31 to 0.37% fast in the edges before the window, because the starved nodes start full. A vctrl search aimed at 4.000 GHz on those edges left the ring 0.8% slow after the window at ss. The search aims 0.35% high and ends with one more secant step that is not run.
 - That last step moves the window edge by about 5 ps. Steps placed from the search's own run then missed their tolerance at ss for five rounds, and the bench gave up. Steps are now placed only from runs at the final vctrl.
 - The runt check at 4.8 GHz takes in p3's own falling edge, which starts 4.7 to 10.9 ps after the window closes, inside the ±15 ps span, and read 51 mV at tt with no runt present. The runt row reads the 4 GHz runs, and the 4.8 GHz figure is printed beside it.
+- With the start-up resistor fault applied (CI's fault run for the supply jitter row), the inject bench found no operating point at ff with ngspice's sparse solver (gmin and source stepping both failed on the shaper's dummy nodes), so the model bench wrote no set there and the row gave no value instead of failing. The inject decks now use KLU, as the ring and trim benches do. Without the fault the figures moved only in the fifth digit at tt, ss and ff, and with it the ff run completes.
