@@ -132,7 +132,7 @@ CPU minutes a corner, from the runs of 2026-12-21 on this machine (one ngspice t
 | logic | 0.9 (2.3 with the Verilator build) | once |
 | lock | 23.9 | tt |
 
-The model bench is the longest block bench, and it runs again at every corner under the supply jitter fault. The lock bench is the slowest of all and sets the length of CI: @@CITIME@@.
+The model bench is the longest block bench, and it runs again at every corner under the supply jitter fault. The lock bench is the slowest of all. CI (`.ci/run` on a clean clone with an empty HOME, 2026-12-21) took 32 minutes on 8 cores: 22 minutes for the tests and the benches, which the lock bench's 20 minutes bound, and 9 minutes for the two faults, since the supply jitter fault reruns the model bench at every corner. Summed from the figures above, CI costs about 125 CPU minutes, so a machine with 2 cores would need about an hour.
 
 `make cost` runs a 25-stage inverter ring (50 kit devices) for 4 ns at a 1 ps maximum step. On this machine it took 25.5 µs of CPU per device-step (7.4 µs per device per Newton iteration, 3.5 iterations a step). The whole deck has 726 devices, which predicts 18.5 s of CPU per simulated nanosecond at a 1 ps maximum step. The typical lock run takes about 1.4 times that, since the TSPC flops, trims and pump take more iterations than an inverter.
 
