@@ -3,9 +3,7 @@
 
 import argparse
 import importlib.util
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from gibrax import MeasurementError  # noqa: E402
-from gibrax.bench import BenchError, Corner  # noqa: E402
+from gibrax.bench import BenchError, Corner, run_bench  # noqa: E402
 from gibrax.waveform import crossings, read_wrdata  # noqa: E402
 from model.figures import SIGN_OFF_REFERENCE  # noqa: E402
 from model.fit import Printed  # noqa: E402
@@ -53,17 +51,8 @@ def header_supply(header):
 
 def model_bench(place):
     """The model bench at this corner in a folder of this run, as signoff would run it."""
-    folder = place.folder / "model"
-    folder.mkdir(parents=True, exist_ok=True)
-    environment = dict(os.environ, SIGNOFF_CORNER=place.name, SIGNOFF_HEADER=str(place.header),
-                       SIGNOFF_NETLIST=str(place.netlist), SIGNOFF_DIR=str(folder), SIGNOFF_VDD=f"{place.vdd:.9g}")
-    result = subprocess.run([sys.executable, str(MODEL_BENCH)], cwd=ROOT, env=environment, capture_output=True,
-                            text=True)
-    (folder / "command.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        last = (result.stderr.strip().splitlines() or [f"exit code {result.returncode}"])[-1]
-        raise BenchError(f"the model bench failed ({last}); see {folder / 'command.log'}")
-    return read_parameters(folder / "params.txt"), result.stdout
+    printed = run_bench(MODEL_BENCH, place, place.folder / "model")
+    return read_parameters(place.folder / "model" / "params.txt"), printed
 
 
 def loop_codes(printed):
@@ -146,7 +135,7 @@ def main():
     arguments = parser.parse_args()
 
     place = Corner(arguments.corner, arguments.header.resolve(), arguments.netlist.resolve(),
-                         arguments.folder.resolve(), header_supply(arguments.header))
+                   arguments.folder.resolve(), header_supply(arguments.header))
     place.folder.mkdir(parents=True, exist_ok=True)
 
     # MODEL BENCH

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Model bench: block runs at the corner, the fit, the parameter file, and the model's rows."""
 
-import os
 import re
 import resource
 import subprocess
@@ -12,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from gibrax import MeasurementError  # noqa: E402
-from gibrax.bench import BenchError, corner  # noqa: E402
+from gibrax.bench import BenchError, corner, run_bench  # noqa: E402
 from gibrax.bench import spiceinit as bench_spiceinit  # noqa: E402
 from gibrax.waveform import read_wrdata  # noqa: E402
 from model.controller import read_codes, run_lock, worst_lock  # noqa: E402
@@ -94,18 +93,11 @@ def run_deck(place, run, parameters=None, folder=None):
 
 def inject_run(place):
     """The inject bench's own script at this corner, in a folder of this bench, and what it printed."""
-    folder = place.folder / "inject"
-    folder.mkdir(parents=True, exist_ok=True)
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
     before = child_cpu()
-    result = subprocess.run([sys.executable, str(INJECT_BENCH)], cwd=ROOT, env=environment, capture_output=True,
-                            text=True)
-    CPU_SECONDS["inject"] = child_cpu() - before
-    (folder / "command.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        last = (result.stderr.strip().splitlines() or [f"exit code {result.returncode}"])[-1]
-        raise BenchError(f"the inject bench failed ({last}); see {folder / 'command.log'}")
-    return result.stdout
+    try:
+        return run_bench(INJECT_BENCH, place, place.folder / "inject")
+    finally:
+        CPU_SECONDS["inject"] = child_cpu() - before
 
 
 def child_cpu():

@@ -1,8 +1,12 @@
 """Corner and ngspice set-up shared by the command benches."""
 
 import os
+import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 class BenchError(Exception):
@@ -37,3 +41,21 @@ def spiceinit(folder, extra=()):
     folder.mkdir(parents=True, exist_ok=True)
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", f"osdi {osdi}", *extra]
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run_bench(script, place, folder):
+    """Another command bench run as signoff would run it, at this corner in the given folder.
+
+    Its output goes to command.log there. It returns what the bench printed, and fails when the
+    bench does.
+    """
+    folder.mkdir(parents=True, exist_ok=True)
+    environment = dict(os.environ, SIGNOFF_CORNER=place.name, SIGNOFF_HEADER=str(place.header),
+                       SIGNOFF_NETLIST=str(place.netlist), SIGNOFF_DIR=str(folder), SIGNOFF_VDD=f"{place.vdd:.9g}")
+    result = subprocess.run([sys.executable, str(script)], cwd=ROOT, env=environment,
+                            capture_output=True, text=True)
+    (folder / "command.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        last = (result.stderr.strip().splitlines() or [f"exit code {result.returncode}"])[-1]
+        raise BenchError(f"the {Path(script).stem} bench failed ({last}); see {folder / 'command.log'}")
+    return result.stdout

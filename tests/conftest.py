@@ -1,3 +1,4 @@
+import importlib.util
 from pathlib import Path
 
 import numpy as np
@@ -14,6 +15,17 @@ def cases():
 @pytest.fixture
 def root():
     return ROOT
+
+
+@pytest.fixture
+def script_module():
+    """A script of the project loaded as a module, by its path from the root."""
+    def load(path):
+        spec = importlib.util.spec_from_file_location(f"script_{Path(path).stem}", ROOT / path)
+        module = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(module)
+        return module
+    return load
 
 
 # SIGNALS

@@ -1,6 +1,6 @@
 import pytest
 
-from gibrax.bench import BenchError, corner, spiceinit
+from gibrax.bench import BenchError, Corner, corner, run_bench, spiceinit
 
 CORNER = {"SIGNOFF_CORNER": "ss", "SIGNOFF_HEADER": "/x/header.spice", "SIGNOFF_NETLIST": "/x/cells.spice",
           "SIGNOFF_DIR": "/x/run", "SIGNOFF_VDD": "0.665"}
@@ -51,3 +51,21 @@ def test_spiceinit_without_the_model_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(BenchError, match="BSIM-CMG"):
         spiceinit(tmp_path / "run")
+
+
+def test_run_bench_gives_the_child_its_corner(tmp_path):
+    child = tmp_path / "child.py"
+    child.write_text("import os\nprint('dir = ' + os.environ['SIGNOFF_DIR'])\nprint('vdd = ' + os.environ['SIGNOFF_VDD'])\n")
+    place = Corner("ff", tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 0.735)
+    printed = run_bench(child, place, tmp_path / "child")
+    assert f"dir = {tmp_path / 'child'}" in printed
+    assert "vdd = 0.735" in printed
+    assert (tmp_path / "child" / "command.log").read_text() == printed
+
+
+def test_run_bench_that_fails_fails(tmp_path):
+    child = tmp_path / "child.py"
+    child.write_text("import sys\nprint('x = 1')\nprint('child: no operating point', file=sys.stderr)\nsys.exit(1)\n")
+    place = Corner("ff", tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 0.735)
+    with pytest.raises(BenchError, match="child bench failed .child: no operating point"):
+        run_bench(child, place, tmp_path / "child")

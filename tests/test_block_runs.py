@@ -1,4 +1,3 @@
-import importlib.util
 
 import numpy as np
 import pytest
@@ -12,11 +11,8 @@ PS = 1e-12
 
 
 @pytest.fixture
-def runs(root):
-    spec = importlib.util.spec_from_file_location("block_runs", root / "behavioural" / "block_runs.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+def runs(script_module):
+    return script_module("behavioural/block_runs.py")
 
 
 # FB GATE

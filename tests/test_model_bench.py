@@ -1,4 +1,3 @@
-import importlib.util
 import stat
 
 import pytest
@@ -9,11 +8,8 @@ from model.loop import ModelError
 
 
 @pytest.fixture
-def bench(root):
-    spec = importlib.util.spec_from_file_location("model_bench", root / "benches" / "model.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+def bench(script_module):
+    return script_module("benches/model.py")
 
 
 def test_outside_signoff_fails(bench, monkeypatch):
