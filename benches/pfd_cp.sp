@@ -183,12 +183,16 @@ else
 end
 
 * STATIC MATCH AT EVERY CODE
-* Window open and pen low, so fup or fdn holds one switch on into the held vctrl.
+* Window closed and pen low, so both sources steer into the dump node, where the pump's servo
+* matches them. A source held on vctrl alone would leave the servo nothing to balance. The
+* source currents are read at the devices, at each held vctrl.
 set match_worst = 0
 alter rforce = 1
-alter vselb_src dc = 0
-alter vwin_src dc = $vsupply
+alter vselb_src dc = $vsupply
+alter vwin_src dc = 0
 alter vpen_src dc = 0
+alter vfup_src dc = 0
+alter vfdn_src dc = 0
 foreach value 0 1 2 3 4 5 6 7
   let level = ($value - 2*floor($value/2)) * $vsupply
   alter vicp0_src dc = $&level
@@ -199,15 +203,10 @@ foreach value 0 1 2 3 4 5 6 7
   set match_code = 0
   foreach point 15 33 50
     alter vforce dc = 0.$point
-    alter vfup_src dc = $vsupply
-    alter vfdn_src dc = 0
     op
-    let i_up = i(vforce)
+    let i_up = -@n.xcp.nsrc_p[ids]
     set i_up_value = $&i_up
-    alter vfup_src dc = 0
-    alter vfdn_src dc = $vsupply
-    op
-    let i_dn = -i(vforce)
+    let i_dn = @n.xcp.nsrc_n[ids]
     let match = 200 * ($i_up_value - i_dn) / ($i_up_value + i_dn)
     let i_up_ua = $i_up_value * 1e6
     let i_dn_ua = i_dn * 1e6
