@@ -77,6 +77,12 @@ Detector and pump
 - The pump bench first biased the pump from ideal 30 µA sources at full code. Biased by the bias block at icp 0 and 1, the servo's p half ran in triode at vctrl 0.15 V (pgate 0.46 V against tail_p 0.48 V at icp 0, tt), because pgate rises as the pump current falls. Up then fell 13% short of down at icp 0 (tt) and 8.4% at icp 1 (ss). The p source, its replica, the servo mirror and the p pair are rvt now, and the worst match over every code, the three vctrl points and the three corners is 2.2% (ss, icp 7, 0.5 V).
 - The reset pulse was 35.7 ps at tt and 48.9 ps at ss against 20 to 40 ps, and it spreads 1.8 times from ff to ss, so only a tt value near 28 ps fits every corner. Dropping the two delay inverters gave 18 to 33 ps but brought back a small-signal gain 1.5 times the large-signal gain. The set node pull-ups are 6 fins and the slow edges of the switch drivers 3 fins instead, which gives 21.3, 27.9 and 37.9 ps at ff, tt and ss with that ratio at 1.2 to 1.3.
 - At ss the pump pulses reach the switches after win has closed, which looked as if the window gate cut them. It does not in the loop. On the whole top (div16 clocked by the ring, injection on, icp 7) the reset clears the later set node before the window gate (open) falls at every end of the range of T/8 either side of balance: by 8.9 ps at ss and 4.8 GHz with the reference late, and by 13 to 27 ps at the other ends at tt, ss and ff, 4.0 and 4.8 GHz. The vctrl step follows the error in sign and size over that span, within 6 µV of a straight line. The margin leans on the injection, which delays the window's close by about 0.39 ps for each ps that the reference is late. A bench that drives p1 from a source closes the window at its free-running place and would show the late end cut at ss, so the margin is read on the model bench's offset deck, where p1 comes through the mux.
+- The pump was matched only to its quarter-size replica, and every device carries its own 10 mV σ of threshold. With 30 seeded draws on pfd, cp and bias (tt, icp 3, vctrl 0.270 V) the PFD and pump balanced −30 ps from nominal on average with 63 ps σ, 281 ps at 4σ against the trim's ±31 ps. The sources run near threshold, so the replica and the main sources differed by 30 to 60%, and the undriven dump node then ran to a rail. Each pulse switched a source node from the rail to vctrl and dumped its charge there.
+- The servo now reads the dump node itself, so the pump's own sources are matched where they work, and the replica is gone. The servo read the dump node once before and moved pgate 60 mV inside one 125 ps step (see above). A 20 kΩ and 500 fF zero on pgate keeps it slow, and the window-long steps of the pfd_cp bench now read within 1.3% of the replica design's at tt, ss and ff. Draws from the same 30 seeds then balance −1.3 ps from nominal with 6.7 ps σ (28 ps at 4σ).
+- The pfd_cp bench read the static match with one source held on vctrl. That leaves a servo on the dump node nothing to balance, so the match is now read at the two source devices with both steered into the dump node, at every code and at vctrl 0.15, 0.33 and 0.50 V.
+- The pump current itself spreads under mismatch. In the spe bench at tt it ran from 0.02 to 3.2 times nominal over 30 draws, and the two draws at 0.02 and 0.03 times put the PFD's balance 1000 ps and 135 ps away, past either end of the trim. The other 28 stay within 20 ps (6.2 ps σ). The bias block's reference core sets its current with about 50 mV across Rref (a 1:4 pair near threshold), and 10 mV on each of its four devices moves that by 20 to 35% (DC, tt), so a few draws against it drive the core toward its zero-current state (0.26 µA against 4.2 µA in one draw). Every mirror of the icp chain adds about 20%. The core also sets the ring's bias, so those draws move the band plan as well.
+- A 1:16 core (Nref_n2 of 32 fins) with Rref at 24.4 kΩ keeps the nominal currents within 0.7% and vbn and vbp within 1 mV at tt, ss and ff (DC), but only narrows the spread of the pump current over the same 30 draws from 1.02 to 0.83 in natural log (least 0.041 of nominal against 0.023), since the icp mirrors count about as much. It was not kept.
+- At ff, where the loop runs at icp 1, 6 of the 30 draws put the PFD's balance past an end of the trim (spe bench), and a seventh (seed 1004) lost its pair run to a repeated time point in the waveform file. In seeds 1004 to 1006 the servo had stopped working: the dump node sat 0.3 V below or 0.43 V above vctrl with pgate at the wrong rail. The servo's folded mirror balances the fold pair (Nfold_d, Nfold_o) against tails of a quarter of the pump current, about 1 µA at icp 1 and ff, and 10 mV on the 1-fin fold devices moves their currents by more than the tails can correct. The replica servo used the same amplifier. Not fixed.
 
 Behavioural loop
 ----------------
@@ -110,6 +116,7 @@ Sign detector and output buffer
 - At ss the detector flipped at +0.47 ps and missed a case, because 2-fin lvt mutex devices had not resolved a 0.5 ps difference 80 ps later. 4n/2p slvt mutex devices bring the flip point to 0.003 ps.
 - No operating point was found at ff (−40 °C), because the inner node of a series stack has no DC path when both devices are off. A 10 GΩ shunt on every node (``rshunt``) lets gmin stepping converge; 100 GΩ was not enough.
 - The detector's valid window sat 20 to 30 ps early, because the complement buffers lag their inputs but the latch clocks did not. The valid latch and its flip-flop are clocked two inverters later.
+- The spe bench reads the detector's flip under 30 seeded draws at 0.59, 0.81 and 0.46 ps σ about its nominal at tt, ss and ff (2.4, 3.3 and 1.9 ps at 4σ), against its 1.5 ps share of the static phase error. The decisions and the crossing of the two requests differ by up to 0.8 ps in a draw, so the mutex's devices count about as much as the input gates. Each device on a slow input edge (about 20 mV/ps from the ring) adds 0.3 to 0.5 ps for its 10 mV, and this does not fall with device size. Not fixed.
 
 Whole loop
 ----------
@@ -163,3 +170,14 @@ Injection mux
 - That last step moves the window edge by about 5 ps. Steps placed from the search's own run then missed their tolerance at ss for five rounds, and the bench gave up. Steps are now placed only from runs at the final vctrl.
 - The runt check at 4.8 GHz takes in p3's own falling edge, which starts 4.7 to 10.9 ps after the window closes, inside the ±15 ps span, and read 51 mV at tt with no runt present. The runt row reads the 4 GHz runs, and the 4.8 GHz figure is printed beside it.
 - With the start-up resistor fault applied (CI's fault run for the supply jitter row), the inject bench found no operating point at ff with ngspice's sparse solver (gmin and source stepping both failed on the shaper's dummy nodes), so the model bench wrote no set there and the row gave no value instead of failing. The inject decks now use KLU, as the ring and trim benches do. Without the fault the figures moved only in the fifth digit at tt, ss and ff, and with it the ff run completes.
+
+Static phase error bench
+------------------------
+
+- The first pair runs took the bias block's draws too, at the held vctrl. Those draws move the ring stages' bias, so p3 came late by up to 50 ps and the quiet cycles disagreed, and 23 of 30 draws at tt gave no reading. The loop would bring the ring back to frequency by moving vctrl, so the pair runs keep the bias block nominal, and the pump runs keep its draws.
+- With one ring stage driven from a 20 ps source, p3 was sharper than the ring's own edge and the pair deck put the mux's neutral point at −1.8 ps against the inject bench's −0.34 ps (tt). A second ring stage in front gives p2 and p3 ring edges.
+- The mux delay settles by 0.6 ps over the first three cycles of a pair run and drifts about 0.01 ps a cycle after that. The first cycles are not read, and each window is read against the line between quiet cycles on either side.
+- At ss early and valid settle about 125 ps after the ring edge, so a read at 122 ps failed on the nominal netlist. They are read at 160 ps, before the next window closes.
+- At ff no operating point was found for the pair deck until every node carried a 10 GΩ shunt, as in the offset deck.
+- The first window of each pass lands up to 0.45 ps from where it was placed, while the pair deck settles, so fixed steps about the requests' flip left some draws unresolved. Each pass now spreads its windows evenly across the span between the last early and the first late decision.
+- The pair deck is not the loop. On the nominal netlist it puts the detector's flip at −0.81, −0.78 and −0.76 ps and the mux's neutral point at −0.76, −0.45 and −0.95 ps at tt, ss and ff, where the offset runs read the flip at −0.46, +0.79 and −0.76 ps and the inject bench the neutral point at −0.34, +2.13 and −1.32 ps. Its draws give the shares of mismatch, and its error at zero mismatch is a second reading beside the loop's.
