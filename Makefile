@@ -151,3 +151,52 @@ $(COSIM): cosim/gibrax_cosim.v $(LOGIC_RTL)
 	cd $(@D) && ngspice $(VLNGGEN) -- -j 2 --top-module gibrax_cosim $(abspath $^) > vlnggen.log 2>&1 \
 		|| { tail -20 vlnggen.log; exit 1; }
 	test -f $@ || { tail -20 $(@D)/vlnggen.log; exit 1; }
+
+# CROSSINGS OF THE RANGES
+# Each block's shortest bench runs once at every crossing of the specification's ranges,
+# outside CI. The crossings are corners of crossings/gibrax_crossings.toml. Every case
+# runs, and a case that gave no figures fails the target after the last one. Each sim
+# run empties the bench's folder, so its deck and log are copied at once.
+CROSSINGS := ss_cold ff_hot_low ff_passives_high ss_passives_low
+CROSSING_BENCHES := ring inject trim shaper pfd_cp div16 sign_det ref_buf outbuf
+CROSSING_CONFIG := crossings/gibrax_crossings.toml
+CROSSING_RUNS := $(BUILD)/crossings
+
+.PHONY: crossings
+
+crossings: venv
+	rm -rf $(CROSSING_RUNS)
+	mkdir -p $(CROSSING_RUNS)
+	@results=$(CROSSING_RUNS)/results.txt; failed=""; total=0; \
+	{ echo "make crossings, started $$(date -u '+%F %H:%M') UTC at commit $$(git rev-parse --short HEAD), schematic"; echo; } > $$results; \
+	for crossing in $(CROSSINGS); do \
+		sum=0; \
+		mkdir -p $(CROSSING_RUNS)/$$crossing; \
+		for bench in $(CROSSING_BENCHES); do \
+			command="signoff sim $(CROSSING_CONFIG) $$bench --corner $$crossing"; \
+			echo "$$command"; \
+			out=$(CROSSING_RUNS)/$$crossing/$$bench; \
+			$(CPU) -o $$out.cpu $$command > $$out.txt 2>&1; \
+			status=$$?; \
+			runs=$(BUILD)/signoff/$(basename $(notdir $(CROSSING_CONFIG))).sim.$$bench/spec; \
+			[ ! -d $$runs ] || rsync -a --exclude '*.raw' $$runs/ $$out/; \
+			minutes=$$(awk '/^cpu_s/ {printf "%.1f", ($$3 + $$4) / 60}' $$out.cpu); \
+			sum=$$(echo "$$sum $$minutes" | awk '{print $$1 + $$2}'); \
+			if grep -q -e 'not measured' -e '^SIGNOFF ERROR' $$out.txt || ! grep -q '^row ' $$out.txt; then \
+				verdict="failed to run"; failed="$$failed $$crossing/$$bench"; \
+			elif grep '^row ' $$out.txt | grep -q -v ', met '; then \
+				verdict="a row missed"; \
+			else \
+				verdict="every row met"; \
+			fi; \
+			{ echo "$$crossing $$bench: $$verdict (exit $$status, $$minutes CPU minutes)"; \
+			  echo "  $$command"; \
+			  grep -v '^Not a sign-off' $$out.txt | sed 's/^/  /'; echo; } >> $$results; \
+		done; \
+		echo "$$crossing: $$sum CPU minutes" | tee -a $(CROSSING_RUNS)/cpu.txt; \
+		total=$$(echo "$$total $$sum" | awk '{print $$1 + $$2}'); \
+	done; \
+	echo "all crossings: $$total CPU minutes" >> $(CROSSING_RUNS)/cpu.txt; \
+	{ echo; cat $(CROSSING_RUNS)/cpu.txt; } >> $$results; \
+	cat $$results; \
+	[ -z "$$failed" ] || { echo "make crossings: no figures from$$failed" >&2; exit 1; }
