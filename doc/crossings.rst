@@ -263,7 +263,7 @@ The ring reaches 6.11 GHz cold against 5.52 GHz hot, and it needs one band more 
 Misses
 ------
 
-pfd_cp at ss_cold gives no figures. ngspice finds no operating point, with the sparse solver or with KLU. Gmin and source stepping fail, with singular-matrix warnings on the bias block's vtp and on nodes inside the detector's flops, and the transient operating point that ngspice falls back on fails too. A 1 TΩ shunt on every node (rshunt) did not get the stepping through, and that run was stopped after 11 CPU minutes in the transient operating point. In operating-point decks cut from the bench, node sets on the detector's set, arm and reset nodes did not help. With the detector taken out, the stepping still fails at ss_cold but the transient operating point converges. With it, the operating point fails at −40 and −20 °C and converges at 0 and 25 °C (ss process, 0.665 V). The fault lies in the detector at cold slow process, but the device that causes it was not found.
+pfd_cp at ss_cold gives no figures. ngspice finds no operating point, with the sparse solver or with KLU. Gmin and source stepping fail, with singular-matrix warnings on the bias block's vtp and on nodes inside the detector's flops, and the transient operating point that ngspice falls back on fails too. A 1 TΩ shunt on every node (rshunt) did not get the stepping through, and that run was stopped after 11 CPU minutes in the transient operating point. In operating-point decks cut from the bench, node sets on the detector's set, arm and reset nodes did not help. With the detector taken out, the stepping still fails at ss_cold but the transient operating point converges. With it, the operating point fails at −40 and −20 °C and converges at 0 and 25 °C (ss process, 0.665 V). The detector alone, driven by the bench's input gates, fails the same way at −40 °C and solves at 0 °C. A larger gmin and more gmin and source steps did not help either. The fault lies in the detector at cold slow process, but the node or device that causes it was not found.
 
 The shaper misses reference_pair_skew at ff_passives_high (2.11 ps against ±1 ps). The ring pair crosses 9.87 ps apart and the reference pair 7.76 ps. With resistors 20% high the bias reference gives less current, so the ring runs more starved and needs fewer band capacitors for 4 GHz (band 7 against 21 at ff), and its pair skew grows faster than the shaper's. The resistor alone does most of it (``signoff sim signoff/gibrax.toml shaper --corner ff --at res_scale=1.2``, 1.85 ps, against 0.45 ps at ff). The shaper was matched to the ring at the corners, where resistance and transistor strength move together. A fix needs the shaper's skew to follow the ring's bias current, which is a redesign of the shaper rather than a small change.
 
