@@ -1,6 +1,10 @@
 #!/usr/bin/env python3
-"""Model bench: block runs at the corner, the fit, the parameter file, and the model's rows."""
+"""Model bench: block runs at the corner, the fit, the parameter file, and the model's rows.
 
+With --loop it is the loop bench: the same block runs and fit, then the transistor run.
+"""
+
+import argparse
 import re
 import resource
 import subprocess
@@ -13,6 +17,7 @@ sys.path.insert(0, str(ROOT))
 from gibrax import MeasurementError  # noqa: E402
 from gibrax.bench import BenchError, corner, run_bench  # noqa: E402
 from gibrax.bench import spiceinit as bench_spiceinit  # noqa: E402
+from gibrax.transistor import transistor_run  # noqa: E402
 from gibrax.waveform import read_wrdata  # noqa: E402
 from model.controller import read_codes, run_lock, worst_lock  # noqa: E402
 from model.figures import (REFERENCES, SIGN_OFF_REFERENCE, STEP_WINDOW, locked_bandwidth, pump_current,  # noqa: E402
@@ -50,6 +55,7 @@ WAVES = ["v(ref_in)", "v(ref_inj)", "v(ref_injb)", "v(ref_pfd_s)", "v(p3)", "v(n
 
 
 CPU_SECONDS = {}                 # child CPU time of each run
+TRIM_MIDDLE = 64                 # trim code where the controller's TRIM starts
 
 
 # NGSPICE
@@ -98,6 +104,21 @@ def inject_run(place):
         return run_bench(INJECT_BENCH, place, place.folder / "inject")
     finally:
         CPU_SECONDS["inject"] = child_cpu() - before
+
+
+def select_figures(inject):
+    """What the inject run printed that the doubled-wire study compares: S_c, bandwidth and select margins."""
+    texts = inject.values.get("bandwidth_ratio", [])
+    try:
+        ratios = [float(text) for text in texts]
+    except ValueError:
+        raise ModelError(f"the inject run printed bandwidth_ratio as {texts}") from None
+    if not ratios or not all(0 < ratio < 0.5 for ratio in ratios):
+        raise ModelError(f"the inject run printed bandwidth ratios {texts}")
+    return {"inject_sc_min": inject.number("sc_min"), "inject_sc_max": inject.number("sc_max"),
+            "inject_bw_ratio_min": min(ratios), "inject_bw_ratio_max": max(ratios),
+            "sel_open_margin_4g8_ps": inject.number("sel_open_margin_4g8_ps"),
+            "sel_close_margin_4g8_ps": inject.number("sel_close_margin_4g8_ps")}
 
 
 def child_cpu():
@@ -255,18 +276,58 @@ def codes_current(lock):
 
 # MAIN
 
-def print_figures(figures):
+def print_figures(figures, sources=None):
+    """name = value lines, each followed by the run and kind that made it where sources names them."""
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        source = (sources or {}).get(name)
+        print(f"{name} = {value:.6g}" + (f"   ({source})" if source else ""))
 
 
 def print_cpu():
     for run, seconds in CPU_SECONDS.items():
         print(f"cpu_{run}_s = {seconds:.3g}")
+    if "transistor" in CPU_SECONDS:
+        print(f"cpu_model_part_min = {(child_cpu() - CPU_SECONDS['transistor']) / 60:.3g}")
+        print(f"cpu_transistor_min = {CPU_SECONDS['transistor'] / 60:.3g}")
     print(f"cpu_min = {child_cpu() / 60:.3g}")
 
 
+# LOOP
+
+TRANSISTOR_SOURCES = {
+    "locked_transistor": "transistor run, schematic",
+    "model_error_pct": "transistor run against the model on this corner's fit",
+    "spur_dbc": "transistor run, schematic, from the cycles before the step, which carry the static error of "
+                "the 0.1% frequency offset, so the figure is pessimistic",
+    "power_mw": "transistor run, schematic, cycles before the step",
+    "vctrl_rate_mv": "transistor run, schematic, mV a reference cycle before the step",
+    "vctrl_rate_model_mv": "model, the pump's I_cp/C on the fit times the transistor run's error from its balance",
+    "vctrl_rate_ratio": "transistor run against the model",
+    "model_sc": "model, inject table at the step", "model_ki": "model, pump at the run's icp",
+}
+
+
+def loop_codes(sign_off, pick):
+    """Band and icp that the controller picked at the sign-off reference, and the trim it locked with."""
+    if sign_off.locked:
+        return sign_off.codes
+    print(f"note: the controller did not lock at {SIGN_OFF_REFERENCE / 1e6:g} MHz on this fit, so the transistor "
+          f"run starts from the band and icp that TRACK handed over and trim {TRIM_MIDDLE}")
+    return {"band": pick["band"], "icp": pick["icp"], "trim": TRIM_MIDDLE}
+
+
+def loop_locked(transistor, settling):
+    """locked from the transistor run and the settling run, None while either verdict is missing."""
+    verdicts = [transistor.get("locked_transistor"), settling.get("settle_locked")]
+    if any(verdict is None for verdict in verdicts):
+        return None
+    return int(all(verdict == 1 for verdict in verdicts))
+
+
 def main():
+    parser = argparse.ArgumentParser(description="model bench, or with --loop the loop bench")
+    parser.add_argument("--loop", action="store_true", help="go on to the transistor run")
+    options = parser.parse_args()
     place = corner()
     values = {"vdd_v": place.vdd}
     problems = []
@@ -293,7 +354,10 @@ def main():
 
     # TRIM AND INJECTION
     values.update(attempt("trim", lambda: trim_parameters(Printed(run_deck(place, "trim"), "trim"))) or {})
-    values.update(attempt("inject", lambda: inject_parameters(Printed(inject_run(place), "inject"))) or {})
+    inject = attempt("inject", lambda: Printed(inject_run(place), "inject"))
+    if inject is not None:
+        values.update(attempt("inject", lambda: inject_parameters(inject)) or {})
+        figures.update(attempt("inject", lambda: select_figures(inject)) or {})
 
     # PUMP
     pump_run = Printed(run_deck(place, "pump", {"vctrl_hold": basics["ring_vctrl_4g_v"], "window": STEP_WINDOW}),
@@ -380,6 +444,10 @@ def main():
     else:
         print(f"note: no sj_pp_ps, since it needs K_i at the locked point at {SIGN_OFF_REFERENCE / 1e6:g} MHz")
 
+    if options.loop:
+        loop_part(place, parameters, loop_codes(sign_off, pick), figures)
+        return
+
     # PFD OVER THE RANGE
     # at the band and icp that TRACK hands over at the fastest reference
     fast = next(lock for lock in locks if lock.reference == RANGE_REFERENCE)
@@ -403,6 +471,41 @@ def main():
         current = codes_current(sign_off)
         if current is not None:
             print(f"codes_current = {current}")
+    print_cpu()
+
+
+def loop_part(place, parameters, codes, figures):
+    """The transistor run after the model part, and the loop's figures.
+
+    The loop bench leaves out the range runs at 4.8 GHz and the committed codes' check, which
+    only the model bench's rows read.
+    """
+    schematic = ("loop_balance_ps", "sd_flip_ps", "pfd_reset_ps", "pump_slope_ratio", "pfd_close_margin_ps",
+                 "balance_guess_ps", "offset_ring_ghz", "offset_error_", "offset_step_", "inject_", "sel_")
+    sources = {name: "model part, schematic" if name.startswith(schematic) else "model part, model"
+               for name in figures}
+    print_figures(figures, sources)
+    print(f"note: transistor run at band {codes['band']} and icp {codes['icp']}, which the controller picked at "
+          f"{SIGN_OFF_REFERENCE / 1e6:g} MHz on this fit, from trim {codes['trim']}, held by sources")
+
+    before = child_cpu()
+    try:
+        transistor = transistor_run(place, parameters, codes, figures["loop_balance_ps"] * 1e-12,
+                                    place.folder / "transistor")
+    finally:
+        CPU_SECONDS["transistor"] = child_cpu() - before
+    transistor.pop("cpu_min")
+    print_figures({f"transistor_{name}" if name in figures else name: value for name, value in transistor.items()},
+                  {**{name: "transistor run, schematic" for name in transistor}, **TRANSISTOR_SOURCES})
+
+    # LOCK
+    # The settling run is not made by this bench yet, so the lock_corners row reads no locked.
+    settling = {}
+    locked = loop_locked(transistor, settling)
+    if locked is None:
+        print("note: no locked, since it needs the settling run's verdict beside the transistor run's")
+    else:
+        print(f"locked = {locked}   (transistor run and settling run, schematic)")
     print_cpu()
 
 

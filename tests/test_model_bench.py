@@ -106,3 +106,54 @@ def test_no_codes_current_without_lock(bench, tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "CODES", codes)
     codes.write_text("# made up\nband = 11\ntrim = 66\nicp = 4\n")
     assert bench.codes_current(Lock(250e6, {"band": 11, "icp": 4}, False, state=7)) is None
+
+
+# LOOP
+
+INJECT_PRINT = """sc_min = 0.37
+sc_max = 0.44
+sel_open_margin_4g8_ps = 14.2
+sel_close_margin_4g8_ps = 7.4
+bandwidth_ratio = 0.081
+bandwidth_ratio = 0.096
+bandwidth_ratio = 0.074
+"""
+
+
+def test_select_figures_take_both_ends(bench):
+    from model.fit import Printed
+    figures = bench.select_figures(Printed(INJECT_PRINT, "inject"))
+    assert figures["inject_bw_ratio_min"] == pytest.approx(0.074)
+    assert figures["inject_bw_ratio_max"] == pytest.approx(0.096)
+    reordered = INJECT_PRINT.replace("0.096", "0.070").replace("0.074", "0.099")
+    figures = bench.select_figures(Printed(reordered, "inject"))
+    assert (figures["inject_bw_ratio_min"], figures["inject_bw_ratio_max"]) == (pytest.approx(0.070),
+                                                                                 pytest.approx(0.099))
+    assert figures["inject_sc_min"] == pytest.approx(0.37)
+    assert figures["sel_close_margin_4g8_ps"] == pytest.approx(7.4)
+
+
+@pytest.mark.parametrize("text", [
+    INJECT_PRINT.replace("bandwidth_ratio = 0.081", "bandwidth_ratio = fast"),
+    "\n".join(line for line in INJECT_PRINT.splitlines() if not line.startswith("bandwidth")),
+    INJECT_PRINT.replace("sc_max = 0.44\n", ""),
+    INJECT_PRINT.replace("0.081", "-0.081"),
+])
+def test_select_figures_missing_or_garbled_fail(bench, text):
+    from model.fit import Printed
+    with pytest.raises(ModelError):
+        bench.select_figures(Printed(text, "inject"))
+
+
+def test_locked_needs_both_runs(bench):
+    assert bench.loop_locked({"locked_transistor": 1}, {"settle_locked": 1}) == 1
+    assert bench.loop_locked({"locked_transistor": 1}, {"settle_locked": 0}) == 0
+    assert bench.loop_locked({"locked_transistor": 0}, {"settle_locked": 1}) == 0
+    assert bench.loop_locked({"locked_transistor": 1}, {}) is None
+    assert bench.loop_locked({}, {"settle_locked": 1}) is None
+
+
+def test_loop_codes_from_the_lock_or_the_handover(bench, sign_off):
+    assert bench.loop_codes(sign_off, {"band": 11, "icp": 4}) == {"band": 11, "trim": 66, "icp": 4}
+    unlocked = Lock(250e6, {"band": 12, "icp": 5}, False, state=7)
+    assert bench.loop_codes(unlocked, unlocked.tracked) == {"band": 12, "icp": 5, "trim": 64}

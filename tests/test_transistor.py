@@ -1,0 +1,47 @@
+import re
+
+import numpy as np
+import pytest
+
+from gibrax.transistor import REF_EDGE, T_REF, reference_source, rest_trim
+
+PS = 1e-12
+
+
+def corners(source):
+    numbers = [float(value) for value in re.search(r"pwl\((.*)\)", source).group(1).split()]
+    return np.array(numbers[0::2]), np.array(numbers[1::2])
+
+
+def test_reference_draws_the_pulse():
+    times, levels = corners(reference_source(0.7, 1e-9, 10e-9))
+    rises = times[1::4]
+    assert rises == pytest.approx(1e-9 + T_REF * np.arange(3), abs=1e-15)
+    assert times[2::4] - times[1::4] == pytest.approx([REF_EDGE] * 3, abs=1e-15)
+    assert times[3::4] - times[1::4] == pytest.approx([T_REF / 2] * 3, abs=1e-15)
+    assert levels[2] == 0.7 and levels[4] == 0.0
+    assert np.all(np.diff(times) > 0)
+
+
+@pytest.mark.parametrize("step", [10 * PS, -10 * PS])
+def test_step_moves_every_later_edge(step):
+    times, _ = corners(reference_source(0.7, 1e-9, 30e-9, moved_from=4, step=step))
+    rises = times[1::4]
+    expected = 1e-9 + T_REF * np.arange(rises.size) + np.where(np.arange(rises.size) >= 4, step, 0.0)
+    assert rises == pytest.approx(expected, abs=1e-15)
+    assert np.all(np.diff(times) > 0)
+
+
+def test_rest_trim_moves_the_balance_by_the_table(parameters):
+    # 0.49 ps a code: a balance 2 ps above the flip at code 58 needs four codes more delay
+    code, rest = rest_trim(parameters, 58, 2.0 * PS, 0.0)
+    assert code == 62
+    assert rest == pytest.approx(2.0 * PS - 4 * 0.49 * PS)
+    code, rest = rest_trim(parameters, 58, -2.0 * PS, 0.0)
+    assert code == 54
+    assert rest == pytest.approx(-2.0 * PS + 4 * 0.49 * PS)
+
+
+def test_rest_trim_stops_at_the_end(parameters):
+    code, _ = rest_trim(parameters, 120, 10 * PS, 0.0)
+    assert code == 127
