@@ -304,6 +304,7 @@ TRANSISTOR_SOURCES = {
     "vctrl_rate_model_mv": "model, the pump's I_cp/C on the fit times the transistor run's error from its balance",
     "vctrl_rate_ratio": "transistor run against the model",
     "model_sc": "model, inject table at the step", "model_ki": "model, pump at the run's icp",
+    "kv_model_ghz_per_v": "model, block models at the run's band",
 }
 
 
