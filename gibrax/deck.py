@@ -22,6 +22,10 @@ REF_EDGE = 30e-12
 ALIGN_FIRST = 1.0e-9        # earliest release of div16's clear
 
 
+class OperatingPointError(BenchError):
+    pass
+
+
 def ngspice(folder, name, text):
     spiceinit(folder)
     deck = folder / f"{name}.sp"
@@ -29,6 +33,8 @@ def ngspice(folder, name, text):
     run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = run.stdout + run.stderr
     (folder / f"{name}.log").write_text(log)
+    if re.search(r"operating point could not be simulated", log):
+        raise OperatingPointError(f"ngspice found no operating point for {name}; see {folder / (name + '.log')}")
     if run.returncode != 0 or re.search(r"^\s*Error", log, re.M):
         raise BenchError(f"ngspice failed on {name}; see {folder / (name + '.log')}")
     if not re.search(r"^reached\s*=", log, re.M):
@@ -52,7 +58,7 @@ def pulse_reference(vdd, ref_delay):
     return f"vref ref_src 0 pulse(0 {vdd} {ref_delay:.5e} {REF_EDGE} {REF_EDGE} {T_REF / 2 - REF_EDGE:.5e} {T_REF:.5e})"
 
 
-def deck(env, codes, vctrl, stop, ref_delay, align_release, inject_at, probes, reference=None):
+def deck(env, codes, vctrl, stop, ref_delay, align_release, inject_at, probes, reference=None, options=()):
     vdd = env.vdd
     levels = {**bits("b", codes["band"], 5), **bits("t", codes["trim"], 7), **bits("icp", codes["icp"], 3),
               "en": 1, "preset": 0, "fup": 0, "fdn": 0}
@@ -73,6 +79,7 @@ def deck(env, codes, vctrl, stop, ref_delay, align_release, inject_at, probes, r
     ports = ("ref_in clk_out b0 b1 b2 b3 b4 t0 t1 t2 t3 t4 t5 t6 icp0 icp1 icp2 align inj_en pen fup fdn "
              "preset en early valid div q0 q1 q2 q3 q4 q5 q6 q7 ref_clk vctrl vdd 0")
     source = reference or pulse_reference(vdd, ref_delay)
+    settings = "".join(f"{line}\n" for line in options)
     return f"""Gibrax whole loop on transistors
 .include {env.header}
 .include {env.netlist}
@@ -80,7 +87,7 @@ def deck(env, codes, vctrl, stop, ref_delay, align_release, inject_at, probes, r
 .include {ROOT}/circuits/div16.sp
 .include {ROOT}/circuits/ref_shaper.sp
 .include {ROOT}/circuits/gibrax.sp
-
+{settings}
 vdd vdd 0 {vdd}
 
 * REFERENCE
@@ -116,15 +123,15 @@ meas tran reached find v(vctrl) at={stop - 2e-12:.5e}
 
 # VCTRL SEARCH
 
-def free_frequency(env, codes, vctrl, folder, index):
-    text = deck(env, codes, vctrl, SEARCH_STOP, 2e-9, None, None, ["v(xg.p3)"])
+def free_frequency(env, codes, vctrl, folder, index, options=()):
+    text = deck(env, codes, vctrl, SEARCH_STOP, 2e-9, None, None, ["v(xg.p3)"], options=options)
     ngspice(folder, f"search{index}", text)
     wave = read_wrdata(folder / "waves.txt", ["v(xg.p3)"])
     edges = crossings(wave.time, wave["v(xg.p3)"], "rise", env.vdd / 2)
     return 1 / mean_period(edges, SEARCH_FROM, SEARCH_STOP), edges
 
 
-def find_vctrl(env, codes, folder, guesses=SEARCH_GUESSES, slope=None):
+def find_vctrl(env, codes, folder, guesses=SEARCH_GUESSES, slope=None, options=()):
     """vctrl for F_OUT with injection and pump off, by secant steps, and the (vctrl, frequency) points run.
 
     With a slope (Hz/V) the second guess is a Newton step from the first run, not guesses[1].
@@ -143,7 +150,7 @@ def find_vctrl(env, codes, folder, guesses=SEARCH_GUESSES, slope=None):
             if f1 == f2:
                 raise BenchError("the ring frequency does not move with vctrl")
             vctrl = min(max(v2 + (F_OUT - f2) * (v2 - v1) / (f2 - f1), low), high)
-        frequency, edges = free_frequency(env, codes, vctrl, folder, index)
+        frequency, edges = free_frequency(env, codes, vctrl, folder, index, options)
         points.append((vctrl, frequency))
         if abs(frequency / F_OUT - 1) < SEARCH_TOLERANCE:
             return vctrl, frequency, edges, points
@@ -161,12 +168,12 @@ def quiet_point(edges, after):
     return later[0] + T_OUT / 4
 
 
-def first_window(env, codes, vctrl, align_release, folder):
+def first_window(env, codes, vctrl, align_release, folder, options=()):
     """Injection off: the first selected ring edge after the clear, and the reference's latency to the mux."""
     stop = align_release + 24 * T_OUT
     ref_delay = 0.5e-9
     probes = ["v(xg.p3)", "v(xg.n3)", "v(xg.win)", "v(xg.ref_inj)", "v(xg.ref_injb)"]
-    ngspice(folder, "window", deck(env, codes, vctrl, stop, ref_delay, align_release, None, probes))
+    ngspice(folder, "window", deck(env, codes, vctrl, stop, ref_delay, align_release, None, probes, options=options))
     wave = read_wrdata(folder / "waves.txt", probes)
     level = env.vdd / 2
     opens = crossings(wave.time, wave["v(xg.win)"], "rise", level)

@@ -5,8 +5,8 @@ import resource
 import numpy as np
 
 from gibrax.bench import BenchError
-from gibrax.deck import (ALIGN_FIRST, F_OUT, RATIO, REF_EDGE, T_OUT, T_REF, deck, differential_edges, find_vctrl,
-                         first_window, ngspice, quiet_point, reference_delay)
+from gibrax.deck import (ALIGN_FIRST, F_OUT, RATIO, REF_EDGE, T_OUT, T_REF, OperatingPointError, deck,
+                         differential_edges, find_vctrl, first_window, ngspice, quiet_point, reference_delay)
 from gibrax.spur import measure_spur
 from gibrax.step import correction, pump_line, samples, step_size, transistor_verdict
 from gibrax.waveform import MeasurementError, Waveform, average_power, count_edges, crossings, read_wrdata
@@ -28,6 +28,7 @@ PLACE_RUNS = 3
 PLACE_TOLERANCE = 1e-12
 LATE_PERIODS = 8          # ring periods at the window run's end, between two reference edges
 TRIM_MIDDLE = 64         # code of the PFD's replica trim, where the offset runs read the balance
+SHUNT = (".option rshunt=1e10",)
 
 # whole-deck probes under the names that the offset readings use
 WINDOW_PROBES = {"v(xg.win)": "v(win)", "v(xg.p3)": "v(p3)", "v(xg.n3)": "v(n3)", "v(xg.ref_inj)": "v(ref_inj)",
@@ -61,8 +62,9 @@ def reference_source(vdd, ref_delay, stop, moved_from=None, step=0.0):
 class Start:
     """Codes, vctrl and timing shared by every run from the first window on."""
 
-    def __init__(self, place, codes, vctrl, align_release, inject_at, selected, latency):
+    def __init__(self, place, codes, vctrl, align_release, inject_at, selected, latency, options):
         self.place = place
+        self.options = options
         self.codes = dict(codes)
         self.vctrl = vctrl
         self.align_release = align_release
@@ -82,7 +84,7 @@ class Start:
             moved_from = round((first_reference - self.latency - REF_EDGE / 2 - ref_delay) / T_REF) + step_cycle
         source = reference_source(self.place.vdd, ref_delay, stop, moved_from, step)
         return deck(self.place, self.codes, self.vctrl, stop, ref_delay, self.align_release, self.inject_at,
-                    probes, source)
+                    probes, source, self.options)
 
 
 # ONE WINDOW
@@ -129,18 +131,29 @@ def transistor_run(place, parameters, codes, balance_guess, folder):
     # The block models' vctrl and K_v at the band give the first guess and the second step.
     model_start = model_vctrl(parameters, codes["band"], F_OUT / 1e9)
     model_kv = ring_gain(parameters, codes["band"], model_start)
-    vctrl, frequency, edges, points = find_vctrl(place, codes, folder / "search", (model_start,), model_kv)
+    # At ff (-40 C) the whole deck finds no operating point, as the offset deck did, for stack nodes
+    # with no DC path. Where the first search run fails so, every run of the corner carries the
+    # offset deck's 10 Gohm shunt on each node.
+    options = ()
+    try:
+        vctrl, frequency, edges, points = find_vctrl(place, codes, folder / "search", (model_start,), model_kv)
+    except OperatingPointError:
+        options = SHUNT
+        vctrl, frequency, edges, points = find_vctrl(place, codes, folder / "search", (model_start,), model_kv,
+                                                     options)
     spread = np.ptp([point[0] for point in points])
     if len(points) < 2 or spread == 0:
         raise BenchError(f"the vctrl search ran at one vctrl only ({points}), so it gives no K_v")
     kv = float(np.polyfit([point[0] for point in points], [point[1] for point in points], 1)[0])
     start_vctrl = vctrl + OFFSET * F_OUT / kv
     figures.update({"vctrl_4g_v": vctrl, "vctrl_start_v": start_vctrl, "kv_ghz_per_v": kv / 1e9,
-                    "kv_model_ghz_per_v": model_kv / 1e9, "search_runs": len(points)})
+                    "kv_model_ghz_per_v": model_kv / 1e9, "search_runs": len(points),
+                    "node_shunt": int(bool(options))})
 
     # FIRST WINDOW
     align_release = quiet_point(edges, ALIGN_FIRST)
-    window_open, selected, latency = first_window(place, codes, start_vctrl, align_release, folder / "window")
+    window_open, selected, latency = first_window(place, codes, start_vctrl, align_release, folder / "window",
+                                                  options)
 
     # The starved nodes start full and the ring slows for some ns after the start, so the search's
     # frequency, read from 1 to 3 ns, is high. The last eight periods of the window run, which hold
@@ -152,7 +165,7 @@ def transistor_run(place, parameters, codes, balance_guess, folder):
     late = LATE_PERIODS / (ring[-1] - ring[-1 - LATE_PERIODS])
     start_vctrl += ((1 + OFFSET) * F_OUT - late) / kv
     figures.update({"early_ghz": frequency / 1e9, "late_ghz": late / 1e9, "vctrl_start_v": start_vctrl})
-    start = Start(place, codes, start_vctrl, align_release, window_open - T_OUT, selected, latency)
+    start = Start(place, codes, start_vctrl, align_release, window_open - T_OUT, selected, latency, options)
 
     # TRIM ON THE DECK
     # Two first windows either side of the guessed balance give the pump's balance and the
