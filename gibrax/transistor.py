@@ -24,8 +24,9 @@ OFFSET = 1e-3            # ring frequency at the start above 4 GHz, relative
 SPUR_CYCLES = (2, STEP_CYCLE - 2)   # first and last cycle read for the spur
 TRIM_SPREAD = 3e-12      # the two trim runs sit this far either side of the guessed balance
 SETTLE = 200e-12         # after a quarter period past the ring edge, before vctrl, early and valid are read
-PLACE_RUNS = 3
+PLACE_RUNS = 4
 PLACE_TOLERANCE = 1e-12
+LOCAL_SPREAD = 0.2e-12    # least spread of two windows' errors for a line through them
 LATE_PERIODS = 8          # ring periods at the window run's end, between two reference edges
 TRIM_MIDDLE = 64         # code of the PFD's replica trim, where the offset runs read the balance
 SHUNT = (".option rshunt=1e10",)
@@ -115,6 +116,21 @@ def rest_trim(parameters, code, balance, flip):
     return best, rests[best]
 
 
+def local_rest(readings, fallback):
+    """Error where the line through the last two windows' pump steps crosses zero, or the fallback.
+
+    The fallback stands where there are fewer than two windows, or where they lie too close or
+    do not rise together.
+    """
+    if len(readings) < 2:
+        return fallback
+    first, last = readings[-2], readings[-1]
+    spread = last.error - first.error
+    if abs(spread) < LOCAL_SPREAD or (last.step - first.step) / spread <= 0:
+        return fallback
+    return last.error - last.step * spread / (last.step - first.step)
+
+
 # MAIN RUN
 
 def transistor_run(place, parameters, codes, balance_guess, folder):
@@ -187,14 +203,19 @@ def transistor_run(place, parameters, codes, balance_guess, folder):
     # PLACEMENT
     # Short runs at the trim found, each the run itself cut after its first window, move the
     # reference until the ring starts at the rest error that the window's own pump step gives.
+    # The pump's gain is steeper about its balance than the trim runs' slope, by up to two times
+    # at ff with the select path's wires doubled, so from the second run on the reference moves
+    # by the line through the last two windows.
     target = rest
     asked = rest
+    readings = []
     for run in range(1, PLACE_RUNS + 1):
         reading = window_reading(start, asked, folder / "place", f"place{run}")
+        readings.append(reading)
         target = reading.error - reading.step / deck_slope
         if abs(reading.error - target) < PLACE_TOLERANCE:
             break
-        asked += target - reading.error
+        asked += local_rest(readings, target) - reading.error
     else:
         raise BenchError(f"the start error is {reading.error * 1e12:.2f} ps against a rest of "
                          f"{target * 1e12:.2f} ps after {PLACE_RUNS} placement runs")

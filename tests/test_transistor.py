@@ -3,7 +3,7 @@ import re
 import numpy as np
 import pytest
 
-from gibrax.transistor import REF_EDGE, T_REF, reference_source, rest_trim
+from gibrax.transistor import REF_EDGE, T_REF, local_rest, reference_source, rest_trim
 
 PS = 1e-12
 
@@ -45,3 +45,24 @@ def test_rest_trim_moves_the_balance_by_the_table(parameters):
 def test_rest_trim_stops_at_the_end(parameters):
     code, _ = rest_trim(parameters, 120, 10 * PS, 0.0)
     assert code == 127
+
+
+# PLACEMENT
+
+class Reading:
+    def __init__(self, error, step):
+        self.error = error
+        self.step = step
+
+
+def test_local_rest_from_two_windows():
+    # steps of -3.7 and +3.8 uV at -3.75 and -1.6 ps cross zero at -2.69 ps
+    readings = [Reading(-3.75 * PS, -3.7e-6), Reading(-1.6 * PS, 3.8e-6)]
+    assert local_rest(readings, 0.0) == pytest.approx(-1.6 * PS - 3.8e-6 * 2.15 * PS / 7.5e-6)
+    assert local_rest(readings[::-1], 0.0) == pytest.approx(local_rest(readings, 0.0))
+
+
+def test_local_rest_falls_back():
+    assert local_rest([Reading(-1 * PS, 1e-6)], -2 * PS) == -2 * PS
+    assert local_rest([Reading(-1 * PS, 1e-6), Reading(-1.1 * PS, 2e-6)], -2 * PS) == -2 * PS
+    assert local_rest([Reading(-1 * PS, 1e-6), Reading(-3 * PS, 2e-6)], -2 * PS) == -2 * PS
