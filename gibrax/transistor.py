@@ -26,8 +26,8 @@ TRIM_SPREAD = 3e-12      # the two trim runs sit this far either side of the gue
 SETTLE = 200e-12         # after a quarter period past the ring edge, before vctrl, early and valid are read
 PLACE_RUNS = 4
 PLACE_TOLERANCE = 1e-12
-LOCAL_SPREAD = 0.2e-12    # least spread of two windows' errors for a line through them
-LATE_PERIODS = 8          # ring periods at the window run's end, between two reference edges
+LOCAL_SPREAD = 0.2e-12   # least spread of two windows' errors for a line through them
+LATE_PERIODS = 8         # ring periods at the window run's end, between two reference edges
 TRIM_MIDDLE = 64         # code of the PFD's replica trim, where the offset runs read the balance
 SHUNT = (".option rshunt=1e10",)
 
