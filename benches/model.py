@@ -446,7 +446,7 @@ def main():
         print(f"note: no sj_pp_ps, since it needs K_i at the locked point at {SIGN_OFF_REFERENCE / 1e6:g} MHz")
 
     if options.loop:
-        loop_part(place, parameters, loop_codes(sign_off, pick), figures)
+        loop_part(place, parameters_file, parameters, loop_codes(sign_off, pick), figures)
         return
 
     # PFD OVER THE RANGE
@@ -475,7 +475,7 @@ def main():
     print_cpu()
 
 
-def loop_part(place, parameters, codes, figures):
+def loop_part(place, parameters_file, parameters, codes, figures):
     """The transistor run after the model part, and the loop's figures.
 
     The loop bench leaves out the range runs at 4.8 GHz and the committed codes' check, which
