@@ -269,6 +269,8 @@ The shaper misses reference_pair_skew at ff_passives_high (2.11 ps against ±1 p
 
 pfd_cp misses cp_match at ss_passives_low (13.2% against 5%). With resistors 20% low the pump currents rise by about a quarter, and at vctrl 0.50 V the up source runs out of headroom. A static-match run on that netlist (operating points only) gives −13.2% at icp 7 and −6.2% at icp 6 at vctrl 0.50 V, and within 1.4% at every other code and level. A 16-fin up source with a 4-fin replica gave −0.9% at icp 7 and 0.50 V, but 6.3% at icp 5 and 0.50 V and 5.5% at icp 7 and 0.15 V, so that sizing moves the miss rather than removing it.
 
+The pump was then changed for the static phase error: its p source is now servoed on its own dump node, and the replica is gone. On that pump the same crossing gives cp_match 0.0032%, pfd_reset 37.9 ps and pump_on_lost_reference 2.2 mV, all met (``signoff sim crossings/gibrax_crossings.toml pfd_cp --corner ss_passives_low``, 2026-12-21, schematic). The bench now reads the match at the two sources with both steering into the dump node, which is where the servo balances them. The other crossings were not run again on the new pump.
+
 Cost
 ----
 
