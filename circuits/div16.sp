@@ -98,11 +98,11 @@ Np_esb enable_sel_b enable_sel vdd vdd pmos_lvt l=20n nfin=1 asej={1*0.9e-15} ad
 * load nearly the same in the selected cycle. The enables only change while p1 is low.
 Nn_winb1 winb enable_win winb_a vss nmos_lvt l=20n nfin=2 asej={2*0.9e-15} adej={2*0.9e-15} psej={2*66n} pdej={2*66n} ; 2 fins: opening edge into 4+4 fins and wire
 Nn_winb2 winb_a p1 vss vss nmos_lvt l=20n nfin=2 asej={2*0.9e-15} adej={2*0.9e-15} psej={2*66n} pdej={2*66n} ; 2 fins, in series, within the p1 budget
-Np_winb1 winb p1 vdd vdd pmos_lvt l=20n nfin=2 asej={2*0.9e-15} adej={2*0.9e-15} psej={2*66n} pdej={2*66n} ; 2 fins: closing edge within the limit at ss
+Np_winb1 winb p1 vdd vdd pmos_lvt l=20n nfin=1 asej={1*0.9e-15} adej={1*0.9e-15} psej={1*66n} pdej={1*66n} ; 1 fin: a faster close cuts into the pfd's close margin
 Np_winb2 winb enable_win vdd vdd pmos_lvt l=20n nfin=1 asej={1*0.9e-15} adej={1*0.9e-15} psej={1*66n} pdej={1*66n} ; 1 fin: enable side, no ring load
 Np_win1 win_a n1 vdd vdd pmos_lvt l=20n nfin=2 asej={2*0.9e-15} adej={2*0.9e-15} psej={2*66n} pdej={2*66n} ; 2 fins, in series, within the n1 budget
 Np_win2 win enable_win_b win_a vdd pmos_lvt l=20n nfin=2 asej={2*0.9e-15} adej={2*0.9e-15} psej={2*66n} pdej={2*66n} ; 2 fins: opening edge into 4+4 fins and wire
-Nn_win1 win n1 vss vss nmos_lvt l=20n nfin=2 asej={2*0.9e-15} adej={2*0.9e-15} psej={2*66n} pdej={2*66n} ; 2 fins: closing edge within the limit at ss
+Nn_win1 win n1 vss vss nmos_lvt l=20n nfin=1 asej={1*0.9e-15} adej={1*0.9e-15} psej={1*66n} pdej={1*66n} ; 1 fin: win also ends fb, so it closes with winb
 Nn_win2 win enable_win_b vss vss nmos_lvt l=20n nfin=1 asej={1*0.9e-15} adej={1*0.9e-15} psej={1*66n} pdej={1*66n} ; 1 fin: enable side, no ring load
 Nn_selb1 selb enable_sel selb_a vss nmos_lvt l=20n nfin=2 asej={2*0.9e-15} adej={2*0.9e-15} psej={2*66n} pdej={2*66n} ; 2 fins, as Nn_winb1
 Nn_selb2 selb_a p1 vss vss nmos_lvt l=20n nfin=2 asej={2*0.9e-15} adej={2*0.9e-15} psej={2*66n} pdej={2*66n} ; 2 fins, as Nn_winb2
