@@ -169,8 +169,8 @@ let pass = 0
 let offsets = vector(15)
 let targets = vector(15)
 let right = vector(15)
-let low = -2e-12
-let high = 2e-12
+let low = -8e-12
+let high = 8e-12
 let bracket = 0
 let run_index = 0
 let value = 0
@@ -256,6 +256,7 @@ while pass lt 2
     let delay = crossing - source
     if (centre lt 0) + (crossing lt 0) + (delay gt 0.24e-9)
       let failed = failed + 1
+      echo "placement failed at window $&k"
     end
     let centres[k] = centre
     let latencies[k] = delay
@@ -286,7 +287,7 @@ end
 * The sign is read at the early port after the close.
 let stop_flip = centres[0] + 200e-12
 let read_flip = centres[0] + 190e-12
-while run_index lt 10
+while run_index lt 13
   if run_index eq 0
     let shift = low
   end
@@ -321,6 +322,7 @@ while run_index lt 10
 end
 if bracket lt 2
   let failed = failed + 1
+  echo "the flip point lies outside the bracket"
 end
 
 * flip point read at the pairs' crossings, and at mid-supply beside it
@@ -430,6 +432,7 @@ while k lt 15
   meas tran valid_b find v(valid) at=$&before_next > /dev/null
   if (ring_edge lt 0) + (ref_edge lt 0) + (early_a lt -0.5) + (early_b lt -0.5) + (valid_a lt -0.5) + (valid_b lt -0.5)
     let missing = missing + 1
+    echo "window $&k not reached"
   end
   let offset = ref_edge - ring_edge
   let ring_moved = max(ring_moved, abs(ring_edge - centres[k]))
