@@ -205,7 +205,7 @@ while job lt 2
   let band_code = 5 + 16*job
   alterparam band = $&band_code
   reset
-  tran 1p 1.2n 0 1p
+  tran 1p 1.6n 0 1p
   let ring_diff = v(p3) - v(n3)
   let first = -1
   let second = -1
@@ -225,6 +225,7 @@ if (periods[0] gt 0) * (periods[1] gt periods[0])
   let band_code = max(min(band_code, 31), 0)
 else
   let failed = failed + 1
+  echo "no band found for 4 GHz"
 end
 alterparam band = $&band_code
 
