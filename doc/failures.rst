@@ -114,7 +114,7 @@ Sign detector and output buffer
 - At ss the detector flipped at +0.47 ps and missed a case, because 2-fin lvt mutex devices had not resolved a 0.5 ps difference 80 ps later. 4n/2p slvt mutex devices bring the flip point to 0.003 ps.
 - No operating point was found at ff (−40 °C), because the inner node of a series stack has no DC path when both devices are off. A 10 GΩ shunt on every node (``rshunt``) lets gmin stepping converge; 100 GΩ was not enough.
 - The detector's valid window sat 20 to 30 ps early, because the complement buffers lag their inputs but the latch clocks did not. The valid latch and its flip-flop are clocked two inverters later.
-- The detector's bench drove both pairs from identical inverter drivers, so its flip point (0.003 ps) was zero by symmetry. Driven by the ring's own p3 and n3 (band nearest 4 GHz at 0.30 V, injection off) and by ref_inj and ref_injb from the trim and the shaper, it flips with the reference 0.43 ps late at the pairs' differential crossings at tt and 0.74 ps late at ff (0.30 and 0.18 ps early at mid-supply), and the ±0.4 ps pair is no longer decided right. At tt the two pairs are skewed alike (5.80 against 5.74 ps) but shaped differently: p3 rises in 65 ps and n3 falls in 40 ps (10 to 90%), while ref_inj and ref_injb take 47 and 46 ps. At ff the ring's pair takes 64 and 37 ps and the shaper's 45 and 34 ps. The shaper was matched to the ring in pair skew only, and the detector's input inverters do not trip at the pairs' crossing. This is not fixed yet (see the open items).
+- The detector's bench drove both pairs from identical inverter drivers, so its flip point (0.003 ps) was zero by symmetry. Driven by the ring's own p3 and n3 (band nearest 4 GHz at 0.30 V, injection off) and by ref_inj and ref_injb from the trim and the shaper, it flips with the reference 0.43 ps late at the pairs' differential crossings at tt, 0.81 ps early at ss and 0.74 ps late at ff (0.30, 1.20 and 0.18 ps early at mid-supply), and the ±0.4 ps pair is no longer decided right at any corner. At tt the two pairs are skewed alike (5.80 against 5.74 ps) but shaped differently: p3 rises in 65 ps and n3 falls in 40 ps (10 to 90%), while ref_inj and ref_injb take 47 and 46 ps. At ss the ring's pair takes 66 and 45 ps and the shaper's 51 and 67 ps, at ff 64 and 37 against 45 and 34 ps. The shaper was matched to the ring in pair skew only, and the detector's input inverters do not trip at the pairs' crossing. This is not fixed yet (see the open items).
 - Without the injection legs on ref_inj, the reference pair crossed 4.85 ps apart against the ring's 5.80 ps and the flip point read 0.91 ps at tt. In the injected cycle the mux's legs hang on ref_inj while its ring inputs switch with it, so the bench gives ref_inj a second mux, selected by the window and fed from the PFD's reference pair.
 - The bench first placed its windows from one run with nominal reference times, and the ±0.4 ps cases landed at +0.82 and −0.05 ps, because the reference path's delay depends on whether the load mux's window is open as its edge arrives. A second placement pass brings those cases within 0.01 ps of their targets at tt and 0.07 ps at ff.
 - At ss the bench's 1.2 ns band runs held only one ring period after 0.6 ns at band 21, so no band was found and every later run stayed at band 21. The band runs are 1.6 ns long, and a failed band search is named in the log.
