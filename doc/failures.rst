@@ -30,6 +30,9 @@ Select generator
 - With ``uic`` the clear buffer starts at 0 V and pulses clear at time zero, which wiped a preset state. Decks solve the operating point with their initial conditions instead, and start with p3 high so the counter's clock is low.
 - The gates that switch only in the selected cycle added Miller load there (p3 0.14 fF in other cycles, 0.23 fF in the selected one). The ring inputs were moved to the rail-side devices, so the step is now 0.19 to 0.23 fF, at the cost of about 2 ps of window margin.
 - The fixed fb gate alone fills p3's half tap unit, which left no room for a clock buffer. The counter is clocked from n3 instead, whose inverter is also n3's balancing load.
+- The div16 bench loaded sel and selb with 8 gate fins where the mux hangs 14 on each, fb with 4 where the PFD has 11, and win and winb with 4, and drove p1 and n1 from 1-fin inverters with 15 to 20 ps edges. The ring's own p3 rises in about 57 ps and falls in about 35 ps at 4.8 GHz (10 to 90%, the inject bench's 4.8 GHz runs at tt, ss and ff). With the mux, the PFD, the detector and the synchronisers' flip-flop inputs as loads, and p1 and n1 from copies of the ring's stages, the closing margin at ss fell from 6.2 ps to −0.3 ps: sel fell 26.4 ps after its ideal place against 26.1 ps allowed, through a 1-fin device on the slow rising n1 edge. The two devices that close sel and selb (Np_selb1, Nn_sel1) are 2 fins now, which adds one fin to each of p1 and n1 and gives 2.4 ps at ss, where the closes of win and winb are now the latest (sel closes 8.6 ps before win).
+- The devices that close win and winb were taken to 2 fins as well at first (9.5 ps of closing margin at ss), and set back to 1. winb's close is the PFD's window gate and win's also ends fb, so a faster close cuts into the time that the PFD's reset has before the window ends (row pfd_close_margin, 6.1 ps at ss before the change).
+- The two phase chains of the new bench did not put p1 a quarter period ahead of p3. p3 carries the mux, the detector and the fb gate, and its first stage shares its input with the ref_inj stage, so p3 came about 7 ps late at tt. One correction of p1's source left 1.0 ps, because both chains kick the same bias lines. The bench now takes two secant steps, which leave under 0.01 ps.
 
 Oscillator and bias
 -------------------
@@ -84,6 +87,8 @@ Detector and pump
 - A 1:16 core (Nref_n2 of 32 fins) with Rref at 24.4 kΩ keeps the nominal currents within 0.7% and vbn and vbp within 1 mV at tt, ss and ff (DC), but only narrows the spread of the pump current over the same 30 draws from 1.02 to 0.83 in natural log (least 0.041 of nominal against 0.023), since the icp mirrors count about as much. It was not kept.
 - At ff, where the loop runs at icp 1, 6 of the 30 draws put the PFD's balance past an end of the trim (spe bench), and a seventh (seed 1004) lost its pair run to a repeated time point in the waveform file. In seeds 1004 to 1006 the servo had stopped working: the dump node sat 0.3 V below or 0.43 V above vctrl with pgate at the wrong rail. The servo's folded mirror balances the fold pair (Nfold_d, Nfold_o) against tails of a quarter of the pump current, about 1 µA at icp 1 and ff, and 10 mV on the 1-fin fold devices moves their currents by more than the tails can correct. The replica servo used the same amplifier. Not fixed.
 
+- Tying off the pull-ups that end a pulse at the window's close (Nup_set_pc, Ndn_set_pc) was tried as a deliberate fault for the lost-reference row, and the row did not catch it: vctrl moved 1.14 mV in ten cycles against 1.05 mV without it (pfd_cp bench, tt). fb falls at the same close and ends the down pulse through Ndn_set_pa. The window's close matters on the up side only, when a reference edge comes without fb, and no bench case has that.
+
 Behavioural loop
 ----------------
 
@@ -117,6 +122,11 @@ Sign detector and output buffer
 - No operating point was found at ff (−40 °C), because the inner node of a series stack has no DC path when both devices are off. A 10 GΩ shunt on every node (``rshunt``) lets gmin stepping converge; 100 GΩ was not enough.
 - The detector's valid window sat 20 to 30 ps early, because the complement buffers lag their inputs but the latch clocks did not. The valid latch and its flip-flop are clocked two inverters later.
 - The spe bench reads the detector's flip under 30 seeded draws at 0.59, 0.81 and 0.46 ps σ about its nominal at tt, ss and ff (2.4, 3.3 and 1.9 ps at 4σ), against its 1.5 ps share of the static phase error. The decisions and the crossing of the two requests differ by up to 0.8 ps in a draw, so the mutex's devices count about as much as the input gates. Each device on a slow input edge (about 20 mV/ps from the ring) adds 0.3 to 0.5 ps for its 10 mV, and this does not fall with device size. Not fixed.
+
+- The detector's bench drove both pairs from identical inverter drivers, so its flip point (0.003 ps) was zero by symmetry. Driven by the ring's own p3 and n3 (band nearest 4 GHz at 0.30 V, injection off) and by ref_inj and ref_injb from the trim and the shaper, it flips with the reference 0.43 ps late at the pairs' differential crossings at tt, 0.81 ps early at ss and 0.74 ps late at ff (0.30, 1.20 and 0.18 ps early at mid-supply), and the ±0.4 ps pair is no longer decided right at any corner. At tt the two pairs are skewed alike (5.80 against 5.74 ps) but shaped differently: p3 rises in 65 ps and n3 falls in 40 ps (10 to 90%), while ref_inj and ref_injb take 47 and 46 ps. At ss the ring's pair takes 66 and 45 ps and the shaper's 51 and 67 ps, at ff 64 and 37 against 45 and 34 ps. The shaper was matched to the ring in pair skew only, and the detector's input inverters do not trip at the pairs' crossing. This is not fixed yet (see the open items).
+- Without the injection legs on ref_inj, the reference pair crossed 4.85 ps apart against the ring's 5.80 ps and the flip point read 0.91 ps at tt. In the injected cycle the mux's legs hang on ref_inj while its ring inputs switch with it, so the bench gives ref_inj a second mux, selected by the window and fed from the PFD's reference pair.
+- The bench first placed its windows from one run with nominal reference times, and the ±0.4 ps cases landed at +0.82 and −0.05 ps, because the reference path's delay depends on whether the load mux's window is open as its edge arrives. A second placement pass brings those cases within 0.01 ps of their targets at tt and 0.07 ps at ff.
+- At ss the bench's 1.2 ns band runs held only one ring period after 0.6 ns at band 21, so no band was found and every later run stayed at band 21. The band runs are 1.6 ns long, and a failed band search is named in the log.
 
 Whole loop
 ----------
