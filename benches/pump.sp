@@ -53,7 +53,7 @@ Xcp up upb dn dnb vbn_cp vbp_cp vctrl vdd 0 cp
 
 * VCTRL HOLD
 * Open (1e15 ohm) in the transients, so vctrl integrates from its initial condition. The
-* current sweeps close it to 1 ohm. Iprobe carries only the AC test current.
+* current runs close it to 1 ohm. Iprobe carries only the AC test current.
 Vhold hold 0 {vctrl_hold}
 Rhold hold vctrl 1e15
 Iprobe 0 vctrl dc 0 ac 1
@@ -70,7 +70,8 @@ let bit1 = 0
 let bit2 = 0
 let step_up = 0
 let step_dn = 0
-let current = vector(4)
+let iup = 0
+let idn = 0
 let index = 0
 let preset = 0
 let capacitance = 0
@@ -102,41 +103,40 @@ while const.code lt 8
 end
 
 * CURRENTS
-* Window open, pen low and the hold closed, so fup or fdn alone holds one switch on into vctrl.
-* A sweep steps icp0 and icp1 at one level of icp2, each point starting from the last, which
-* saves the operating point searches that dominate this run at ff.
+* The servo matches the pump's sources only while both flow into the dump node, so a switch
+* held on in DC drives it to its rail. Each current is read in a transient instead, into the
+* 1 ohm hold with the window open, 100 to 200 ps after fup (then fdn) turns its switch on.
+* The up current then drifts by about 1% per 100 ps as the servo leaves its balance.
 alter rhold = 1
-alter vselb dc = 0
-foreach direction 0 1
-  if $direction = 0
-    alter vfup dc = $vsupply
-    alter vfdn dc = 0
-  else
-    alter vfup dc = 0
-    alter vfdn dc = $vsupply
+alter @vselb[pwl] = [ 0 0 2n 0 ]
+alter @vfup[pwl] = [ 0 0 100p 0 120p $vsupply 500p $vsupply 520p 0 ]
+alter @vfdn[pwl] = [ 0 0 600p 0 620p $vsupply 1n $vsupply 1.02n 0 ]
+let const.code = 0
+while const.code lt 8
+  let const.bit0 = (const.code - 2*floor(const.code/2))*const.vsupply
+  let const.bit1 = (floor(const.code/2) - 2*floor(const.code/4))*const.vsupply
+  let const.bit2 = floor(const.code/4)*const.vsupply
+  alter vicp0 dc = $&const.bit0
+  alter vicp1 dc = $&const.bit1
+  alter vicp2 dc = $&const.bit2
+  tran 1p 1.1n 0 2p
+  let iup = -1
+  let idn = 1
+  meas tran iup avg i(vhold) from=200p to=300p > /dev/null
+  meas tran idn avg i(vhold) from=700p to=800p > /dev/null
+  if (iup le 0) or (idn ge 0)
+    let const.missed = const.missed + 1
   end
-  foreach high 0 1
-    let const.bit2 = $high*const.vsupply
-    alter vicp2 dc = $&const.bit2
-    dc vicp0 0 $vsupply $vsupply vicp1 0 $vsupply $vsupply
-    let const.current = abs(i(vhold))*1e6
-    destroy $curplot
-    let const.index = 0
-    while const.index lt 4
-      let const.code = 4*$high + const.index
-      let value = const.current[const.index]
-      if $direction = 0
-        echo "up_ua_$&const.code = $&value"
-      else
-        echo "dn_ua_$&const.code = $&value"
-      end
-      let const.index = const.index + 1
-    end
-  end
+  let const.iup = iup*1e6
+  let const.idn = -idn*1e6
+  destroy $curplot
+  echo "up_ua_$&const.code = $&const.iup"
+  echo "dn_ua_$&const.code = $&const.idn"
+  let const.code = const.code + 1
 end
-alter vfup dc = 0
-alter vfdn dc = 0
-alter vselb dc = $vsupply
+alter vicp0 dc = 0
+alter vicp1 dc = 0
+alter vicp2 dc = 0
 
 * PRESET
 * Pump idle and the hold open, so only the preset divider sets vctrl.

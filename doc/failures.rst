@@ -157,6 +157,7 @@ Model
 - At ss the offset runs found no PFD pulse inside their window (band 6 at 0.366 V and icp 7, and likewise band 5 at 0.264 V and icp 3), so the model bench wrote no parameter set there. The deck drew win and winb as ideal edges exactly T/4 either side of p3's crossing and read only the pump pulses that started inside them. At ss fb rises about 28 ps after the ring edge and the pulses reach the pump switches some 35 ps later, as the drawn window closed (476 against 474.7 ps). div16's own window closes later, because its closing p1 edge comes through the mux and stage 1 and so carries the injection. On the whole top at ss it closed 77 to 101 ps after the ring edge at 4 GHz and 69 to 89 ps at 4.8 GHz, with the reference up to T/8 either side of balance. The offset deck now runs div16 itself on the ring, started in state 13 so that the window opens on the third rising edge of p3, and a pulse counts if it starts before vctrl is read.
 - The offset deck first drove p3 and n3 from a source pair through two ring stages. That pair crossed with p3 about 1 ps nearer its differential crossing than the ring's own pair does, and the balance read 1.05 ps above the whole top's (−1.11 against −2.16 ps at tt, band 13, vctrl 0.315 V, icp 7, and the same at ss, band 6, vctrl 0.366 V). Three and four driven stages read −2.97 and −2.32 ps at tt, so the skew does not settle along a driven chain. The ring itself read −2.38 ps, and with the output buffer and its sampling switch on p2 and n2 −2.15 ps at tt and −2.12 ps at ss, against −2.16 ps on the whole top at both. The deck now runs the ring with that load.
 - At ff the range runs at 4.8 GHz placed the reference −23.8 and +28.0 ps from the PFD's balance, against at least 25.0 ps on each side, so the bench printed no close margin or range gain there (model bench, ff). The pair was placed about the balance guessed from the reference's latencies, which missed the balance the windows read by 2.1 ps. The bench now places the pair once more about the balance that the first pair reads, when the first pair falls short.
+- Once the pump's servo moved to the dump node, the pump run read 134.6 µA at icp 0 at tt, where a 0.14 mV step into 4 pF means 4.7 µA (model bench, tt, ss and ff all stopped at the fit's on-time check). The run held one switch on into vctrl in DC, which leaves the dump node only one source, so the servo ran to its rail. The currents are now read in a transient, 100 to 200 ps after a switch turns on, with the window open: 4.69 µA up and 4.65 µA down at icp 0 at tt, against 4.70 µA from the old pump in DC. A window as short as the loop's own gave 3.9 and 3.3 µA, since the switch gates' slow edges leave the switch short of full current there.
 
 Controller
 ----------
