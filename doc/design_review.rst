@@ -31,7 +31,7 @@ First review
      - sign_det compared ref_inj with fb, which lags p3 by the window gate, so the trim balanced the wrong edge (10 to 15 ps of static error).
      - high
      - sign_det takes p3/n3 at the mux input and ref_inj/ref_injb, each through an identical gate, armed by the window.
-     - Built so in the first loop. The spe bench at zero mismatch over every corner is not built.
+     - Built so in the first loop. The spe bench prints the error at zero mismatch at every corner: +0.02, −0.56 and +0.31 ps at tt, ss and ff on its pair deck.
    * - R4
      - A sign-only trim can freeze a full step from balance, and 63 steps of 0.5 ps give only 31.5 ps of range.
      - high
@@ -163,7 +163,7 @@ Checked in that reading and found consistent: the shaper's delay cancels between
 Review of the typical loop
 --------------------------
 
-The first transistor loop was read as at a design review: the landed netlists, the benches, the lock waveforms, and the block figures at tt, ss and ff from a whole ``signoff run`` on a clean clone. No simulation was made for the reading itself. V4, V8, V9, V11 and V12 belong to the loop at every corner and are not covered yet.
+The first transistor loop was read as at a design review: the landed netlists, the benches, the lock waveforms, and the block figures at tt, ss and ff from a whole ``signoff run`` on a clean clone. No simulation was made for the reading itself. V4, V8, V9, V11 and V12 belong to the loop at every corner and were taken up with it.
 
 .. list-table::
    :header-rows: 1
@@ -192,8 +192,8 @@ The first transistor loop was read as at a design review: the landed netlists, t
    * - V4
      - The sign detector's offset was estimated at 0.59 ps σ, over its 1.5 ps share of the static phase error at 4σ.
      - high
-     - None yet.
-     - The spe bench, not built.
+     - None yet. Under 30 seeded draws the detector flips with 0.59, 0.81 and 0.46 ps σ at tt, ss and ff (2.4, 3.3 and 1.9 ps at 4σ), over its share. Each input device on a ring-speed edge (about 20 mV/ps) adds 0.3 to 0.5 ps, and a larger device carries the same 10 mV σ, so sizing does not help. Swapping the detector's inputs on alternate votes would cancel it, and needs a change to the trim's vote. Open (static_phase_error on the pending list).
+     - spe bench (row static_phase_error) at tt, ss and ff, the detector's share printed on its own.
    * - V5
      - The behavioural fit kept mux_leg_sat, mux_pass_lag, tap_fin_cap and the ring map from earlier fits, and its band law picked band 11 where the ring bench gave 10.
      - high
@@ -212,13 +212,13 @@ The first transistor loop was read as at a design review: the landed netlists, t
    * - V8
      - The pump is matched only to its replica, and 10 mV σ at the bias diodes' overdrive gives about 12 ps σ of PFD offset at icp 1.
      - high
-     - None yet.
-     - 30 seeded draws on cp and bias, not run.
+     - Worse than estimated: 30 seeded draws on pfd, cp and bias at tt (icp 3) put the PFD and pump balance at −30 ps mean and 63 ps σ, 281 ps at 4σ, because the undriven dump node ran to a rail once the sources differed. The pump's p source is now servoed on its own dump node (with a 20 kΩ and 500 fF zero), and the replica is gone. The same draws then give −1.3 ps mean and 6.7 ps σ at tt, and 24.8 ps at 4σ at ss, inside the trim's ±31 ps. Open: the bias block's pump current falls to a few percent of nominal in 2 of 30 draws at tt, and at ff and icp 1 the servo's amplifier saturates, so 2 and 6 draws run the trim to an end.
+     - spe bench at tt, ss and ff (pump_offset figures). pfd_cp bench at tt, ss and ff on the new pump: pfd_reset 27.9, 37.9 and 21.3 ps, cp_match at most 0.004%, pump_on_lost_reference 1.07, 0.96 and 1.39 mV.
    * - V9
      - The div16 bench loads sel, selb and fb with fewer fins than the mux and the PFD hang on them, and drives p1 and n1 with faster edges than the ring's.
      - medium
-     - None yet.
-     - Not run. The inject bench reads the select margins on the ring itself with the real mux (rows select_open_margin and select_close_margin): 14.2, 12.1 and 15.9 ps open, 7.4, 4.5 and 9.8 ps close at 4.8 GHz.
+     - The bench loads each output with its next stage on the top (sel and selb with the mux, fb and winb with the PFD, win with the detector, q[7:0] with the kit's flip-flop inputs, div with a clock buffer, each over 1 fF) and drives p1, n1, p3 and n3 from copies of the ring's stages at the 4.8 GHz operating point, so p1 rises in 57 ps and falls in 29 to 36 ps, as p3 does in the ring. The ss closing margin then fell to −0.3 ps, so the devices that close sel and selb are 2 fins. Those that close win and winb stay at 1 fin, since winb's close is the PFD's window.
+     - div16 bench at tt, ss and ff: open margins 11.1, 6.8 and 14.1 ps, close margins 6.5, 2.4 and 9.7 ps. Inject bench after the change: select margins 13.5, 11.0 and 15.3 ps open, 14.7, 13.2 and 16.0 ps close.
    * - V10
      - The pfd_cp bench biased the pump from ideal 30 µA sources at full scale, while the loop runs it from the bias block at icp 1.
      - medium
@@ -227,8 +227,8 @@ The first transistor loop was read as at a design review: the landed netlists, t
    * - V11
      - The sign_det bench drives perfect complementary pairs, so its flip point is zero by symmetry.
      - medium
-     - None yet.
-     - Not run. The model bench's offset runs read the detector's flip on the ring with the real shaper and mux: −0.46, +0.79 and −0.76 ps at tt, ss and ff.
+     - The bench drives the detector with the ring's own p3 and n3 and with ref_inj and ref_injb from ref_buf, the trim and the shaper, with a second mux on ref_inj for the injection legs' load, and reads the flip at the pairs' differential crossings. The flip point then misses, because the shaper's pair is skewed like the ring's but not shaped like it (ring rise and fall 65 and 40 ps at tt, shaper 47 and 46 ps) and the detector's inputs trip on each signal alone. Open (sign_det_flip_point and sign_det_resolution on the pending list).
+     - sign_det bench at tt, ss and ff: flip point +0.43, −0.81 and +0.74 ps at the crossings, resolution 1.0 ps at each corner, both rows missed.
    * - V12
      - The lock run showed the injection's correction but not the pump's, so a dead or reversed pump would pass.
      - high
