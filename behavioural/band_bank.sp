@@ -1,4 +1,4 @@
-.subckt band_bank node b0 b1 b2 b3 b4 vdd vss
+.subckt band_bank_model node b0 b1 b2 b3 b4 vdd vss
 Coff node vss {band_cap_off}
 
 * SWITCHED CAPACITANCE
@@ -11,4 +11,4 @@ Bshare share vss v = (band_cap_b0*(v(b0,vss) > v(vdd,vss)/2 ? 1 : 0)
 Cbank node plate {band_cap_b0 + band_cap_b1 + band_cap_b2 + band_cap_b3 + band_cap_b4}
 Bplate plate vss v = v(node,vss)*(1 - v(share))
 
-.ends band_bank
+.ends band_bank_model

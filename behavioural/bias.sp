@@ -1,4 +1,4 @@
-.subckt bias vctrl preset en icp0 icp1 icp2 vbn vbp vbn_cp vbp_cp vdd vss
+.subckt bias_model vctrl preset en icp0 icp1 icp2 vbn vbp vbn_cp vbp_cp vdd vss
 Cw_vbn vbn vss {0.15f*wire_scale}
 Cw_vbp vbp vss {0.15f*wire_scale}
 Cw_vbn_cp vbn_cp vss {0.15f*wire_scale}
@@ -26,4 +26,4 @@ Bvbp_cp vbp_cp vss v = v(vdd,vss) - v(on)*pump_code_res*pump_up(v(code))
 * PRESET
 Bpreset vctrl vss i = (v(preset,vss) > v(half) ? 1 : 0)*(v(vctrl,vss) - preset_level)/preset_res
 
-.ends bias
+.ends bias_model

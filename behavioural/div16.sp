@@ -1,4 +1,4 @@
-.subckt div16 p3 n3 p1 n1 align inj_en sel selb win winb fb div q0 q1 q2 q3 q4 q5 q6 q7 vdd vss
+.subckt div16_model p3 n3 p1 n1 align inj_en sel selb win winb fb div q0 q1 q2 q3 q4 q5 q6 q7 vdd vss
 
 * LOADS
 Cp3 p3 vss {4*fin_cap} ; fb gate
@@ -72,4 +72,4 @@ Bfb fb vss v = v(edge,vss)
 .model gate_nand d_nand(rise_delay={logic_delay} fall_delay={logic_delay})
 .model gate_inv d_inverter(rise_delay={logic_delay} fall_delay={logic_delay})
 
-.ends div16
+.ends div16_model

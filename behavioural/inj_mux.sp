@@ -1,4 +1,4 @@
-.subckt inj_mux inp inn ref refb sel selb outp outn vbn vbp vdd vss
+.subckt inj_mux_model inp inn ref refb sel selb outp outn vbn vbp vdd vss
 
 * LOADS
 * The dummy legs hold the ring input's load through the window, so only ref and refb
@@ -46,4 +46,4 @@ Bpullp vss outp i = v(up)*max(-v(drive), 0)*tanh((v(vdd) - v(outp))/edge_knee)
 Bpulln vss outn i = v(up)*max(v(drive), 0)*tanh((v(vdd) - v(outn))/edge_knee)
 + - v(dn)*max(-v(drive), 0)*tanh((v(outn) - v(vss))/edge_knee)
 
-.ends inj_mux
+.ends inj_mux_model

@@ -1,4 +1,4 @@
-.subckt outbuf inp inn out vdd vss
+.subckt outbuf_model inp inn out vdd vss
 
 * LOADS
 Cinp inp vss {8*fin_cap}
@@ -19,4 +19,4 @@ Bedge vss edge i = model_cap*v(vdd,vss)*0.6/outbuf_edge
 + *tanh((v(vss) + v(vdd,vss)*v(decide_edge) - v(edge))/edge_knee)
 Bout out vss v = v(edge,vss)
 
-.ends outbuf
+.ends outbuf_model

@@ -1,4 +1,4 @@
-.subckt pfd ref fb selb pen fup fdn up upb dn dnb vdd vss
+.subckt pfd_model ref fb selb pen fup fdn up upb dn dnb vdd vss
 
 * LOADS
 Cref ref vss {4*fin_cap}
@@ -57,4 +57,4 @@ Bupb upb vss v = v(vdd,vss) - v(up,vss)
 Bdn dn vss v = max(v(dn_state,vss), v(vdd,vss)*v(dn_step))
 Bdnb dnb vss v = v(vdd,vss) - v(dn,vss)
 
-.ends pfd
+.ends pfd_model

@@ -1,4 +1,4 @@
-.subckt ref_buf ref_in ref_pfd ref_trim ref_clk vdd vss
+.subckt ref_buf_model ref_in ref_pfd ref_trim ref_clk vdd vss
 
 * LOADS
 Cw_ref_in ref_in vss {1f*wire_scale}
@@ -25,4 +25,4 @@ Bref_pfd ref_pfd vss v = v(edge,vss)
 Bref_trim ref_trim vss v = v(edge,vss)
 Bref_clk ref_clk vss v = v(edge,vss)
 
-.ends ref_buf
+.ends ref_buf_model

@@ -1,4 +1,4 @@
-.subckt ring_stage inp inn outp outn vbn vbp vdd vss
+.subckt ring_stage_model inp inn outp outn vbn vbp vdd vss
 
 * LOADS
 Cinp inp vss {27*fin_cap} ; 15 p and 12 n gate fins
@@ -23,4 +23,4 @@ Bpullp vss outp i = v(up)*max(-v(drive), 0)*tanh((v(vdd) - v(outp))/edge_knee)
 Bpulln vss outn i = v(up)*max(v(drive), 0)*tanh((v(vdd) - v(outn))/edge_knee)
 + - v(dn)*max(-v(drive), 0)*tanh((v(outn) - v(vss))/edge_knee)
 
-.ends ring_stage
+.ends ring_stage_model

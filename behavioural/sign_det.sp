@@ -1,4 +1,4 @@
-.subckt sign_det p n ref refb sel early valid vdd vss
+.subckt sign_det_model p n ref refb sel early valid vdd vss
 
 * LOADS
 Cp p vss {4*fin_cap}
@@ -44,4 +44,4 @@ Avalid both closing NULL NULL valid_d NULL flop
 .model slow_inv d_inverter(rise_delay={3*logic_delay} fall_delay={3*logic_delay})
 .model gate_and d_and(rise_delay={logic_delay} fall_delay={logic_delay})
 
-.ends sign_det
+.ends sign_det_model

@@ -1,4 +1,4 @@
-.subckt trim in t0 t1 t2 t3 t4 t5 t6 out outb vdd vss
+.subckt trim_model in t0 t1 t2 t3 t4 t5 t6 out outb vdd vss
 
 * LOADS
 Cin in vss {6*fin_cap}
@@ -30,4 +30,4 @@ Bedge vss edge i = model_cap*v(vdd,vss)*0.6/trim_edge
 Bout out vss v = v(edge,vss)
 Boutb outb vss v = v(vdd,vss) - v(edge,vss)
 
-.ends trim
+.ends trim_model

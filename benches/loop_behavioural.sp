@@ -118,39 +118,39 @@ Actrl_out [b4_d b3_d b2_d b1_d b0_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d icp2_d ic
 .model from_controller dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise={ctrl_edge} t_fall={ctrl_edge})
 
 * REFERENCE PATH
-Xref_buf ref_in ref_pfd ref_trim ref_clk vdd 0 ref_buf
-Xtrim ref_trim t0 t1 t2 t3 t4 t5 t6 ref_t ref_tb vdd 0 trim
-Xshape ref_t ref_tb ref_inj ref_injb vbn vbp b0 b1 b2 b3 b4 vdd 0 ref_shaper
-Xtrim_pfd ref_pfd low low low low low low high ref_pfd_t ref_pfd_tb vdd 0 trim
-Xshape_pfd ref_pfd_t ref_pfd_tb ref_pfd_s ref_pfd_sb vbn vbp b0 b1 b2 b3 b4 vdd 0 ref_shaper
+Xref_buf ref_in ref_pfd ref_trim ref_clk vdd 0 ref_buf_model
+Xtrim ref_trim t0 t1 t2 t3 t4 t5 t6 ref_t ref_tb vdd 0 trim_model
+Xshape ref_t ref_tb ref_inj ref_injb vbn vbp b0 b1 b2 b3 b4 vdd 0 ref_shaper_model
+Xtrim_pfd ref_pfd low low low low low low high ref_pfd_t ref_pfd_tb vdd 0 trim_model
+Xshape_pfd ref_pfd_t ref_pfd_tb ref_pfd_s ref_pfd_sb vbn vbp b0 b1 b2 b3 b4 vdd 0 ref_shaper_model
 Cdummy_pfd ref_pfd_s 0 {14*fin_cap} ; ref_inj's mux leg and detector gates
 Cdummy_pfdb ref_pfd_sb 0 {18*fin_cap} ; as ref_pfd_s, and the pfd gate
 
 * PUMP
-Xpfd ref_pfd_s fb winb pen fup fdn up upb dn dnb vdd 0 pfd
-Xcp up upb dn dnb vbn_cp vbp_cp vctrl vdd 0 cp
-Xbias vctrl preset en icp0 icp1 icp2 vbn vbp vbn_cp vbp_cp vdd 0 bias
+Xpfd ref_pfd_s fb winb pen fup fdn up upb dn dnb vdd 0 pfd_model
+Xcp up upb dn dnb vbn_cp vbp_cp vctrl vdd 0 cp_model
+Xbias vctrl preset en icp0 icp1 icp2 vbn vbp vbn_cp vbp_cp vdd 0 bias_model
 
 * RING
-Xmux p3 n3 ref_inj ref_injb sel selb p0 n0 vbn vbp vdd 0 inj_mux
-Xstage1 n0 p0 p1 n1 vbn vbp vdd 0 ring_stage
-Xstage2 p1 n1 p2 n2 vbn vbp vdd 0 ring_stage
-Xstage3 p2 n2 p3 n3 vbn vbp vdd 0 ring_stage
-Xband_p0 p0 b0 b1 b2 b3 b4 vdd 0 band_bank
-Xband_n0 n0 b0 b1 b2 b3 b4 vdd 0 band_bank
-Xband_p1 p1 b0 b1 b2 b3 b4 vdd 0 band_bank
-Xband_n1 n1 b0 b1 b2 b3 b4 vdd 0 band_bank
-Xband_p2 p2 b0 b1 b2 b3 b4 vdd 0 band_bank
-Xband_n2 n2 b0 b1 b2 b3 b4 vdd 0 band_bank
-Xband_p3 p3 b0 b1 b2 b3 b4 vdd 0 band_bank
-Xband_n3 n3 b0 b1 b2 b3 b4 vdd 0 band_bank
+Xmux p3 n3 ref_inj ref_injb sel selb p0 n0 vbn vbp vdd 0 inj_mux_model
+Xstage1 n0 p0 p1 n1 vbn vbp vdd 0 ring_stage_model
+Xstage2 p1 n1 p2 n2 vbn vbp vdd 0 ring_stage_model
+Xstage3 p2 n2 p3 n3 vbn vbp vdd 0 ring_stage_model
+Xband_p0 p0 b0 b1 b2 b3 b4 vdd 0 band_bank_model
+Xband_n0 n0 b0 b1 b2 b3 b4 vdd 0 band_bank_model
+Xband_p1 p1 b0 b1 b2 b3 b4 vdd 0 band_bank_model
+Xband_n1 n1 b0 b1 b2 b3 b4 vdd 0 band_bank_model
+Xband_p2 p2 b0 b1 b2 b3 b4 vdd 0 band_bank_model
+Xband_n2 n2 b0 b1 b2 b3 b4 vdd 0 band_bank_model
+Xband_p3 p3 b0 b1 b2 b3 b4 vdd 0 band_bank_model
+Xband_n3 n3 b0 b1 b2 b3 b4 vdd 0 band_bank_model
 Cdummy_p0 p0 0 {8*fin_cap+0.3f*wire_scale} ; tap dummies, as on the other nodes
 Cdummy_n0 n0 0 {8*fin_cap+0.3f*wire_scale}
 
 * TAPS
-Xdiv16 p3 n3 p1 n1 align inj_en sel selb win winb fb div q0 q1 q2 q3 q4 q5 q6 q7 vdd 0 div16
-Xsign_det p3 n3 ref_inj ref_injb win early valid vdd 0 sign_det
-Xoutbuf p2 n2 clk_out vdd 0 outbuf
+Xdiv16 p3 n3 p1 n1 align inj_en sel selb win winb fb div q0 q1 q2 q3 q4 q5 q6 q7 vdd 0 div16_model
+Xsign_det p3 n3 ref_inj ref_injb win early valid vdd 0 sign_det_model
+Xoutbuf p2 n2 clk_out vdd 0 outbuf_model
 Csample clk_out 0 {64*fin_cap} ; the converter's sampling switch
 
 * START
