@@ -151,3 +151,13 @@ $(COSIM): cosim/gibrax_cosim.v $(LOGIC_RTL)
 	cd $(@D) && ngspice $(VLNGGEN) -- -j 2 --top-module gibrax_cosim $(abspath $^) > vlnggen.log 2>&1 \
 		|| { tail -20 vlnggen.log; exit 1; }
 	test -f $@ || { tail -20 $(@D)/vlnggen.log; exit 1; }
+
+# SETTLING RUN
+# The model bench at one corner, then the settling run on its fit: transistor pfd, cp, bias,
+# mux and reference path around the fitted ring and div16, with the controller in d_cosim.
+SETTLE_CORNER ?= tt
+
+.PHONY: settle
+
+settle: venv
+	python3 behavioural/settle_run.py --corner $(SETTLE_CORNER) --folder $(BUILD)/settle/$(SETTLE_CORNER)
