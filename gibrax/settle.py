@@ -22,7 +22,7 @@ from model.ring import model_vctrl
 T_REF = 1 / SIGN_OFF_REFERENCE
 T_OUT = T_REF / RATIO
 START_ERROR = 20e-12           # ring late at the first injected edge
-SETTLE_CYCLES = 16             # reference cycles from the first window on
+SETTLE_CYCLES = 20             # reference cycles from the first window on
 MAX_STEP = 1e-12
 STOP_OFFSET = 0.37             # output periods added to every stop, which must not fall on a ring edge
 
@@ -221,7 +221,10 @@ Nload_vbp vdd vbp vdd vdd pmos_lvt l=40n nfin=180 asej={{180*0.9e-15}} adej={{18
 Xbias vctrl preset en icp0 icp1 icp2 vbn vbp vbn_cp vbp_cp vdd 0 bias
 
 * TAPS
-Xdiv16 p3 n3 p1 n1 align inj_en sel selb win winb fb div q0 q1 q2 q3 q4 q5 q6 q7 vdd 0 div16_model
+Xdiv16 p3 n3 p1 n1 align inj_en sel selb win winb fb_model div q0 q1 q2 q3 q4 q5 q6 q7 vdd 0 div16_model
+* fb leaves the behavioural divider through 100 ohm, because its ideal source straight onto the
+* PFD's gates stopped the run at a 1 ps step (timestep too small on its branch current).
+Rfb fb_model fb 100
 Xsign_det p3 n3 ref_inj ref_injb win early valid vdd 0 sign_det_model
 Xoutbuf p2 n2 clk_out vdd 0 outbuf
 Nsample sample clk_out sample 0 nmos_lvt l=20n nfin=64 asej={{64*0.9e-15}} adej={{64*0.9e-15}} psej={{64*66n}} pdej={{64*66n}} ; the converter's sampling switch
@@ -264,6 +267,17 @@ def fit_deck(place, fit_file, codes, vctrl, max_step):
             + control(FIT_COLUMNS, FIT_STOP, max_step, 2e-12))
 
 
+def setup_clock(vdd):
+    """PWL points of the set-up clock, from half a period on until the 250 MHz reference takes over."""
+    points = ["0 0"]
+    edge = SETUP_PERIOD / 2
+    while edge + SETUP_PERIOD / 2 < REF_DELAY - SETUP_PERIOD / 2:
+        for level in (vdd, 0):
+            points += [f"{edge:.6e} {vdd - level:.6g}", f"{edge + REF_EDGE:.6e} {level:.6g}"]
+            edge += SETUP_PERIOD / 2
+    return " ".join(points)
+
+
 def settle_deck(place, fit_file, codes, vctrl, library, start, stop, max_step):
     vdd = place.vdd
     code_sources = "\n".join(f"V{name}_start {name}_start 0 {level * vdd:.6g}" for name, level in
@@ -272,7 +286,9 @@ def settle_deck(place, fit_file, codes, vctrl, library, start, stop, max_step):
     return (deck_head(f"Gibrax settling run at {place.name}", place, fit_file, shaper=True) + f"""
 * REFERENCE
 * {1e-9 / SETUP_PERIOD:g} GHz while the controller leaves reset and takes its register writes, 250 MHz from {REF_DELAY * 1e9:g} ns.
-Vsetup setup_clock 0 pulse(0 {vdd} {SETUP_PERIOD / 2:.6e} {REF_EDGE} {REF_EDGE} {SETUP_PERIOD / 2 - REF_EDGE:.6e} {SETUP_PERIOD:.6e})
+* The set-up clock ends with its use, since its breakpoints meeting a ring edge stopped the run at a
+* 1 ps step (timestep too small at 11.5 ns).
+Vsetup setup_clock 0 pwl({setup_clock(vdd)})
 Vslow slow_clock 0 pulse(0 {vdd} {REF_DELAY:.6e} {REF_EDGE} {REF_EDGE} {T_REF / 2 - REF_EDGE:.6e} {T_REF:.6e})
 Bref ref_source 0 v = time < {REF_DELAY - SETUP_PERIOD / 2:.6e} ? v(setup_clock) : v(slow_clock)
 Rref ref_source ref_in 50
