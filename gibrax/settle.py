@@ -235,7 +235,7 @@ Vsample sample_bias 0 0.35
 * p0 and n0 are held at their starting levels until the ring's start, so that the ring
 * stands still with its bias, the pump and the reference path at their operating point.
 * The hold is released over 20 ps and takes no part after that.
-Vhold hold 0 pwl(0 1 {start:.6e} 1 {start + 20e-12:.6e} 0)
+Bhold hold 0 v = time < {start:.6e} ? 1 : max(1 - (time - {start:.6e})/20p, 0)
 Bhold_p0 p0 0 i = v(hold)*(v(p0) - {vdd:.6g})/10
 Bhold_n0 n0 0 i = v(hold)*v(n0)/10
 .ic v(p0)={vdd:.6g} v(n0)=0 v(p1)={vdd:.6g} v(n1)=0 v(p2)=0 v(n2)={vdd:.6g} v(p3)={vdd:.6g} v(n3)=0
@@ -267,15 +267,11 @@ def fit_deck(place, fit_file, codes, vctrl, max_step):
             + control(FIT_COLUMNS, FIT_STOP, max_step, 2e-12))
 
 
-def setup_clock(vdd):
-    """PWL points of the set-up clock, from half a period on until the 250 MHz reference takes over."""
-    points = ["0 0"]
-    edge = SETUP_PERIOD / 2
-    while edge + SETUP_PERIOD / 2 < REF_DELAY - SETUP_PERIOD / 2:
-        for level in (vdd, 0):
-            points += [f"{edge:.6e} {vdd - level:.6g}", f"{edge + REF_EDGE:.6e} {level:.6g}"]
-            edge += SETUP_PERIOD / 2
-    return " ".join(points)
+def clock_expression(first, period, edge=REF_EDGE):
+    """A clock of linear edges as an expression of time, 0 to 1, rising at first and every period after."""
+    phase = f"(time - {first:.6e} - {period:.6e}*floor((time - {first:.6e})/{period:.6e}))"
+    return (f"(time < {first:.6e} ? 0 : ({phase} < {period / 2:.6e} ? min({phase}/{edge:.3e}, 1)"
+            f" : max(1 - ({phase} - {period / 2:.6e})/{edge:.3e}, 0)))")
 
 
 def settle_deck(place, fit_file, codes, vctrl, library, start, stop, max_step):
@@ -286,11 +282,9 @@ def settle_deck(place, fit_file, codes, vctrl, library, start, stop, max_step):
     return (deck_head(f"Gibrax settling run at {place.name}", place, fit_file, shaper=True) + f"""
 * REFERENCE
 * {1e-9 / SETUP_PERIOD:g} GHz while the controller leaves reset and takes its register writes, 250 MHz from {REF_DELAY * 1e9:g} ns.
-* The set-up clock ends with its use, since its breakpoints meeting a ring edge stopped the run at a
-* 1 ps step (timestep too small at 11.5 ns).
-Vsetup setup_clock 0 pwl({setup_clock(vdd)})
-Vslow slow_clock 0 pulse(0 {vdd} {REF_DELAY:.6e} {REF_EDGE} {REF_EDGE} {T_REF / 2 - REF_EDGE:.6e} {T_REF:.6e})
-Bref ref_source 0 v = time < {REF_DELAY - SETUP_PERIOD / 2:.6e} ? v(setup_clock) : v(slow_clock)
+* The clock is an expression of time, not a pulse source, because a source breakpoint meeting a
+* ring edge stopped the run at a 1 ps step (timestep too small at 9.0, 11.5 and 13.0 ns).
+Bref ref_source 0 v = {vdd}*(time < {REF_DELAY - SETUP_PERIOD / 2:.6e} ? {clock_expression(SETUP_PERIOD / 2, SETUP_PERIOD)} : {clock_expression(REF_DELAY, T_REF)})
 Rref ref_source ref_in 50
 
 * BENCH LEVELS

@@ -202,13 +202,3 @@ def test_pump_balance_without_an_up_pulse_is_none(clock):
     time = np.arange(0, 2e-9, 0.5 * PS)
     dn = clock(time, [1.1e-9], [1.13e-9])
     assert settle.pump_balance(time, np.zeros_like(time), dn, 0.35, 1.0e-9, 1.08e-9, 1.06e-9) is None
-
-
-def test_setup_clock_ends_before_the_reference_takes_over():
-    values = [float(field) for field in settle.setup_clock(0.7).split()]
-    times, levels = values[0::2], values[1::2]
-    assert all(later > earlier for earlier, later in zip(times, times[1:]))
-    assert times[-1] < settle.REF_DELAY - settle.SETUP_PERIOD / 2
-    assert levels[-1] == 0
-    rises = [time for time, level, before in zip(times[1:], levels[1:], levels) if level > before]
-    assert np.diff(rises) == pytest.approx(settle.SETUP_PERIOD)
