@@ -102,6 +102,22 @@ Behavioural loop
 - The behavioural fit made its own copy of the model bench's runs and kept parts of earlier fits, its band law picked band 11 where the ring bench gave 10, and its icp came from a rule that the controller no longer follows. The block runs now run the model bench itself at the corner, and the deck holds the band, trim and icp that the controller locked with on the set just fitted, at the vctrl of the offset runs (band 9, trim 58, icp 3 and 0.270 V at tt). The trim that puts the PFD's balance on the detector's flip by the trim table is 58 as well.
 - The phase-step run carried to the controller's lock (210 cycles, since INJECT lasts 128 and qualification 64) took the deck to 17.5 CPU minutes. The frequency run is carried to lock instead, which also shows the pump pulling in, and the phase-step run stops after 20 cycles (12 to 14 CPU minutes in two runs).
 
+Settling run
+------------
+
+- The behavioural blocks had the names of the cells, so one deck could not hold a behavioural ring stage and the transistor mux of the sign-off netlist. Every behavioural subcircuit now ends in ``_model``.
+- At a fixed 2 ps step the behavioural ring locked to the step grid. In the ring-alone runs at ss every period came out 250.000 ps (125 steps), and 0.3 mV more on vctrl left it there, where 1 ps steps gave 249.965 and 249.915 ps (K_v of 2.8 GHz/V asks for 0.05 ps). In the settling run at ss the pump raised vctrl by 0.28 mV while the ring's period stayed at 249.985 ps to the fourth decimal, so the error stood at 2.42 ps for ten cycles. A tighter trtol did not free the step. The settling deck runs at 1 ps, where the ring follows vctrl.
+- Gear, as in the behavioural loop, gave ring periods that alternated by 0.3 ps once the transistor reference path shared the deck, and at a 1 ps step it stopped at 8.5 ns on div16's fb source (timestep too small). The settling deck keeps the header's trap.
+- With the transistor PFD the loop balanced 9.5 ps late at the mux at tt, against −0.5 ps on the transistor top at trim 58. div16's fb gate came 3.7 ps earlier than its fitted delay, and the behavioural p3 crosses mid-supply at the pair's crossing, where the circuit's crosses 3.8 ps later. At ss, after fb's lag was set right, the balance was still 4.5 ps against 0.7 ps: ref_inj came 1.9 ps earlier against ref_pfd_s than on the top, with a capacitor for the detector's input, and the PFD's ref-to-up delay less its fb-to-dn delay was 1.9 ps longer. The ring-alone runs now set fb's lag behind the pair's crossing to the circuit's, and every placement run reads the PFD's balance from the first window's up and dn edges and moves the fb gate until that balance is within 0.3 ps of the offset runs' balance at the held trim.
+- The behavioural ring stages put no gate load on vbn and vbp, so each reference edge through the shapers kicked the lines harder than on the top, and moved single ring periods by 0.4 ps. Two MOS capacitors now stand for the starving gates of the three behavioural stages (144 n-fins on vbn, 180 p-fins on vbp).
+- The node capacitance fitted on the ring alone left the ring 120 to 570 ppm slow in the settling deck (2 ps step), and the reading moved by up to 200 ppm with the ring's phase against the reference's edges. The placement runs now move the node capacitance until the ring's mean period over the 20 or more periods before the first window is within 300 ppm of 250 ps.
+- Started among the 1 GHz set-up edges, which pull the ring's phase, a start moved by 7.5 ps moved the first window's error by only 3.1 ps, and four placement runs did not reach 20 ps. The ring now starts after the first 250 MHz edge, and the start is corrected by the slope that two placement runs read.
+- The restart in INJECT releases align on the reference edge at 13.08 ns, after the ring's start, so a start shift that carries an n3 edge across the release moves the window by a whole period. The shift is checked against the first n3 edge after the release.
+- In the ring-alone runs the first window came before the ring had settled from its hold (at ss the first eight periods ran 1.2 to 0.03 ps long), and the fitted frequency moved 130 ppm between runs 0.01% apart in capacitance. align is now released after 12 periods, and the period is read from there to the window.
+- A run whose stop fell on the ring's edge grid (6.85 ns) ended with "timestep too small" at its stop time, and another wrote its last time point twice. Every stop is 0.37 of an output period off that grid, and a repeated last time point is dropped when a run is read.
+- At a 1 ps step the placement runs stopped with "timestep too small" at 9.0, 11.5 and 13.0 ns, each where a breakpoint of a reference source (the pulse sources' corners, the set-up clock running on after its use) met a ring edge. The source named was div16's fb first and, with fb taken through 100 Ω, a band bank's plate. The reference and the start hold are now expressions of time, which set no breakpoints, and fb still leaves the behavioural divider through 100 Ω.
+- At ss with 16 reference cycles (1 ps step) the error came within 2 ps at cycle 10 and stayed there, but cycles 8 and 9 (2.16 and 2.03 ps) were among the last eight, so the run read as unlocked. Injection alone leaves the error near the mux's neutral point there (2.1 ps on the inject bench), and only the pump brings it toward the PFD's balance (0.7 ps). The run now lasts 20 cycles.
+
 Sign detector and output buffer
 -------------------------------
 
