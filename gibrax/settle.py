@@ -592,7 +592,6 @@ def settling_run(place, parameters_file, codes, folder, max_step=MAX_STEP):
     figures["settle_fit_fb_lag_ps"] = lag * 1e12
     figures["settle_fit_runs"] = runs
     figures["settle_cpu_fit_min"] = (child_cpu() - cpu_before) / 60
-    include = fit.write("settle", node_cap, fb_gate)
     library = build_controller(folder / "controller")
 
     # PLACEMENT
@@ -634,7 +633,6 @@ def settling_run(place, parameters_file, codes, folder, max_step=MAX_STEP):
     figures["settle_balance_ps"] = first.balance * 1e12
     figures["settle_balance_goal_ps"] = fit.balance * 1e12
     figures["settle_place_runs"] = run
-
     figures["settle_cpu_place_min"] = (child_cpu() - cpu_before) / 60 - figures["settle_cpu_fit_min"]
 
     # SETTLING
