@@ -200,3 +200,13 @@ crossings: venv
 	{ echo; cat $(CROSSING_RUNS)/cpu.txt; } >> $$results; \
 	cat $$results; \
 	[ -z "$$failed" ] || { echo "make crossings: no figures from$$failed" >&2; exit 1; }
+
+# SETTLING RUN
+# The model bench at one corner, then the settling run on its fit: transistor pfd, cp, bias,
+# mux and reference path around the fitted ring and div16, with the controller in d_cosim.
+SETTLE_CORNER ?= tt
+
+.PHONY: settle
+
+settle: venv
+	python3 behavioural/settle_run.py --corner $(SETTLE_CORNER) --folder $(BUILD)/settle/$(SETTLE_CORNER)
