@@ -5,6 +5,7 @@ With --loop it is the loop bench: the same block runs and fit, then the transist
 """
 
 import argparse
+import os
 import re
 import resource
 import subprocess
@@ -17,6 +18,7 @@ sys.path.insert(0, str(ROOT))
 from gibrax import MeasurementError  # noqa: E402
 from gibrax.bench import BenchError, corner, run_bench  # noqa: E402
 from gibrax.bench import spiceinit as bench_spiceinit  # noqa: E402
+from gibrax.settle import settling_run  # noqa: E402
 from gibrax.transistor import transistor_run  # noqa: E402
 from gibrax.waveform import read_wrdata  # noqa: E402
 from model.controller import read_codes, run_lock, worst_lock  # noqa: E402
@@ -475,12 +477,26 @@ def main():
     print_cpu()
 
 
+SETTLE_SOURCE = "settling run, transistor pfd, cp, bias, mux and reference path around the fitted ring and div16"
+
+
+def inject_wire_scale():
+    """The corner's inject_wire_scale, which signoff passes to a command bench."""
+    try:
+        return float(os.environ["SIGNOFF_INJECT_WIRE_SCALE"])
+    except KeyError:
+        raise BenchError("SIGNOFF_INJECT_WIRE_SCALE is not set: run this bench through signoff") from None
+    except ValueError:
+        raise BenchError(f"SIGNOFF_INJECT_WIRE_SCALE is not a number: {os.environ['SIGNOFF_INJECT_WIRE_SCALE']!r}") from None
+
+
 def loop_part(place, parameters_file, parameters, codes, figures):
     """The transistor run after the model part, and the loop's figures.
 
     The loop bench leaves out the range runs at 4.8 GHz and the committed codes' check, which
     only the model bench's rows read.
     """
+    wire_scale = inject_wire_scale()
     schematic = ("loop_balance_ps", "sd_flip_ps", "pfd_reset_ps", "pump_slope_ratio", "pfd_close_margin_ps",
                  "balance_guess_ps", "offset_ring_ghz", "offset_error_", "offset_step_", "inject_", "sel_")
     sources = {name: "model part, schematic" if name.startswith(schematic) else "model part, model"
@@ -499,13 +515,24 @@ def loop_part(place, parameters_file, parameters, codes, figures):
     print_figures({f"transistor_{name}" if name in figures else name: value for name, value in transistor.items()},
                   {**{name: "transistor run, schematic" for name in transistor}, **TRANSISTOR_SOURCES})
 
-    # LOCK
-    # The settling run is not made by this bench yet, so the lock_corners row reads no locked.
-    settling = {}
-    locked = loop_locked(transistor, settling)
-    if locked is None:
-        print("note: no locked, since it needs the settling run's verdict beside the transistor run's")
+    # SETTLING RUN
+    # lock_corners reads it at the corners' own wire loads. With the select path's wires doubled
+    # only the spur row reads this bench, so the settling run is left out there.
+    if wire_scale != 1:
+        print(f"note: no settling run and no locked at inject_wire_scale {wire_scale:g}, "
+              "where only the spur is judged")
     else:
+        before = child_cpu()
+        try:
+            settling = settling_run(place, parameters_file, codes, place.folder / "settle")
+        finally:
+            CPU_SECONDS["settle"] = child_cpu() - before
+        print_figures(settling, {name: SETTLE_SOURCE for name in settling})
+
+        # LOCK
+        locked = loop_locked(transistor, settling)
+        if locked is None:
+            raise BenchError("the transistor run or the settling run gave no verdict")
         print(f"locked = {locked}   (transistor run and settling run, schematic)")
     print_cpu()
 
