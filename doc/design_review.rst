@@ -81,7 +81,7 @@ First review
 Second review
 -------------
 
-A second reading of the plan and the specification found five more cases, with no simulation. All five held for the plan as it then stood. S5 waits for the loop bench.
+A second reading of the plan and the specification found five more cases, with no simulation. All five held for the plan as it then stood. The loop bench's settling run now covers S5.
 
 .. list-table::
    :header-rows: 1
@@ -116,7 +116,7 @@ A second reading of the plan and the specification found five more cases, with n
      - No ngspice run shows the transistor detector and pump settling the loop at ss or ff. In a ten-cycle run injection makes nearly all the correction, so a weak pump passes.
      - medium
      - The loop bench runs the settling deck at every corner with transistor pfd, cp, bias and mux and a fitted oscillator and divider, and loop.locked depends on it.
-     - Not built (loop bench). The behavioural deck of the first loop is the start of that settling run.
+     - The loop bench's settling run (transistor pfd, cp, bias, mux, reference path and output buffer around the ring and div16 fitted at the corner, behavioural sign_det, the controller in d_cosim), from 20 ps late at tt, ss and ff. In the first runs of it the error settled to −1.56, 1.18 and −0.45 ps, and the pump's charge per ps of error read 0.93 to 1.06 of its fitted current, with the right sign. At ss injection alone stalls near the mux's neutral point and only the pump brings the error under 2 ps. loop.locked takes its verdict.
 
 Review of the reference shaper
 ------------------------------
@@ -232,8 +232,8 @@ The first transistor loop was read as at a design review: the landed netlists, t
    * - V12
      - The lock run showed the injection's correction but not the pump's, so a dead or reversed pump would pass.
      - high
-     - None yet.
-     - The loop bench's run with a frequency offset, not built.
+     - The loop bench's transistor run starts the whole deck in lock at the controller's band and icp and the trim found on that deck, 0.1% fast, and moves the reference 10 ps later at cycle 6 of 11. It requires exactly 16 output cycles in every reference cycle, a correction of at least a tenth of the step in the next cycle, and vctrl moving back toward its 4 GHz value within 20% of the rate that the pump's I_cp/C gives for the run's own errors. The settling run shows the pump at work too (vctrl excursion and net charge printed). At tt vctrl moves 1.21 times as fast as the model says, because the pump's gain about balance is above I_cp/C (the offset runs read 1.2), so the model's K_i is low there. Open (lock_corners on the pending list).
+     - loop bench at tt, ss and ff, wire scales 1 and 2 (``locked_transistor``, ``vctrl_rate_ratio``, ``correction``). See the results table in the README for the figures of the last run.
    * - V13
      - In the typical lock run the cycle across each reference edge ran 2.8 ps short and the next three long, a spur of −38 dBc at twice the reference rate. Both shapers hung on the ring's undecoupled vbn and vbp.
      - high
