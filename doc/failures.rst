@@ -137,6 +137,7 @@ Sign detector and output buffer
 - At ss the detector flipped at +0.47 ps and missed a case, because 2-fin lvt mutex devices had not resolved a 0.5 ps difference 80 ps later. 4n/2p slvt mutex devices bring the flip point to 0.003 ps.
 - No operating point was found at ff (−40 °C), because the inner node of a series stack has no DC path when both devices are off. A 10 GΩ shunt on every node (``rshunt``) lets gmin stepping converge; 100 GΩ was not enough.
 - The detector's valid window sat 20 to 30 ps early, because the complement buffers lag their inputs but the latch clocks did not. The valid latch and its flip-flop are clocked two inverters later.
+- The pump's current came from the ring's bias core, a weak-inversion core with about 50 mV across its resistor, through three mirrors at low overdrive, so under 30 seeded draws it spread from 0.01 to 3.6 times nominal (σ of ln I 1.23 at tt, icp 3), and in the draws where it nearly vanished the servo's tails starved and the trim ran to an end. A 1:16 core, tried in DC only, narrowed σ of ln I only from 1.02 to 0.83. A reference of the pump's own was then tried (an rvt device's gate voltage over 84 kΩ, 0.35 V across it, with source resistors in the pmos mirrors, since resistors carry no offset in this kit): σ of ln I 0.24, 0.14 and 0.33 at tt, ss and ff, every draw within 0.46 to 1.51 of nominal, pfd_cp rows met at every corner, and one draw at tt and at ff still at a trim end (seed 1005, the servo's own mirror offset in the pump). The spe bench then read 3.97 ps at ss (the detector alone 3.5 ps). That reference makes the pump current follow res_scale (0.80 and 1.29 times tt at ss and ff), which moves the controller's icp by about a code at ss and ff, where it already sits at the ends of the code range at 300 and 200 MHz. The model and logic benches were not run on it, so it was not taken into the design and is kept aside for the next attempt.
 - The spe bench reads the detector's flip under 30 seeded draws at 0.59, 0.81 and 0.46 ps σ about its nominal at tt, ss and ff (2.4, 3.3 and 1.9 ps at 4σ), against its 1.5 ps share of the static phase error. The decisions and the crossing of the two requests differ by up to 0.8 ps in a draw, so the mutex's devices count about as much as the input gates. Each device on a slow input edge (about 20 mV/ps from the ring) adds 0.3 to 0.5 ps for its 10 mV, and this does not fall with device size. Not fixed.
 
 - The detector's bench drove both pairs from identical inverter drivers, so its flip point (0.003 ps) was zero by symmetry. Driven by the ring's own p3 and n3 (band nearest 4 GHz at 0.30 V, injection off) and by ref_inj and ref_injb from the trim and the shaper, it flips with the reference 0.43 ps late at the pairs' differential crossings at tt, 0.81 ps early at ss and 0.74 ps late at ff (0.30, 1.20 and 0.18 ps early at mid-supply), and the ±0.4 ps pair is no longer decided right at any corner. At tt the two pairs are skewed alike (5.80 against 5.74 ps) but shaped differently: p3 rises in 65 ps and n3 falls in 40 ps (10 to 90%), while ref_inj and ref_injb take 47 and 46 ps. At ss the ring's pair takes 66 and 45 ps and the shaper's 51 and 67 ps, at ff 64 and 37 against 45 and 34 ps. The shaper was matched to the ring in pair skew only, and the detector's input inverters do not trip at the pairs' crossing. This is not fixed yet (see the open items).
