@@ -24,7 +24,7 @@ Both reference paths pass through a ref_shaper, a copy of a ring stage with a bi
 
 ## Status
 
-`signoff run signoff/gibrax.toml` on a clean clone ends **SIGNOFF OPEN**: every row that fails is listed in `signoff/pending`, because its bench is not built yet (the loop bench, the spe bench, random jitter, the controller's layout) or its figure is not met. Only SIGNOFF PASS is signed off.
+`signoff run signoff/gibrax.toml` on a clean clone ends **SIGNOFF OPEN**: every row that fails is listed in `signoff/pending`, because its figure is not met (static phase error, the sign detector's flip point and resolution, lock at every corner) or its part is not built yet (random jitter, the controller through the flow). Only SIGNOFF PASS is signed off.
 
 ## Results
 
@@ -94,7 +94,7 @@ The register port runs on clk_ref. Writes take effect on the next reference edge
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on every machine of ours (`signoff help`). It runs the benches declared in `signoff/gibrax.toml` at the typical, slow and fast corners, and judges every figure against the specification's limits, which `signoff/gibrax.limits.toml` holds unchanged. The project's own rows (block budgets, the reading gap, the tracking bandwidth) sit in `signoff/gibrax.toml`. Two deliberate faults are run after the benches, each a patch applied to a copy: `trim_vote_before_wait` must fail the logic bench, and `start_resistor_milliohm` must fail the supply jitter row. The last line of `signoff run` says what is signed off: only SIGNOFF PASS is. While rows stand in `signoff/pending`, it reads SIGNOFF OPEN.
+The project needs `signoff`, the sign-off command installed on every machine of ours (`signoff help`). It runs the benches declared in `signoff/gibrax.toml` at the typical, slow and fast corners, and judges every figure against the specification's limits, which `signoff/gibrax.limits.toml` holds unchanged. The project's own rows (block budgets, the reading gap, the tracking bandwidth) sit in `signoff/gibrax.toml`. Three deliberate faults are run after the benches, each a patch applied to a copy: `trim_vote_before_wait` must fail the logic bench, `start_resistor_milliohm` must fail the supply jitter row, and `outbuf_pullup_fins` must fail the output duty row. The last line of `signoff run` says what is signed off: only SIGNOFF PASS is. While rows stand in `signoff/pending`, it reads SIGNOFF OPEN.
 
 ## Commands
 
@@ -110,6 +110,8 @@ Other targets:
 - `make logic` builds the logic bench (Verilator) and the reset test (Icarus); `make logic-bench` runs every case as signoff does, and `make logic-lint` lints and synthesises the RTL with Yosys.
 - `make behavioural` runs the model bench at tt, then the ref_buf, outbuf and bias-sweep runs, and fits the behavioural blocks to them. It then closes the loop on those blocks around the controller's RTL, which ngspice runs through d_cosim, started in INJECT through the registers at the codes that the controller locked with on the model. It prints the fit, the codes held, the phase error of a 20 ps step run and of a 0.1% frequency run, and the time to the controller's lock. It costs about 25 CPU minutes.
 - `make cosim` builds the controller's RTL with its wrapper `cosim/gibrax_cosim.v` into `build/cosim/gibrax_cosim.so` for ngspice's d_cosim (vlnggen with Verilator). `make behavioural` builds it when the RTL changes.
+- `make settle SETTLE_CORNER=tt` runs the model bench at that corner and then the loop bench's settling run on its fit (about 25 CPU minutes).
+- `make crossings` runs each block bench once at the four crossings of the specification's ranges (the corners of `crossings/gibrax_crossings.toml`, outside CI) and writes `build/crossings/results.txt`. It costs about 47 CPU minutes, and its results are in `doc/crossings.rst`.
 - `make cost` measures what one BSIM-CMG device-step costs in ngspice.
 
 `make` installs pytest, NumPy and Matplotlib into `build/venv`. Besides that it needs ngspice 45, the ASAP7 kit under `$PDK_ROOT` (BSIM-CMG compiled for OSDI), Python 3.11, Verilator, Icarus Verilog, Yosys and `signoff`. `.ci/run` installs the packages that are missing.
@@ -167,11 +169,12 @@ In the run of 2026-12-21 (`signoff sim signoff/gibrax.toml lock --corner tt`, sc
 | models/ | real-number models of every block, and the fitted parameter sets in `models/params/` |
 | model/ | the loop's equations, the fit and the controller's codes, in Python |
 | tb/ | the logic bench, the reset test and their runner |
-| behavioural/ | behavioural blocks with the same ports, fitted at tt by `make behavioural` |
+| behavioural/ | behavioural blocks with the same ports and a `_model` suffix, fitted at each corner by the loop bench's settling run and at tt by `make behavioural` |
 | cosim/ | the controller's wrapper for ngspice's d_cosim |
 | benches/ | block benches, the model bench, the lock bench and the behavioural loop deck |
 | gibrax/ | edge, period, lock, spur and injection measurements used by the benches |
 | tests/ | tests of the measurements and the model, their cases, and the deliberate faults |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | controller, registers, design review and design failures |
+| doc/ | controller, registers, design review, design failures, the wire study and the crossings |
+| crossings/ | the crossing corners that `make crossings` runs, outside CI |
 | plots/ | the lock transient, drawn by `make lock` from its run |
