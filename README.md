@@ -153,12 +153,26 @@ In the run of 2026-12-21 (`signoff sim signoff/gibrax.toml lock --corner tt`, sc
 
 ![Lock transient](plots/lock_transient.png)
 
+## Loop at every corner
+
+The loop bench is the model bench's own script run as a second bench (`python3 benches/model.py --loop`). At each corner it first makes the model bench's block runs and fit again, since benches share no results, and leaves out the range runs at 4.8 GHz, which only the model's own rows read. Then it makes two runs.
+
+- The settling run (`gibrax/settle.py`) closes the loop on the corner's transistor pfd, cp, bias, inj_mux, reference path (ref_buf, both trims and both shapers) and output buffer with its sampling switch, around ring stages, band banks and div16 that are behavioural and fitted at that corner, and a behavioural sign detector, since INJECT reads neither early nor valid. The controller's RTL acts through d_cosim, restarted in INJECT at the codes that it locked with on the corner's fit. The ring's node capacitance is fitted for 4.000 GHz, and div16's fb gate is set so that the PFD balances where the offset runs found the whole top's. The run starts 20 ps late at the mux and lasts 20 reference cycles at a 1 ps step, since at 2 ps the behavioural ring locks to the step grid. It prints the error by cycle, the vctrl excursion and the pump's net charge, so that the pump's share can be seen, and `settle_locked = 1` when the last 8 cycles are each within 2 ps and hold exactly 16 output cycles, the controller held its codes, and lor and cal_fail stayed low.
+- The transistor run (`gibrax/transistor.py`) takes the whole transistor deck of the lock bench, at the controller's band and icp, the vctrl for 4.000 GHz found on that deck, and the trim found there from two short window runs. It starts in lock but 0.1% fast, and moves the reference 10 ps later at cycle 6 of 11. It requires exactly 16 output cycles in every reference cycle, a correction of at least a tenth of the step in the next cycle, and vctrl moving back toward its 4 GHz value within 20% of the rate that the pump's I_cp/C gives for the run's own errors (`locked_transistor`). `model_error_pct` is the largest difference, cycle by cycle, between that response and the model's (`model/step.py`) from the same start, as a share of the step. `spur_dbc` comes from the time deviations of the sixteen output edges of each reference cycle before the step, which carry the static error of the frequency offset, so it is pessimistic. `power_mw` is the supply power over those cycles.
+
+`locked` is 1 only when both runs pass. With the select path's wire loads doubled (inject_wire_scale 2, the stretch row spur_double_wire) only the spur is judged, so the settling run is left out there. The figures of both settings are compared in `doc/wire_study.rst`.
+
+## Static phase error
+
+The spe bench (`benches/spe.py`) draws delvtrand from a normal distribution of 10 mV σ for every device of pfd, cp, bias, sign_det and inj_mux, with 30 fixed seeds (1001 to 1030). For each draw it reads the PFD and pump balance from two windows on the pump, and the mux's neutral point and the detector's flip on a pair deck (two ring stages for the ring pair, the shaper for the reference pair, into the mux and the detector). The trim code is the one nearest the detector's flip, as the trim search ends, and the error is the residual at that code less the draw's neutral point. It prints the mean, σ and `error_4sigma_ps` (|mean| + 4σ), the detector's and the mux's shares, the pump's offset against the trim's range, and the error at zero mismatch. A draw whose pump offset runs the trim to an end leaves `error_4sigma_ps` unprinted, and the draws inside the trim are printed apart.
+
 ## Open design items
 
-- The sign detector's offset is estimated at 0.59 ps σ from per-device sensitivities (schematic, tt, not yet a seeded mismatch run), over its share of the static phase error budget (design review, V4 and T1).
-- The pump matches up to down only through its replica, and mismatch between them is not run yet (design review, V8).
-- The div16 bench loads its outputs lighter than the mux and the PFD do (design review, V9). The inject bench reads the select margins on the ring with the real mux meanwhile.
-- The lock run shows the injection's correction, but no run yet shows the pump's share with the sign and rate the model gives (design review, V12).
+- Static phase error (row static_phase_error): the sign detector's offset under mismatch is 2.4, 3.3 and 1.9 ps at 4σ at tt, ss and ff, against its 1.5 ps share, and it does not fall with device size in this kit. Swapping the detector's inputs on alternate votes would cancel it (design review, V4).
+- The pump's current comes from the ring's weak-inversion bias core and spreads widely under mismatch, so some draws at tt and ff run the trim to an end. A reference of the pump's own was tried and kept aside, since its current follows the resistors' corner (design failures, detector and pump).
+- The sign detector flips 0.4 to 0.8 ps off the pairs' crossing when driven by the ring's own pair and the shaper's, because the shaper's pair is skewed like the ring's but not shaped like it (rows sign_det_flip_point and sign_det_resolution, design review V11).
+- Near balance the pump gives about 1.2 times the charge per ps of error that I_cp/C gives, so the model's K_i is low there and the transistor run at tt moves vctrl 1.21 times as fast as the model (design review, V12). At ss the settling run ends at 2.00 ps with the model's trim (lock_corners).
+- At the crossings, pfd_cp has no operating point at ss and −40 °C, and the shaper's pair skew misses with the resistors 20% high at ff (`doc/crossings.rst`).
 
 ## Repository
 
@@ -171,7 +185,7 @@ In the run of 2026-12-21 (`signoff sim signoff/gibrax.toml lock --corner tt`, sc
 | tb/ | the logic bench, the reset test and their runner |
 | behavioural/ | behavioural blocks with the same ports and a `_model` suffix, fitted at each corner by the loop bench's settling run and at tt by `make behavioural` |
 | cosim/ | the controller's wrapper for ngspice's d_cosim |
-| benches/ | block benches, the model bench, the lock bench and the behavioural loop deck |
+| benches/ | block benches, the model and loop bench, the spe bench, the lock bench and the behavioural loop deck |
 | gibrax/ | edge, period, lock, spur and injection measurements used by the benches |
 | tests/ | tests of the measurements and the model, their cases, and the deliberate faults |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
