@@ -128,6 +128,7 @@ Settling run
 - A run whose stop fell on the ring's edge grid (6.85 ns) ended with "timestep too small" at its stop time, and another wrote its last time point twice. Every stop is 0.37 of an output period off that grid, and a repeated last time point is dropped when a run is read.
 - At a 1 ps step the placement runs stopped with "timestep too small" at 9.0, 11.5 and 13.0 ns, each where a breakpoint of a reference source (the pulse sources' corners, the set-up clock running on after its use) met a ring edge. The source named was div16's fb first and, with fb taken through 100 Ω, a band bank's plate. The reference and the start hold are now expressions of time, which set no breakpoints, and fb still leaves the behavioural divider through 100 Ω.
 - At ss with 16 reference cycles (1 ps step) the error came within 2 ps at cycle 10 and stayed there, but cycles 8 and 9 (2.16 and 2.03 ps) were among the last eight, so the run read as unlocked. Injection alone leaves the error near the mux's neutral point there (2.1 ps on the inject bench), and only the pump brings it toward the PFD's balance (0.7 ps). The run now lasts 20 cycles.
+- In the first CI run with the loop and spe benches (``.ci/run`` on a clean clone, 2026-12-21) the spec group took 63 minutes on 8 cores, and the model bench at tt, queued behind six loop runs and three spe runs, passed its 15-minute limit, so its six rows read no value. The loop runs at the corners' own loads took 58 minutes against their 60. Alone, the model bench takes about 10 CPU minutes and a loop run about 35. The limits are now 45 and 90 minutes, and the CPU cost of the loop bench is an open item.
 - In the loop bench at ss, on the servoed pump and the fit of that run, the controller's trim was 56 where the first runs had 57. The transistor PFD then balanced at +1.51 ps at the mux, against the mux's neutral point at +2.2 ps, and the error lay between 1.6 and 2.2 ps from cycle 10 to 20, ending at 2.00 ps with 2.21 ps the worst of the last eight, so settle_locked read 0 (``signoff sim signoff/gibrax.toml loop --corner ss``). Injection holds the error near its neutral point and the pump pulls it to the balance only over its own time constant (about 37 cycles). Not mended yet: a longer run, as in the lock bench, or a trim taken from the transistor offset runs rather than the model's pick.
 
 Sign detector and output buffer
