@@ -28,25 +28,37 @@ Both reference paths pass through a ref_shaper, a copy of a ring stage with a bi
 
 ## Results
 
-Schematic figures come from transistor runs (ideal R and C, estimated wire loads, no layout). Model figures come from the controller's RTL closed around the real-number block models, whose parameters the model bench fits to its own transistor runs at that corner. Nothing here is extracted. Every run named below was made on 2026-12-21 with `signoff sim signoff/gibrax.toml BENCH --corner C` on the committed sources, and `signoff run` remakes all of them in CI.
+Schematic figures come from transistor runs (ideal R and C, estimated wire loads, no layout). Model figures come from the controller's RTL closed around the real-number block models, whose parameters the model bench fits to its own transistor runs at that corner. The settling run's figures come from the transistor pfd, pump, bias, mux and reference path around a ring and div16 fitted at the corner. Nothing here is extracted. Every figure below is from the CI run of 2026-12-21 (`.ci/run` on a clean clone, `signoff run signoff/gibrax.toml`), except the model rows at tt, which that run lost to a time-out and which come from `signoff sim signoff/gibrax.toml model --corner tt` on the same sources the same day.
 
 | Figure (row) | Limit | tt | ss | ff | Run | Kind |
 |---|---|---|---|---|---|---|
 | Loop locked from a 20 ps phase error (lock_typical) | 1 | 1 | | | lock | schematic |
-| Phase error at the mux, last cycle (worst of the last 8) | ±2 ps | +1.00 ps (1.42 ps) | | | lock | schematic |
+| Phase error at the mux, last cycle (worst of the last 8) | ±2 ps | +1.13 ps (1.55 ps) | | | lock | schematic |
 | The two readings of the error, largest gap (lock_reading_gap) | ≤ 0.5 ps | 0.26 ps | | | lock | schematic |
-| Largest spur in lock, at twice the reference rate | | −49.3 dBc | | | lock | schematic |
-| Supply power at 4.0 GHz, in lock | 6.5 mW | 0.31 mW | | | lock (the power row judges the loop bench, not built) | schematic |
-| Supply jitter, 1 mV p-p at 25 MHz (supply_jitter) | ≤ 15 ps | 0.76 ps | 6.56 ps | 3.24 ps | model | model |
-| Lock time from reset, worst of 200, 250, 300 MHz (lock_time) | ≤ 10 µs | 7.90 µs | 7.86 µs | 8.41 µs | model | model |
-| Tracking bandwidth, worst of 200, 250, 300 MHz (tracking_bw) | ≤ 2 MHz | 1.41 MHz | 1.48 MHz | 1.25 MHz | model | model |
+| Largest spur in lock, at twice the reference rate | | −49.7 dBc | | | lock | schematic |
+| Settling and transistor runs both pass (lock_corners) | 1 | 0 | 0 | 1 | loop | schematic |
+| Settling run from 20 ps: final error (worst of the last 8), settle time | ±2 ps | −1.67 ps (1.94 ps), 16 ns | +2.00 ps (2.21 ps), 68 ns | −0.51 ps (0.71 ps), 20 ns | loop, settling run | fitted ring and div16, transistor rest |
+| Settling run: vctrl excursion, pump's net charge | | 0.10 mV, 0.24 fC | 0.16 mV, 0.76 fC | 0.24 mV, 0.77 fC | loop, settling run | fitted ring and div16, transistor rest |
+| Transistor run: vctrl rate against the model's (part of lock_corners) | 0.8 to 1.2 | 1.21 | 1.20 | 1.09 | loop, transistor run | schematic |
+| Transistor run: correction of a 10 ps step in the next cycle | ≥ 0.1 | 0.44 | 0.46 | 0.43 | loop, transistor run | schematic |
+| Model against transistors on the 10 ps step (model_agreement) | ≤ 20% | 2.7% | 7.4% | 0.7% | loop, transistor run | schematic against model |
+| Spur before the step, 0.1% fast (spur) | ≤ −35 dBc | −37.4 dBc | −37.1 dBc | −38.2 dBc | loop, transistor run | schematic |
+| The same with the select path's wires doubled (spur_double_wire, stretch) | ≤ −35 dBc | −37.4 dBc | −37.1 dBc | −37.9 dBc | loop, transistor run | schematic |
+| Supply power at 4.0 GHz (power) | ≤ 6.5 mW | 0.31 mW | | | loop, transistor run | schematic |
+| Static phase error after trim, 4σ, 30 draws (static_phase_error) | ≤ 3 ps | none (2 draws at a trim end, 2.74 ps over the other 28) | 3.56 ps | none (6 at a trim end, 2.06 ps over 23) | spe | schematic |
+| Sign detector's and mux's shares, 4σ | 1.5 ps, 1.0 ps | 2.43, 0.72 ps | 3.30, 0.86 ps | 1.90, 0.57 ps | spe | schematic |
+| PFD and pump balance under mismatch, 4σ | trim ±31 ps | 772 ps (2 draws at an end) | 24.8 ps | 266 ps (6 at an end) | spe | schematic |
+| Static phase error at zero mismatch | | +0.00 ps | −0.56 ps | +0.30 ps | spe | schematic |
+| Supply jitter, 1 mV p-p at 25 MHz (supply_jitter) | ≤ 15 ps | 0.76 ps | 6.62 ps | 3.25 ps | model | model |
+| Lock time from reset, worst of 200, 250, 300 MHz (lock_time) | ≤ 10 µs | 8.00 µs | 8.93 µs | 8.77 µs | model | model |
+| Tracking bandwidth, worst of 200, 250, 300 MHz (tracking_bw) | ≤ 2 MHz | 1.43 MHz | 1.51 MHz | 1.27 MHz | model | model |
 | Held codes equal the RTL's pick (codes_current) | 1 | 1 | | | model | model |
-| PFD pulse end before the window closes, 4.8 GHz (pfd_close_margin) | ≥ 0 | 12.1 ps | 6.1 ps | 14.7 ps | model | schematic |
-| PFD gain at ±T/8 against the pump's (pfd_range_gain) | 0.5 to 2 | 1.04 | 1.00 | 1.03 | model | schematic |
-| Phase-step bandwidth, worst of ±2, ±5, ±20 ps (phase_step_bandwidth) | 1/16 to 1/10 | 0.090 | 0.079 | 0.096 | inject | schematic |
-| S_c over the six steps | | 0.38 to 0.42 | 0.38 to 0.40 | 0.37 to 0.44 | inject | schematic |
-| Select window margins at 4.8 GHz, open and close | ≥ 0 | 14.2, 7.4 ps | 12.1, 4.5 ps | 15.9, 9.8 ps | inject | schematic |
-| Select runt on the mux (select_runt) | ≤ 70 mV | 30 mV | 31 mV | 26 mV | inject | schematic |
+| PFD pulse end before the window closes, 4.8 GHz (pfd_close_margin) | ≥ 0 | 12.3 ps | 6.3 ps | 14.9 ps | model | schematic |
+| PFD gain at ±T/8 against the pump's (pfd_range_gain) | 0.5 to 2 | 1.03 | 0.99 | 1.01 | model | schematic |
+| Phase-step bandwidth, worst of ±2, ±5, ±20 ps (phase_step_bandwidth) | 1/16 to 1/10 | 0.090 | 0.082 | 0.097 | inject | schematic |
+| S_c over the six steps | | 0.37 to 0.42 | 0.38 to 0.40 | 0.37 to 0.45 | inject | schematic |
+| Select window margins at 4.8 GHz, open and close | ≥ 0 | 13.5, 14.7 ps | 11.0, 13.2 ps | 15.3, 16.0 ps | inject | schematic |
+| Select runt on the mux (select_runt) | ≤ 70 mV | 29 mV | 21 mV | 35 mV | inject | schematic |
 | Lowest output frequency (range_low) | ≤ 3.2 GHz | 1.93 GHz | 1.48 GHz | 2.65 GHz | ring | schematic |
 | Highest output frequency (range_high) | ≥ 4.8 GHz | 7.05 GHz | 5.52 GHz | 8.94 GHz | ring | schematic |
 | Least overlap of adjacent bands, all 32 (band_overlap) | ≥ 5% | 31.2% | 15.0% | 47.4% | ring | schematic |
@@ -57,17 +69,17 @@ Schematic figures come from transistor runs (ideal R and C, estimated wire loads
 | Trim out/outb skew (trim_pair_skew) | ≤ 0.5 ps | 0.12 ps | 0.13 ps | 0.07 ps | trim | schematic |
 | Reference pair skew against the ring's (reference_pair_skew) | ±1 ps | +0.02 ps | −0.23 ps | +0.45 ps | shaper | schematic |
 | PFD reset pulse (pfd_reset) | 20 to 40 ps | 27.9 ps | 37.9 ps | 21.3 ps | pfd_cp | schematic |
-| Pump up/down match (cp_match) | ≤ 5% | 0.61% | 2.24% | 0.28% | pfd_cp | schematic |
-| vctrl moved by 10 cycles without reference (pump_on_lost_reference) | ≤ 14 mV | 1.05 mV | 0.95 mV | 1.36 mV | pfd_cp | schematic |
-| div16 window margins at 4.8 GHz, open and close | ≥ 0 | 14.3, 11.3 ps | 10.1, 6.2 ps | 17.1, 14.5 ps | div16 | schematic |
-| Output duty cycle at 3.2, 4.0, 4.8 GHz (outbuf_duty) | 48 to 52% | 50.3, 50.3, 50.4% | 50.2, 50.2, 50.2% | 50.3, 50.4, 50.5% | outbuf | schematic |
+| Pump up/down match, both sources into the dump node (cp_match) | ≤ 5% | 0.0004% | 0.0035% | 0.0003% | pfd_cp | schematic |
+| vctrl moved by 10 cycles without reference (pump_on_lost_reference) | ≤ 14 mV | 1.07 mV | 0.96 mV | 1.39 mV | pfd_cp | schematic |
+| div16 window margins at 4.8 GHz, open and close, real loads | ≥ 0 | 11.1, 6.5 ps | 6.8, 2.4 ps | 14.1, 9.7 ps | div16 | schematic |
+| Output duty cycle at 3.2, 4.0, 4.8 GHz (outbuf_duty) | 48 to 52% | 50.3, 50.3, 50.4% | 50.2, 50.2, 50.2% | 50.4, 50.4, 50.5% | outbuf | schematic |
 | Output edge (outbuf_edge) | ≤ 15 ps | 5.3 ps | 7.8 ps | 3.9 ps | outbuf | schematic |
 | ref_buf branch skew (ref_buf_skew) | ≤ 2 ps | 0.01 ps | 0.07 ps | 0.07 ps | ref_buf | schematic |
-| Sign detector resolution and flip point | ≤ 0.5 ps, ±0.2 ps | 0.50, −0.009 ps | 0.50, +0.003 ps | 0.49, −0.007 ps | sign_det | schematic |
+| Sign detector resolution and flip point, ring's and shaper's pairs | ≤ 0.5 ps, ±0.2 ps | 1.01, +0.43 ps | 1.00, −0.81 ps | 1.03, +0.74 ps | sign_det | schematic |
 | Logic bench failures (logic_bench) | 0 | 0 | | | logic | model |
 | Outputs unknown after reset (logic_reset) | 0 | 0 | | | logic | Icarus |
 
-The model rows of tt, ss and ff each use the set fitted in that corner's run. The logic bench runs every case on all three committed sets (`models/params/`) at 200, 250 and 300 MHz, and prints a K_i spread of 1.28 over them (at most 1.5). The sign detector's resolution of 0.50 ps sits on its 0.5 ps budget, and the phase-step bandwidth at ff, from the +20 ps step, is 4% inside its limit.
+The model rows of tt, ss and ff each use the set fitted in that corner's run. The logic bench runs every case on all three committed sets (`models/params/`) at 200, 250 and 300 MHz, and prints a K_i spread of 1.28 over them (at most 1.5). The phase-step bandwidth at ff, from the +20 ps step, is 3% inside its limit.
 
 The behavioural loop (`make behavioural`, tt, 2026-12-21, behavioural blocks fitted in the same run, with the controller's RTL in the deck through d_cosim) holds band 9, trim 58 and icp 3 at vctrl 0.270 V, the codes that the controller locked with on the model. From a 20 ps phase error it settles in 16 ns to 0.02 ps from the PFD's balance. Started 0.0875% fast and in phase, it is qualified as locked by the controller 776 ns after the restart, 0.03 ps from balance, and lor never rises.
 
@@ -123,18 +135,21 @@ CPU minutes a corner, from the runs of 2026-12-21 on this machine (one ngspice t
 | Bench | CPU minutes a corner | Corners |
 |---|---|---|
 | ring | 2.1 to 3.0 | tt, ss, ff |
-| inject | 3.0 to 3.3 | tt, ss, ff |
+| inject | 1.8 to 2.2 | tt, ss, ff |
 | trim | 1.7 to 1.9 | tt, ss, ff |
 | shaper | 1.3 to 1.5 | tt, ss, ff |
 | pfd_cp | 4.0 to 4.2 | tt, ss, ff |
-| div16 | 1.2 to 1.3 | tt, ss, ff |
-| sign_det | 1.0 to 1.2 | tt, ss, ff |
+| div16 | 3.2 to 3.7 | tt, ss, ff |
+| sign_det | 6.5 to 8.0 | tt, ss, ff |
 | ref_buf, outbuf | 0.2, 0.1 | tt, ss, ff |
-| model | 10.0 to 10.4 | tt, ss, ff |
+| model | 7 to 10 | tt, ss, ff |
+| spe | 10.4 to 12.0 | tt, ss, ff |
+| loop, corner's own loads (model part, transistor run, settling run) | 33 to 35 (about 7, 10.5 and 15.5) | tt, ss, ff |
+| loop, select path's loads doubled (no settling run) | 16.5 to 18.6 | tt, ss, ff |
 | logic | 0.9 (2.3 with the Verilator build) | once |
-| lock | 23.9 | tt |
+| lock | 20.6 to 24.5 | tt |
 
-The model bench is the longest block bench, and it runs again at every corner under the supply jitter fault. The lock bench is the slowest of all. CI (`.ci/run` on a clean clone with an empty HOME, 2026-12-21) took 32 minutes on 8 cores: 22 minutes for the tests and the benches, which the lock bench's 20 minutes bound, and 9 minutes for the two faults, since the supply jitter fault reruns the model bench at every corner. Summed from the figures above, CI costs about 125 CPU minutes, so a machine with 2 cores would need about an hour.
+These are from runs made one or two at a time. In CI the same runs share the machine and take longer, in CPU as well as in time: the loop runs took 44 to 45 CPU minutes at the corners' own loads and 23 to 26 with the wires doubled, and spe 17 to 18. The first CI run with the loop and spe benches (`.ci/run` on a clean clone with an empty HOME, 2026-12-21, 8 cores) spent 63 minutes in the benches and, at about 400 CPU minutes, is well over the 60 minutes that CI may take and the 220 CPU minutes it should cost. In that run the model bench at tt passed its time limit and gave no figures, and the limits were raised afterwards (see the design failures). Cutting the loop bench's cost is an open item.
 
 `make cost` runs a 25-stage inverter ring (50 kit devices) for 4 ns at a 1 ps maximum step. On this machine it took 25.5 µs of CPU per device-step (7.4 µs per device per Newton iteration, 3.5 iterations a step). The whole deck has 726 devices, which predicts 18.5 s of CPU per simulated nanosecond at a 1 ps maximum step. The typical lock run takes about 1.4 times that, since the TSPC flops, trims and pump take more iterations than an inverter.
 
@@ -149,7 +164,7 @@ The lock bench (`benches/lock.py`) holds every block as transistors. The control
 
 It prints `locked = 1` only when each of the last 8 reference cycles holds exactly 16 output cycles and the phase error at the mux is within 2 ps in each. The error is the ring pair's rising differential crossing (p3 − n3 through zero) minus the reference pair's (ref_inj − ref_injb), positive when the ring is late, since the mux injects ref_inj into its p leg and ref_injb into its n leg. p3's mid-supply crossing against ref_inj's is printed beside it, and `reading_gap_ps` is the largest difference between the two readings over the judged cycles.
 
-In the run of 2026-12-21 (`signoff sim signoff/gibrax.toml lock --corner tt`, schematic) the search found vctrl 0.2514 V for 4.000 GHz in four runs. The error fell from 20.0 ps to 2.0 ps in 15 reference cycles (60 ns) as injection took out the step, and then to 1.00 ps at cycle 28 as the pump pulled the ring toward the trimmed balance. vctrl rose 0.26 mV over the run. The two readings of the error agree within 0.26 ps, and the largest spur of the output's time deviations is −49.3 dBc, at twice the reference rate. The run took 23.9 CPU minutes. The same run at a 1 ps limit (40.6 CPU minutes) gave errors within 0.08 ps of it in every cycle.
+In the CI run of 2026-12-21 (schematic) the search found vctrl 0.2527 V for 4.000 GHz. The error fell from 20.0 ps to within 2 ps in 68 ns as injection took out the step, and then to +1.13 ps at cycle 28 as the pump pulled the ring toward the trimmed balance, with 1.55 ps the worst of the last 8 cycles. vctrl rose 0.28 mV over the run. The two readings of the error agree within 0.26 ps, and the largest spur of the output's time deviations is −49.7 dBc, at twice the reference rate. The run took 24.5 CPU minutes. An earlier run at a 1 ps limit (40.6 CPU minutes) gave errors within 0.08 ps of the 2 ps run in every cycle.
 
 ![Lock transient](plots/lock_transient.png)
 
