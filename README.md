@@ -24,7 +24,7 @@ Both reference paths pass through a ref_shaper, a copy of a ring stage with a bi
 
 ## Status
 
-`signoff run signoff/gibrax.toml` on a clean clone ends **SIGNOFF OPEN**: every row that fails is listed in `signoff/pending`, because its figure is not met (static phase error, the sign detector's flip point and resolution, lock at every corner) or its part is not built yet (random jitter, the controller through the flow). Only SIGNOFF PASS is signed off.
+The last CI run (2026-12-21) did not end SIGNOFF OPEN: the model bench at tt passed its time limit on the loaded machine and gave no figures, which is an error, and the limits raised since then have not been through CI yet. Every other row that failed there is listed in `signoff/pending`, because its figure is not met (static phase error, the sign detector's flip point and resolution, lock at every corner) or its part is not built yet (random jitter, the controller through the flow). Only SIGNOFF PASS is signed off.
 
 ## Results
 
