@@ -149,7 +149,7 @@ CPU minutes a corner, from the runs of 2026-12-21 on this machine (one ngspice t
 | logic | 0.9 (2.3 with the Verilator build) | once |
 | lock | 20.6 to 24.5 | tt |
 
-These are from runs made one or two at a time. In CI the same runs share the machine and take longer, in CPU as well as in time: the loop runs took 44 to 45 CPU minutes at the corners' own loads and 23 to 26 with the wires doubled, and spe 17 to 18. The first CI run with the loop and spe benches (`.ci/run` on a clean clone with an empty HOME, 2026-12-21, 8 cores) spent 63 minutes in the benches and, at about 400 CPU minutes, is well over the 60 minutes that CI may take and the 220 CPU minutes it should cost. In that run the model bench at tt passed its time limit and gave no figures, and the limits were raised afterwards (see the design failures). Cutting the loop bench's cost is an open item.
+These are from runs made one or two at a time. In CI the same runs share the machine and take longer, in CPU as well as in time: the loop runs took 44 to 45 CPU minutes at the corners' own loads and 23 to 26 with the wires doubled, and spe 17 to 18. The first CI run with the loop and spe benches (`.ci/run` on a clean clone with an empty HOME, 2026-12-21, 8 cores) spent 63 minutes in the benches and 83 in all with the faults, and, at about 400 CPU minutes, is well over the 60 minutes that CI may take and the 220 CPU minutes it should cost. In that run the model bench at tt passed its time limit and gave no figures, and the limits were raised afterwards (see the design failures). Cutting the loop bench's cost is an open item.
 
 `make cost` runs a 25-stage inverter ring (50 kit devices) for 4 ns at a 1 ps maximum step. On this machine it took 25.5 µs of CPU per device-step (7.4 µs per device per Newton iteration, 3.5 iterations a step). The whole deck has 726 devices, which predicts 18.5 s of CPU per simulated nanosecond at a 1 ps maximum step. The typical lock run takes about 1.4 times that, since the TSPC flops, trims and pump take more iterations than an inverter.
 
