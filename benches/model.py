@@ -289,8 +289,11 @@ def print_cpu():
     for run, seconds in CPU_SECONDS.items():
         print(f"cpu_{run}_s = {seconds:.3g}")
     if "transistor" in CPU_SECONDS:
-        print(f"cpu_model_part_min = {(child_cpu() - CPU_SECONDS['transistor']) / 60:.3g}")
+        loop_runs = CPU_SECONDS["transistor"] + CPU_SECONDS.get("settle", 0.0)
+        print(f"cpu_model_part_min = {(child_cpu() - loop_runs) / 60:.3g}")
         print(f"cpu_transistor_min = {CPU_SECONDS['transistor'] / 60:.3g}")
+        if "settle" in CPU_SECONDS:
+            print(f"cpu_settle_min = {CPU_SECONDS['settle'] / 60:.3g}")
     print(f"cpu_min = {child_cpu() / 60:.3g}")
 
 
