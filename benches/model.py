@@ -7,16 +7,16 @@ With --loop it is the loop bench: the same block runs and fit, then the transist
 import argparse
 import os
 import re
-import resource
 import subprocess
 import sys
+from functools import partial
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from gibrax import MeasurementError  # noqa: E402
-from gibrax.bench import BenchError, corner, run_bench  # noqa: E402
+from gibrax.bench import BenchError, child_cpu, corner, in_parallel, run_bench  # noqa: E402
 from gibrax.bench import spiceinit as bench_spiceinit  # noqa: E402
 from gibrax.settle import settling_run  # noqa: E402
 from gibrax.transistor import transistor_run  # noqa: E402
@@ -123,9 +123,31 @@ def select_figures(inject):
             "sel_close_margin_4g8_ps": inject.number("sel_close_margin_4g8_ps")}
 
 
-def child_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+class BlockRuns:
+    """Outcomes of tasks run side by side, each giving its value or raising its own failure."""
+
+    def __init__(self, outcomes):
+        self.outcomes = outcomes
+        for outcome in outcomes.values():
+            if outcome.failure is None:
+                for run, seconds in outcome.value[1].items():
+                    CPU_SECONDS[run] = CPU_SECONDS.get(run, 0.0) + seconds
+
+    def result(self, name):
+        outcome = self.outcomes[name]
+        if outcome.failure is not None:
+            raise outcome.failure
+        return outcome.value[0]
+
+
+def block_runs(tasks):
+    """Runs the tasks in parallel, each in a process of its own, keeping the CPU_SECONDS each sets."""
+    def counted(action):
+        before = dict(CPU_SECONDS)
+        value = action()
+        return value, {run: seconds - before.get(run, 0.0) for run, seconds in CPU_SECONDS.items()
+                       if seconds != before.get(run, 0.0)}
+    return BlockRuns(in_parallel({name: partial(counted, action) for name, action in tasks.items()}))
 
 
 def bits(prefix, value, width):
@@ -159,10 +181,13 @@ def window_runs(place, tag, band, vctrl, icp, period, errors):
     if earlier.size == 0:
         raise ModelError("no ring edge before the window's")
     ring_period = edge - earlier[-1]
-    readings = []
-    for index, error in enumerate(errors, start=1):
+
+    def reading(index, error):
         wave = run(place.folder / f"{tag}_{index}", edge - latencies.injection - latencies.balance_guess - error)
-        readings.append(read_window(wave, edge, edge - period / 2, edge + period / 4 + SETTLE, place.vdd))
+        return read_window(wave, edge, edge - period / 2, edge + period / 4 + SETTLE, place.vdd)
+
+    runs = block_runs({index: partial(reading, index, error) for index, error in enumerate(errors, start=1)})
+    readings = [runs.result(index) for index in range(1, len(errors) + 1)]
     return readings, latencies.balance_guess, ring_period
 
 
@@ -347,28 +372,35 @@ def main():
             problems.append(run)
             return None
 
-    # CONTROLLER BUILD
-    # first, so that an RTL that does not build fails before the block runs
-    binary = build_logic(place)
+    # CONTROLLER BUILD AND BLOCK RUNS
+    # They share nothing, so they run side by side. The pump run holds vctrl where the ring run
+    # found 4 GHz, so it follows the ring run.
+    def ring_and_pump():
+        ring_log = run_deck(place, "ring")
+        hold = ring_basics(Printed(ring_log, "ring"))["ring_vctrl_4g_v"]
+        return ring_log, run_deck(place, "pump", {"vctrl_hold": hold, "window": STEP_WINDOW})
+
+    runs = block_runs({"logic": lambda: build_logic(place), "ring": ring_and_pump,
+                       "trim": lambda: run_deck(place, "trim"), "inject": lambda: inject_run(place)})
+    binary = runs.result("logic")
+    ring_log, pump_log = runs.result("ring")
 
     # RING
-    ring = Printed(run_deck(place, "ring"), "ring")
+    ring = Printed(ring_log, "ring")
     basics = ring_basics(ring)
     values.update(basics)
     tables = attempt("ring", lambda: ring_tables(ring, basics))
     values.update(tables or {})
 
     # TRIM AND INJECTION
-    values.update(attempt("trim", lambda: trim_parameters(Printed(run_deck(place, "trim"), "trim"))) or {})
-    inject = attempt("inject", lambda: Printed(inject_run(place), "inject"))
+    values.update(attempt("trim", lambda: trim_parameters(Printed(runs.result("trim"), "trim"))) or {})
+    inject = attempt("inject", lambda: Printed(runs.result("inject"), "inject"))
     if inject is not None:
         values.update(attempt("inject", lambda: inject_parameters(inject)) or {})
         figures.update(attempt("inject", lambda: select_figures(inject)) or {})
 
     # PUMP
-    pump_run = Printed(run_deck(place, "pump", {"vctrl_hold": basics["ring_vctrl_4g_v"], "window": STEP_WINDOW}),
-                       "pump")
-    values.update(pump_parameters(pump_run, STEP_WINDOW, place.vdd))
+    values.update(pump_parameters(Printed(pump_log, "pump"), STEP_WINDOW, place.vdd))
 
     if problems:
         print_figures(figures)
@@ -508,31 +540,36 @@ def loop_part(place, parameters_file, parameters, codes, figures):
     print(f"note: transistor run at band {codes['band']} and icp {codes['icp']}, which the controller picked at "
           f"{SIGN_OFF_REFERENCE / 1e6:g} MHz on this fit, from trim {codes['trim']}, held by sources")
 
-    before = child_cpu()
-    try:
-        transistor = transistor_run(place, parameters, codes, figures["loop_balance_ps"] * 1e-12,
-                                    place.folder / "transistor")
-    finally:
-        CPU_SECONDS["transistor"] = child_cpu() - before
-    transistor.pop("cpu_min")
-    print_figures({f"transistor_{name}" if name in figures else name: value for name, value in transistor.items()},
-                  {**{name: "transistor run, schematic" for name in transistor}, **TRANSISTOR_SOURCES})
+    # TRANSISTOR AND SETTLING RUNS
+    # They share nothing and run side by side. lock_corners reads the settling run at the corners'
+    # own wire loads. With the select path's wires doubled only the spur row reads this bench, so
+    # the settling run is left out there.
+    tasks = {"transistor": lambda: transistor_run(place, parameters, codes, figures["loop_balance_ps"] * 1e-12,
+                                                  place.folder / "transistor")}
+    if wire_scale == 1:
+        tasks["settle"] = lambda: settling_run(place, parameters_file, codes, place.folder / "settle")
+    outcomes = in_parallel(tasks)
+    for name, outcome in outcomes.items():
+        CPU_SECONDS[name] = outcome.cpu
 
-    # SETTLING RUN
-    # lock_corners reads it at the corners' own wire loads. With the select path's wires doubled
-    # only the spur row reads this bench, so the settling run is left out there.
+    if outcomes["transistor"].failure is None:
+        transistor = outcomes["transistor"].value
+        transistor.pop("cpu_min")
+        print_figures({f"transistor_{name}" if name in figures else name: value
+                       for name, value in transistor.items()},
+                      {**{name: "transistor run, schematic" for name in transistor}, **TRANSISTOR_SOURCES})
+    if "settle" in outcomes and outcomes["settle"].failure is None:
+        settling = outcomes["settle"].value
+        print_figures(settling, {name: SETTLE_SOURCE for name in settling})
+    for outcome in outcomes.values():
+        if outcome.failure is not None:
+            raise outcome.failure
+
+    # LOCK
     if wire_scale != 1:
         print(f"note: no settling run and no locked at inject_wire_scale {wire_scale:g}, "
               "where only the spur is judged")
     else:
-        before = child_cpu()
-        try:
-            settling = settling_run(place, parameters_file, codes, place.folder / "settle")
-        finally:
-            CPU_SECONDS["settle"] = child_cpu() - before
-        print_figures(settling, {name: SETTLE_SOURCE for name in settling})
-
-        # LOCK
         locked = loop_locked(transistor, settling)
         if locked is None:
             raise BenchError("the transistor run or the settling run gave no verdict")

@@ -1,8 +1,12 @@
 """Corner and ngspice set-up shared by the command benches."""
 
+import io
+import multiprocessing
 import os
+import resource
 import subprocess
 import sys
+from contextlib import redirect_stdout
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -11,6 +15,13 @@ ROOT = Path(__file__).resolve().parents[1]
 
 class BenchError(Exception):
     pass
+
+
+@dataclass
+class Outcome:
+    value: object
+    cpu: float
+    failure: Exception | None
 
 
 @dataclass
@@ -59,3 +70,56 @@ def run_bench(script, place, folder):
         last = (result.stderr.strip().splitlines() or [f"exit code {result.returncode}"])[-1]
         raise BenchError(f"the {Path(script).stem} bench failed ({last}); see {folder / 'command.log'}")
     return result.stdout
+
+
+def child_cpu():
+    """CPU seconds of every child process that has ended and been waited for."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def _task(action, connection):
+    printed = io.StringIO()
+    value = failure = None
+    try:
+        with redirect_stdout(printed):
+            value = action()
+    except Exception as error:
+        failure = error
+    try:
+        connection.send((value, printed.getvalue(), child_cpu(), failure))
+    except Exception as error:
+        connection.send((None, printed.getvalue(), child_cpu(), BenchError(f"its result could not be sent: {error}")))
+    connection.close()
+
+
+def in_parallel(tasks):
+    """Runs each named callable in a forked process of its own, all at once.
+
+    It returns {name: Outcome}, with each task's CPU that of the processes the task ran and its
+    exception, if it raised one, as failure. What a task printed is printed afterwards, in the
+    order of the tasks. A task that dies gives a BenchError as its failure.
+    """
+    context = multiprocessing.get_context("fork")
+    sys.stdout.flush()
+    running = {}
+    for name, action in tasks.items():
+        receiver, sender = context.Pipe(duplex=False)
+        process = context.Process(target=_task, args=(action, sender), name=str(name))
+        process.start()
+        sender.close()
+        running[name] = (process, receiver)
+
+    outcomes = {}
+    for name, (process, receiver) in running.items():
+        try:
+            value, printed, cpu, failure = receiver.recv()
+        except EOFError:
+            process.join()
+            value, printed, cpu = None, "", 0.0
+            failure = BenchError(f"the {name} task died (exit code {process.exitcode})")
+        process.join()
+        sys.stdout.write(printed)
+        outcomes[name] = Outcome(value, cpu, failure)
+    sys.stdout.flush()
+    return outcomes

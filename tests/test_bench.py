@@ -1,6 +1,10 @@
+import os
+import subprocess
+import sys
+
 import pytest
 
-from gibrax.bench import BenchError, Corner, corner, run_bench, spiceinit
+from gibrax.bench import BenchError, Corner, corner, in_parallel, run_bench, spiceinit
 
 CORNER = {"SIGNOFF_CORNER": "ss", "SIGNOFF_HEADER": "/x/header.spice", "SIGNOFF_NETLIST": "/x/cells.spice",
           "SIGNOFF_DIR": "/x/run", "SIGNOFF_VDD": "0.665"}
@@ -69,3 +73,46 @@ def test_run_bench_that_fails_fails(tmp_path):
     place = Corner("ff", tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 0.735)
     with pytest.raises(BenchError, match="child bench failed .child: no operating point"):
         run_bench(child, place, tmp_path / "child")
+
+
+# TASKS IN PARALLEL
+
+def _spin(seconds):
+    subprocess.run([sys.executable, "-c", f"import time\nend = time.process_time() + {seconds}\n"
+                    "while time.process_time() < end: pass"], check=True)
+
+
+def test_in_parallel_gives_each_value_and_its_own_cpu(capsys):
+    def first():
+        print("first ran")
+        _spin(0.6)
+        return {"band": 9}
+
+    def second():
+        print("second ran")
+        _spin(0.2)
+        return "trim 58"
+
+    outcomes = in_parallel({"first": first, "second": second})
+    assert outcomes["first"].value == {"band": 9}
+    assert outcomes["second"].value == "trim 58"
+    assert outcomes["first"].failure is None and outcomes["second"].failure is None
+    assert 0.5 < outcomes["first"].cpu < 1.2
+    assert 0.15 < outcomes["second"].cpu < 0.5
+    assert capsys.readouterr().out == "first ran\nsecond ran\n"
+
+
+def test_in_parallel_keeps_a_failure_and_the_other_result():
+    def failing():
+        raise BenchError("the trim run failed")
+
+    outcomes = in_parallel({"failing": failing, "fine": lambda: 1.5})
+    assert isinstance(outcomes["failing"].failure, BenchError)
+    assert "trim run failed" in str(outcomes["failing"].failure)
+    assert outcomes["fine"].value == 1.5
+
+
+def test_in_parallel_reports_a_task_that_dies():
+    outcomes = in_parallel({"dies": lambda: os._exit(3)})
+    assert isinstance(outcomes["dies"].failure, BenchError)
+    assert "exit code 3" in str(outcomes["dies"].failure)
