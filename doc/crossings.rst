@@ -213,7 +213,7 @@ Missed rows are in bold.
 
 The div16, sign_det, ref_buf and outbuf benches hold no scaled resistor or capacitor, so at ff_passives_high and ss_passives_low they repeat the ff and ss corners.
 
-Two figures that no block row judges moved past the block budgets (Gibrax architecture, Blocks and ports). At ss_passives_low the ring bench reads a supply sensitivity K_s of 0.82, over the bias block's budget of 0.6. At ff_passives_high it reads K_v of 7.1 GHz/V against about 1.5 planned, with 3.7 µA of pump current at icp 1 (10 µA at ff_hot_low and ss_passives_low). These reach the supply_jitter and tracking_bw rows only through the model bench, which is not run at the crossings.
+Two figures moved past the block budgets (Gibrax architecture, Blocks and ports). At ss_passives_low the ring bench reads a supply sensitivity K_s of 0.82, over the bias block's budget of 0.6. The row ring_supply_sensitivity, added after this run, judges that budget at the three corners, so this crossing misses it. At ff_passives_high the ring bench reads K_v of 7.1 GHz/V against about 1.5 planned, with 3.7 µA of pump current at icp 1 (10 µA at ff_hot_low and ss_passives_low). K_v has no row of its own and reaches the tracking_bw row only through the model bench, which is not run at the crossings, as K_s reaches supply_jitter.
 
 Temperature inversion
 ---------------------

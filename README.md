@@ -106,7 +106,7 @@ The register port runs on clk_ref. Writes take effect on the next reference edge
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on every machine of ours (`signoff help`). It runs the benches declared in `signoff/gibrax.toml` at the typical, slow and fast corners, and judges every figure against the specification's limits, which `signoff/gibrax.limits.toml` holds unchanged. The project's own rows (block budgets, the reading gap, the tracking bandwidth) sit in `signoff/gibrax.toml`. Three deliberate faults are run after the benches, each a patch applied to a copy: `trim_vote_before_wait` must fail the logic bench, `start_resistor_milliohm` must fail the supply jitter row, and `outbuf_pullup_fins` must fail the output duty row. The last line of `signoff run` says what is signed off: only SIGNOFF PASS is. While rows stand in `signoff/pending`, it reads SIGNOFF OPEN.
+The project needs `signoff`, the sign-off command installed on every machine of ours (`signoff help`). It runs the benches declared in `signoff/gibrax.toml` at the typical, slow and fast corners, and judges every figure against the specification's limits, which `signoff/gibrax.limits.toml` holds unchanged. The project's own rows (block budgets, the reading gap, the tracking bandwidth) sit in `signoff/gibrax.toml`. Three deliberate faults are run after the benches, each a patch applied to a copy: `trim_vote_before_wait` must fail the logic bench, `start_resistor_milliohm` must fail the ring's supply sensitivity row, and `outbuf_pullup_fins` must fail the output duty row. The last line of `signoff run` says what is signed off: only SIGNOFF PASS is. While rows stand in `signoff/pending`, it reads SIGNOFF OPEN.
 
 ## Commands
 
