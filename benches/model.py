@@ -252,9 +252,10 @@ def loop_pick(binary, place, values):
     will, whether or not it locks later. The final lock runs check that.
     """
     provisional = place.folder / "params_pick.txt"
-    write_parameters(provisional, {**values, "loop_balance_ps": 0.0, "sd_flip_ps": 0.0, "pfd_reset_ps": 0.0}, [
+    write_parameters(provisional, {**values, "loop_balance_ps": 0.0, "sd_flip_ps": 0.0, "pfd_reset_ps": 0.0,
+                                   "pump_gain_balance": 1.0}, [
         f"provisional set of benches/model.py at corner {place.name}, for the controller's band and icp only",
-        "loop_balance_ps, sd_flip_ps and pfd_reset_ps are zero here, not measured"])
+        "loop_balance_ps, sd_flip_ps and pfd_reset_ps are zero and pump_gain_balance is one here, not measured"])
     (lock,) = lock_runs(binary, provisional, [SIGN_OFF_REFERENCE], place.folder, "pick")
     if lock.tracked is None:
         raise BenchError(f"TRACK never handed over to ALIGN in the pick run (state {lock.state} at its end)")
@@ -386,6 +387,7 @@ def main():
         raise BenchError(f"the offset runs at band {pick['band']}, icp {pick['icp']} and vctrl {vctrl:.4f} V "
                          f"gave no offsets: {failure}") from None
     values.update({name: offsets[name] for name in ("loop_balance_ps", "sd_flip_ps", "pfd_reset_ps")})
+    values["pump_gain_balance"] = offsets["pump_slope_ratio"]
     figures.update(offsets)
     figures["offset_band"] = pick["band"]
     figures["offset_icp"] = pick["icp"]

@@ -11,7 +11,7 @@ from gibrax.spur import measure_spur
 from gibrax.step import correction, pump_line, samples, step_size, transistor_verdict
 from gibrax.waveform import MeasurementError, Waveform, average_power, count_edges, crossings, read_wrdata
 from gibrax.lock import phase_errors
-from model.figures import pump_current
+from model.figures import balance_gain, balance_integral, pump_current
 from model.loop import integral_gain
 from model.offset import loop_offsets, read_window, zero_crossing
 from model.ring import model_vctrl
@@ -256,13 +256,14 @@ def judge_run(wave, vdd, first_reference, parameters, codes, slope, balance, off
     moments = np.concatenate(([reference[0] - T_REF / 2], reference[:-1] + T_REF / 2))
     vctrl = samples(wave.time, wave["v(vctrl)"], moments)
     rate = (vctrl[STEP_CYCLE] - vctrl[0]) / STEP_CYCLE
-    model_rate = pump_pull(errors[:STEP_CYCLE], balance, slope)
+    model_rate = pump_pull(errors[:STEP_CYCLE], balance, slope * balance_gain(parameters))
     gain, cycle_balance = pump_line(errors, np.diff(vctrl))
 
     # MODEL AGAINST THE RUN
     coupling = coupling_at(parameters, -step * 1e12)
-    integral = integral_gain(T_OUT, ring_gain(parameters, codes["band"], model_vctrl(parameters, codes["band"], 4.0)),
-                             pump_current(parameters, codes["icp"]), parameters["cp_cap_pf"] * 1e-12)
+    kv = ring_gain(parameters, codes["band"], model_vctrl(parameters, codes["band"], 4.0))
+    integral = balance_integral(parameters, integral_gain(T_OUT, kv, pump_current(parameters, codes["icp"]),
+                                                          parameters["cp_cap_pf"] * 1e-12))
     after = errors[STEP_CYCLE:]
     model = step_errors(errors[STEP_CYCLE - 2], errors[STEP_CYCLE - 1], -step, after.size, coupling, integral, balance)
     disagreement = step_disagreement(model, after, step)

@@ -1,7 +1,7 @@
 """The model's rows from a parameter set: supply jitter and the tracking loop's bandwidth."""
 
-from model.loop import (RATIO, ModelError, supply_jitter_settled, supply_jitter_tone, supply_jitter_transient,
-                        tracking_bandwidth)
+from model.loop import (RATIO, ModelError, check_positive, supply_jitter_settled, supply_jitter_tone,
+                        supply_jitter_transient, tracking_bandwidth)
 from model.params import INJECT_CASES
 
 SIGN_OFF_REFERENCE = 250e6
@@ -22,9 +22,24 @@ def pump_current(parameters, code):
     return (parameters[f"cp_up_ua_{code}"] + parameters[f"cp_dn_ua_{code}"]) / 2 * 1e-6
 
 
+def balance_gain(parameters):
+    """The pump's vctrl change per second of error about its balance, as a share of I_cp/C."""
+    return check_positive(parameters.get("pump_gain_balance"), "pump_gain_balance")
+
+
+def balance_integral(parameters, integral):
+    """K_i about the balance, from a K_i of I_cp/C such as the controller's.
+
+    In lock the errors stay within a few ps of the pump's balance, where the offset runs find the
+    pump about 1.2 times as steep as I_cp/C. At T/8 from balance, and for the window-long steps
+    with which the controller measures its gain, the pump gives close to I_cp/C.
+    """
+    return balance_gain(parameters) * integral
+
+
 def locked_bandwidth(parameters, lock):
-    """Tracking bandwidth in Hz at the K_i that the controller's icp gives at its locked point."""
-    return tracking_bandwidth(coupling(parameters), lock.ki, 1 / lock.reference)
+    """Tracking bandwidth in Hz at the K_i about balance that the controller's icp gives at its locked point."""
+    return tracking_bandwidth(coupling(parameters), balance_integral(parameters, lock.ki), 1 / lock.reference)
 
 
 def worst_bandwidth(parameters, locks):
@@ -54,6 +69,9 @@ def check_agreement(first, second, bound=AGREEMENT):
 def supply_jitter(parameters, gain):
     """Peak-to-peak jitter at 4 GHz for 1 mV of ripple at 25 MHz, in s, three ways.
 
+    gain is the controller's K_i at its locked point, of I_cp/C, and the loop runs at the K_i
+    about balance that it gives.
+
     settled: 16*K_s*(dv/V)*T16/S_c, what the error settles to for a slow ripple.
     tone: the loop's transfer at 25 MHz. At a tenth of the reference rate the injection
     filter passes about 0.56 of the settled gain (1.65 against 2.94 at S_c = 0.34), so the
@@ -65,8 +83,9 @@ def supply_jitter(parameters, gain):
     """
     arguments = dict(ks=parameters["ring_ks"], coupling=coupling(parameters), ripple=RIPPLE,
                      supply=parameters["vdd_v"], output_period=1 / (RATIO * SIGN_OFF_REFERENCE))
+    integral = balance_integral(parameters, gain)
     settled = supply_jitter_settled(**arguments)
-    tone = supply_jitter_tone(integral=gain, ripple_frequency=RIPPLE_FREQUENCY, **arguments)
-    transient = supply_jitter_transient(integral=gain, ripple_frequency=RIPPLE_FREQUENCY, **arguments)
+    tone = supply_jitter_tone(integral=integral, ripple_frequency=RIPPLE_FREQUENCY, **arguments)
+    transient = supply_jitter_transient(integral=integral, ripple_frequency=RIPPLE_FREQUENCY, **arguments)
     check_agreement(transient, tone)
     return {"settled": settled, "tone": tone, "transient": transient, "worst": max(settled, transient)}

@@ -41,7 +41,7 @@ def parameter_names(tune_points):
         names += [f"cp_up_ua_{code}", f"cp_dn_ua_{code}"]
     names += ["cp_cap_pf", "pfd_reset_ps"]
     names += [f"pump_step_mv_{code}" for code in range(ICP_CODES)]
-    names += ["vctrl_preset_v", "loop_balance_ps", "sd_flip_ps"]
+    names += ["vctrl_preset_v", "loop_balance_ps", "sd_flip_ps", "pump_gain_balance"]
     return names
 
 

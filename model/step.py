@@ -65,7 +65,7 @@ def step_disagreement(model, measured, step):
 
 
 def pump_pull(errors, balance, slope):
-    """Mean vctrl change per reference cycle that the pump gives for the errors, slope (I_cp/C) times (e - b)."""
+    """Mean vctrl change per reference cycle that the pump gives for the errors, its slope times (e - b)."""
     errors = np.asarray(errors, dtype=float)
     if errors.ndim != 1 or errors.size == 0 or not np.all(np.isfinite(errors)):
         raise ModelError("the pump's pull needs one finite error a cycle")

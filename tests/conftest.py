@@ -119,7 +119,7 @@ def made_up_parameters():
         values[f"cp_dn_ua_{code}"] = 3.75 * (code + 1) * 1.004
         values[f"pump_step_mv_{code}"] = 3.75e-6 * (code + 1) * 120e-12 / 4e-12 * 1e3
     values.update({"cp_cap_pf": 4.0, "pfd_reset_ps": 35.0, "vctrl_preset_v": 0.33, "loop_balance_ps": 1.6,
-                   "sd_flip_ps": 0.6})
+                   "sd_flip_ps": 0.6, "pump_gain_balance": 1.25})
     return values
 
 

@@ -3,7 +3,12 @@ import re
 import numpy as np
 import pytest
 
-from gibrax.transistor import REF_EDGE, T_REF, local_rest, reference_source, rest_trim
+from gibrax.transistor import REF_EDGE, T_OUT, T_REF, judge_run, local_rest, reference_source, rest_trim
+from gibrax.waveform import Waveform
+from model.figures import pump_current
+from model.loop import integral_gain
+from model.ring import model_vctrl
+from model.step import coupling_at, ring_gain, step_errors
 
 PS = 1e-12
 
@@ -66,3 +71,67 @@ def test_local_rest_falls_back():
     assert local_rest([Reading(-1 * PS, 1e-6)], -2 * PS) == -2 * PS
     assert local_rest([Reading(-1 * PS, 1e-6), Reading(-1.1 * PS, 2e-6)], -2 * PS) == -2 * PS
     assert local_rest([Reading(-1 * PS, 1e-6), Reading(-3 * PS, 2e-6)], -2 * PS) == -2 * PS
+
+
+# JUDGING THE RUN
+
+def sorted_inject_table(parameters):
+    cases = sorted(range(6), key=lambda case: parameters[f"inj_step_ps_{case}"])
+    table = [(parameters[f"inj_step_ps_{case}"], parameters[f"inj_sc_{case}"]) for case in cases]
+    for index, (step, coupling) in enumerate(table):
+        parameters[f"inj_step_ps_{index}"] = step
+        parameters[f"inj_sc_{index}"] = coupling
+    return parameters
+
+
+def made_up_run(errors, step_cycle, step, vctrl_rate, clock, vdd=0.7, start=3e-9):
+    """Pairs, clk_out, vctrl and supply of a loop run with the given errors, the reference stepped later."""
+    time = np.arange(0.0, start + (errors.size + 1.5) * T_REF, PS)
+    reference = start + T_REF * np.arange(errors.size + 1) + np.where(np.arange(errors.size + 1) >= step_cycle, step, 0)
+    ring = np.concatenate([reference[k] + errors[k] + T_OUT * np.arange(16) for k in range(errors.size)]
+                          + [reference[-1] + errors[-1] + T_OUT * np.arange(8)])
+    output = ring + 30 * PS
+
+    def pair(rising, period):
+        plus = clock(time, rising, rising + period / 2, vdd=vdd)
+        return plus, vdd - plus
+
+    columns = {"time": time}
+    columns["v(xg.ref_inj)"], columns["v(xg.ref_injb)"] = pair(reference, T_REF)
+    columns["v(xg.p3)"], columns["v(xg.n3)"] = pair(ring, T_OUT)
+    columns["v(clk_out)"] = clock(time, output, output + T_OUT / 2, vdd=vdd)
+    columns["v(vctrl)"] = 0.25 + vctrl_rate * (time - start) / T_REF
+    columns["v(vdd)"] = np.full(time.size, vdd)
+    columns["i(vdd)"] = np.full(time.size, -0.4e-3)
+    return Waveform(columns), reference
+
+
+def test_judge_run_takes_the_pump_gain_about_balance(parameters, clock):
+    parameters = sorted_inject_table(parameters)
+    codes = {"band": 13, "trim": 64, "icp": 3}
+    slope = pump_current(parameters, 3) / 4e-12
+    balance = -1 * PS
+    before = np.array([-1.0, -4.0, -7.0, -8.0, -9.0, -10.0]) * PS
+    kv = ring_gain(parameters, 13, model_vctrl(parameters, 13, 4.0))
+    integral = 1.25 * integral_gain(T_OUT, kv, pump_current(parameters, 3), 4e-12)
+    coupling = coupling_at(parameters, -10.0)
+    after = step_errors(before[-2], before[-1], -10 * PS, 5, coupling, integral, balance)
+    errors = np.concatenate((before, after))
+
+    # vctrl falls exactly as fast as 1.25 times I_cp/C gives for the errors before the step
+    model_rate = 1.25 * slope * np.mean(before - balance)
+    wave, reference = made_up_run(errors, 6, 10 * PS, model_rate, clock)
+    figures = judge_run(wave, 0.7, reference[0], parameters, codes, slope, balance, 0.9e-3)
+    assert figures["step_ps"] == pytest.approx(10.0, abs=0.01)
+    assert figures["vctrl_rate_model_mv"] == pytest.approx(model_rate * 1e3, rel=1e-3)
+    assert figures["vctrl_rate_ratio"] == pytest.approx(1.0, abs=0.01)
+    assert figures["model_ki"] == pytest.approx(integral)
+    assert figures["model_error_pct"] < 0.1
+    assert figures["locked_transistor"] == 1
+
+    # the same run judged on I_cp/C alone reads 1.25 times the model, a miss
+    parameters["pump_gain_balance"] = 1.0
+    figures = judge_run(wave, 0.7, reference[0], parameters, codes, slope, balance, 0.9e-3)
+    assert figures["vctrl_rate_ratio"] == pytest.approx(1.25, abs=0.01)
+    assert figures["model_error_pct"] > 1.0
+    assert figures["locked_transistor"] == 0
