@@ -332,7 +332,8 @@ TRANSISTOR_SOURCES = {
                 "the 0.1% frequency offset, so the figure is pessimistic",
     "power_mw": "transistor run, schematic, cycles before the step",
     "vctrl_rate_mv": "transistor run, schematic, mV a reference cycle before the step",
-    "vctrl_rate_model_mv": "model, the pump's I_cp/C on the fit times the transistor run's error from its balance",
+    "vctrl_rate_model_mv": "model, the pump's I_cp/C on the fit times its gain about balance (pump_gain_balance) times "
+                           "the transistor run's error from its balance",
     "vctrl_rate_ratio": "transistor run against the model",
     "model_sc": "model, inject table at the step", "model_ki": "model, pump at the run's icp",
     "kv_model_ghz_per_v": "model, block models at the run's band",
