@@ -232,8 +232,8 @@ The first transistor loop was read as at a design review: the landed netlists, t
    * - V12
      - The lock run showed the injection's correction but not the pump's, so a dead or reversed pump would pass.
      - high
-     - The loop bench's transistor run starts the whole deck in lock at the controller's band and icp and the trim found on that deck, 0.1% fast, and moves the reference 10 ps later at cycle 6 of 11. It requires exactly 16 output cycles in every reference cycle, a correction of at least a tenth of the step in the next cycle, and vctrl moving back toward its 4 GHz value within 20% of the rate that the pump's I_cp/C gives for the run's own errors. The settling run shows the pump at work too (vctrl excursion and net charge printed). At tt vctrl moves 1.21 times as fast as the model says, because the pump's gain about balance is above I_cp/C (the offset runs read 1.2), so the model's K_i is low there. Open (lock_corners on the pending list).
-     - loop bench at tt, ss and ff, wire scales 1 and 2 (``locked_transistor``, ``vctrl_rate_ratio``, ``correction``). See the results table in the README for the figures of the last run.
+     - The loop bench's transistor run starts the whole deck in lock at the controller's band and icp and the trim found on that deck, 0.1% fast, and moves the reference 10 ps later at cycle 6 of 11. It requires exactly 16 output cycles in every reference cycle, a correction of at least a tenth of the step in the next cycle, and vctrl moving back toward its 4 GHz value within 20% of the model's rate for the run's own errors. The settling run shows the pump at work too (vctrl excursion and net charge printed). With the model's pump at I_cp/C the run at tt moved vctrl 1.21 times as fast, because within a few ps of balance the pump is steeper (the offset runs read 1.22, 1.22 and 1.21 times I_cp/C at tt, ss and ff). The model bench now fits that gain from the offset runs at each corner (``pump_gain_balance``), and the model's K_i and the pump's pull take it. The block models of the controller's RTL keep I_cp/C, since none of the codes depends on it and they give the longer lock time.
+     - loop bench at tt, ss and ff, wire scales 1 and 2 (``locked_transistor``, ``vctrl_rate_ratio``, ``correction``). ``signoff sim signoff/gibrax.toml loop --corner tt`` after the fit took the gain (2026-12-21, schematic): vctrl_rate_ratio 0.99 against 1.21 before, model_error_pct 5.6%, locked 1. Model bench at tt, ss and ff: tracking_bw 1.77, 1.87 and 1.56 MHz, supply jitter, lock time and the codes at tt unchanged. The CI run's figures are in the README's results table.
    * - V13
      - In the typical lock run the cycle across each reference edge ran 2.8 ps short and the next three long, a spur of −38 dBc at twice the reference rate. Both shapers hung on the ring's undecoupled vbn and vbp.
      - high

@@ -159,8 +159,8 @@ Whole loop
 - With the clamps in, the neutral point on the top at band 11 was still 1.9 ps from p3's mid-supply crossing (ring first), while a run with an ideal copy of p3 and n3 as the reference moved the ring by only 0.24 ps. The reference pair leaves the shaper with ref_injb falling 9.2 ps before ref_inj rises, against 4.2 ps between n3 and p3, so the n leg is injected earlier than the p leg. Measured at the pairs' differential crossings, which is what the mux injects, the neutral point is +0.9 ps and S_c 0.47. The lock bench now measures the error at the differential crossings and prints p3 against ref_inj beside it. The shaper's pair skew was fixed later (see the reference path).
 - With the codes that the controller picks on the tt set (band 9, trim 58, icp 3), the lock run of 20 reference cycles failed: the error fell from 20 ps to 2.17 ps by cycle 13, the first of the 8 judged, and to 1.43 ps at cycle 20. Injection brings the error near the mux's neutral point within about ten cycles, and the pump then pulls it toward the trimmed balance on the integral path's time constant, S_c/K_i of about 36 cycles at icp 3. The run is now 28 cycles long, and the last 8 are judged (1.42 ps at worst). A 2 ps step limit pays for the longer run: against 1 ps over the same 28 cycles, no cycle's error moved by more than 0.08 ps and the final error by 0.03 ps, at 23.9 CPU minutes against 40.6 (lock bench, tt). A 3 ps limit moved the final error by 0.09 ps and was not taken.
 - The first loop run started from the vctrl that the search finds for 4 GHz, raised by 0.1% through the deck's K_v, and its error settled near −4 ps, where 0.1% at S_c 0.38 gives about −10 ps (development run, tt). The search reads the ring from 1 to 3 ns after the start, while the starved nodes still discharge, and the ring then runs about 0.05% faster than it does by 6 ns (periods of 249.76 ps at 1.2 ns and 249.95 ps at 6.2 ns in the window run). The pump's pull, about 4 µV a cycle, was then too small to compare with the model, because 0.3 ps on the balance moved it by 15%. The loop run now corrects its start by the last eight ring periods of the window run, and its error settles at −10.3 ps. The lock bench's vctrl carries the same bias, about 0.03% slow, which its pump takes out during the run (vctrl rose 0.26 mV in 28 cycles). Its search was left as it is, so that its figures stand.
-- In the loop run at tt the pump moved vctrl 1.21 times as fast as the fit's I_cp/C gives for the same errors over the six cycles before the step, where the error lies 0.7 to 8.7 ps from the pump's balance, so the run misses the 20% that the typical loop's review allows and prints locked_transistor = 0. With the select path's wires doubled it reads 1.16, at ss 1.19 and at ff 1.12. The gain is larger near balance: a line through every cycle of the run, with errors up to 19 ps from balance, gives 1.03 times I_cp/C, the two trim windows 1.11, the model bench's offset runs 1.22, and its range runs at ±25 ps 1.04. Near balance both pump pulses are close to the detector's minimum width (28 ps at tt). Why the charge per ps of error is larger there was not probed. The model takes K_i from I_cp/C, so it is low by up to a fifth for errors of a few ps. This is open.
-- With the pump's p source servoed on its dump node the same run reads 1.21 at tt again (1.17 with the wires doubled), so the dump node running to a rail was not the cause. The model bench's offset runs on that pump read the pump's gain about balance at 1.2 times I_cp/C as well. The fix is in the model: the loop's K_i should take the pump's gain about balance from the offset runs at each corner, in the block models too, rather than I_cp/C from the window-long steps. That would raise the model's tracking bandwidth by about a fifth (1.41 to about 1.7 MHz at tt, inside 2 MHz). Not done yet.
+- In the loop run at tt the pump moved vctrl 1.21 times as fast as the fit's I_cp/C gives for the same errors over the six cycles before the step, where the error lies 0.7 to 8.7 ps from the pump's balance, so the run misses the 20% that the typical loop's review allows and prints locked_transistor = 0. With the select path's wires doubled it reads 1.16, at ss 1.19 and at ff 1.12. The gain is larger near balance: a line through every cycle of the run, with errors up to 19 ps from balance, gives 1.03 times I_cp/C, the two trim windows 1.11, the model bench's offset runs 1.22, and its range runs at ±25 ps 1.04. Near balance both pump pulses are close to the detector's minimum width (28 ps at tt). Why the charge per ps of error is larger there was not probed. The model took K_i from I_cp/C, so it was low by up to a fifth for errors of a few ps.
+- With the pump's p source servoed on its dump node the same run reads 1.21 at tt again (1.17 with the wires doubled), so the dump node running to a rail was not the cause. The model bench's offset runs on that pump read the pump's gain about balance at 1.2 times I_cp/C as well. The fix is in the model: the loop's K_i should take the pump's gain about balance from the offset runs at each corner, in the block models too, rather than I_cp/C from the window-long steps. The model bench now fits that gain (pump_gain_balance) at each corner, and the model's K_i and the pump's pull take it, which raised the tracking bandwidth to 1.77, 1.87 and 1.56 MHz at tt, ss and ff. The block models keep I_cp/C (see the model's section).
 - The whole deck found no operating point at ff (−40 °C) at band 21 and vctrl 0.302 V, with the sparse solver and with KLU alike (gmin and source stepping failed on the shapers' internal nodes), so the first loop run at ff gave no figures. The 10 GΩ shunt on every node that the offset deck carries lets gmin stepping converge there. The loop run sets it on every run of a corner whose first search run finds no operating point without it, so that tt and ss run the deck exactly as the lock bench does.
 - At ff with the select path's wires doubled, three placement runs did not bring the start error within 1 ps of the rest error that they read, and the run gave no figures. Each run took the rest as its error less its pump step over the trim runs' slope, but about balance the step rose about twice as fast as between the trim runs, so the second run, at −1.6 ps, read a rest of −3.75 ps and the third, at −3.75 ps, one of −1.67 ps. From the second run on, the reference now moves by the line through the last two windows, and up to four runs are made.
 
