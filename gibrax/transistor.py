@@ -1,12 +1,18 @@
 """The transistor part of the loop bench: the whole deck started in lock, 0.1% fast, with a phase step."""
 
+import ctypes
+import dataclasses
+import os
+import pickle
+import re
 import resource
+import sys
 
 import numpy as np
 
-from gibrax.bench import BenchError
-from gibrax.deck import (ALIGN_FIRST, F_OUT, RATIO, REF_EDGE, T_OUT, T_REF, OperatingPointError, deck,
-                         differential_edges, find_vctrl, first_window, ngspice, quiet_point, reference_delay)
+from gibrax.bench import BenchError, spiceinit
+from gibrax.deck import (ALIGN_FIRST, F_OUT, MAX_STEP, RATIO, REF_EDGE, T_OUT, T_REF, OperatingPointError, bits,
+                         deck, differential_edges, find_vctrl, first_window, quiet_point, reference_delay)
 from gibrax.spur import measure_spur
 from gibrax.step import correction, pump_line, samples, step_size, transistor_verdict
 from gibrax.waveform import MeasurementError, Waveform, average_power, count_edges, crossings, read_wrdata
@@ -30,6 +36,10 @@ LOCAL_SPREAD = 0.2e-12   # least spread of two windows' errors for a line throug
 LATE_PERIODS = 8         # ring periods at the window run's end, between two reference edges
 TRIM_MIDDLE = 64         # code of the PFD's replica trim, where the offset runs read the balance
 SHUNT = (".option rshunt=1e10",)
+KLU = (".option klu",)     # same waves as Sparse 1.3 within 1e-4 ps, 7% less CPU
+FORK_LEAD = 0.5e-9       # the runs part this long before the first injected edge leaves the reference source
+STOP_MARGIN = T_OUT      # the shared transient is set to end this far past the run's own end
+LIBRARY = "libngspice.so.0"
 
 # whole-deck probes under the names that the offset readings use
 WINDOW_PROBES = {"v(xg.win)": "v(win)", "v(xg.p3)": "v(p3)", "v(xg.n3)": "v(n3)", "v(xg.ref_inj)": "v(ref_inj)",
@@ -46,18 +56,29 @@ def child_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def reference_source(vdd, ref_delay, stop, moved_from=None, step=0.0):
-    """The reference as the deck's pulse would draw it, with every edge from moved_from on later by step."""
-    points = ["0 0"]
+def reference_rises(ref_delay, stop, moved_from=None, step=0.0):
+    """Rise times of the reference source up to stop, every edge from moved_from on later by step."""
+    rises = []
     edge = 0
     while True:
         rise = ref_delay + edge * T_REF + (step if moved_from is not None and edge >= moved_from else 0.0)
         if rise > stop:
-            break
+            return rises
+        rises.append(rise)
+        edge += 1
+
+
+def pwl_points(vdd, rises):
+    points = ["0 0"]
+    for rise in rises:
         fall = rise + T_REF / 2
         points += [f"{rise:.6e} 0", f"{rise + REF_EDGE:.6e} {vdd}", f"{fall:.6e} {vdd}", f"{fall + REF_EDGE:.6e} 0"]
-        edge += 1
-    return "vref ref_src 0 pwl(" + " ".join(points) + ")"
+    return " ".join(points)
+
+
+def reference_source(vdd, ref_delay, stop, moved_from=None, step=0.0):
+    """The reference as the deck's pulse would draw it, with every edge from moved_from on later by step."""
+    return f"vref ref_src 0 pwl({pwl_points(vdd, reference_rises(ref_delay, stop, moved_from, step))})"
 
 
 class Start:
@@ -73,8 +94,8 @@ class Start:
         self.selected = selected
         self.latency = latency
 
-    def deck(self, error, stop, probes, step_cycle=None, step=0.0):
-        """A deck whose first injected reference edge reaches the mux about `error` before the ring's.
+    def rises(self, error, stop, step_cycle=None, step=0.0):
+        """Rise times of the reference source whose first injected edge reaches the mux about `error` before the ring's.
 
         With a step_cycle, that injected edge and every later one come later by step.
         """
@@ -83,21 +104,186 @@ class Start:
         moved_from = None
         if step_cycle is not None:
             moved_from = round((first_reference - self.latency - REF_EDGE / 2 - ref_delay) / T_REF) + step_cycle
-        source = reference_source(self.place.vdd, ref_delay, stop, moved_from, step)
-        return deck(self.place, self.codes, self.vctrl, stop, ref_delay, self.align_release, self.inject_at,
+        return reference_rises(ref_delay, stop, moved_from, step)
+
+    def deck(self, error, stop, probes, step_cycle=None, step=0.0, rises=None):
+        rises = self.rises(error, stop, step_cycle, step) if rises is None else rises
+        source = f"vref ref_src 0 pwl({pwl_points(self.place.vdd, rises)})"
+        return deck(self.place, self.codes, self.vctrl, stop, rises[0], self.align_release, self.inject_at,
                     probes, source, self.options)
 
 
-# ONE WINDOW
+# SHARED START
 
-def window_reading(start, error, folder, name):
-    """The first injected window with the reference asked `error` ahead of the ring edge."""
-    after = start.selected + T_OUT / 4 + SETTLE
-    ngspice(folder, name, start.deck(error, after + 10e-12, list(WINDOW_PROBES)))
-    wave = read_wrdata(folder / "waves.txt", list(WINDOW_PROBES))
-    renamed = Waveform({"time": wave.time, **{short: wave[long] for long, short in WINDOW_PROBES.items()}},
-                       folder / "waves.txt")
-    return read_window(renamed, start.selected, start.selected - T_OUT / 2, after, start.place.vdd)
+class Session:
+    """ngspice's shared library in this process, so that a paused transient can be carried on by forked children."""
+
+    def __init__(self, folder):
+        # The library reads .spiceinit from the working folder, as a batch run does.
+        spiceinit(folder)
+        os.chdir(folder)
+        self.folder = folder
+        self.output = []
+        self.marks = 0
+        self.started = False
+        library = ctypes.CDLL(LIBRARY)
+        printed = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+        left = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int,
+                                ctypes.c_void_p)
+        running = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+        # The library calls these back as long as it is loaded, so they are kept here.
+        self.callbacks = (printed(self.printed), left(self.left), running(lambda *_: 0))
+        library.ngSpice_Command.argtypes = [ctypes.c_char_p]
+        library.ngSpice_Init(self.callbacks[0], self.callbacks[0], self.callbacks[1], None, None, self.callbacks[2],
+                             None)
+        self.library = library
+
+    def printed(self, text, ident, user):
+        line = text.decode(errors="replace")
+        self.output.append(line.split(" ", 1)[1] if line.startswith(("stdout ", "stderr ")) else line)
+        return 0
+
+    def left(self, status, unload, leave, ident, user):
+        self.output.append(f"Error: ngspice asked to quit with status {status}")
+        return 0
+
+    def command(self, line):
+        self.library.ngSpice_Command(line.encode())
+
+    def load(self, name, text):
+        path = self.folder / f"{name}.sp"
+        path.write_text(text)
+        for line in ("set wr_singlescale", "set wr_vecnames", f"source {path}"):
+            self.command(line)
+        self.check(name)
+
+    def advance(self, until, end, name):
+        """Carry the transient, which ends at `end`, on to just past `until`, and fail unless it got there."""
+        self.command("delete all")
+        self.command(f"stop when time > {until:.6e}")
+        self.command("resume" if self.started else f"tran {MAX_STEP:.3g} {end:.5e} 0 {MAX_STEP:.3g}")
+        self.started = True
+        self.marks += 1
+        self.command(f"meas tran reached{self.marks} find v(vctrl) at={until - 2e-12:.5e}")
+        self.check(name, f"reached{self.marks}")
+
+    def check(self, name, reached=None):
+        log = "\n".join(self.output)
+        path = self.folder / f"{name}.log"
+        path.write_text(log + "\n")
+        if re.search(r"operating point could not be simulated", log):
+            raise OperatingPointError(f"ngspice found no operating point for {name}; see {path}")
+        if re.search(r"^\s*Error", log, re.M):
+            raise BenchError(f"ngspice failed on {name}; see {path}")
+        if reached is not None and not re.search(rf"^{reached}\s*=", log, re.M):
+            raise BenchError(f"{name} stopped before its end; see {path}")
+
+    def write(self, path, probes):
+        self.command(f"wrdata {path} {' '.join(probes)}")
+        return read_wrdata(path, probes)
+
+
+def spliced_rises(shared, own, fork):
+    """The shared rises before the fork, then a run's own from there.
+
+    A run whose own edges fall on the other side of the fork than the shared ones would change
+    the reference before the fork, so it fails.
+    """
+    early = [rise for rise in shared if rise < fork]
+    sides = [rise < fork for rise in own[:len(early) + 1]]
+    if sides != [True] * len(early) + [False] * (len(sides) - len(early)) or len(own) <= len(early):
+        raise BenchError(f"a reference edge of the run crosses the fork at {fork * 1e9:.4f} ns")
+    if early and early[-1] + T_REF / 2 + REF_EDGE >= fork:
+        raise BenchError(f"the shared reference is high at the fork at {fork * 1e9:.4f} ns")
+    return early + list(own[len(early):])
+
+
+def forked(action):
+    """action() in a child process, whose result or exception comes back through a pipe.
+
+    The child's CPU time reaches this process's RUSAGE_CHILDREN when it is waited for.
+    """
+    sys.stdout.flush()
+    sys.stderr.flush()
+    reader, writer = os.pipe()
+    child = os.fork()
+    if child == 0:
+        os.close(reader)
+        try:
+            outcome = (True, action())
+        except BaseException as failure:
+            outcome = (False, failure)
+        try:
+            data = pickle.dumps(outcome)
+        except Exception:
+            data = pickle.dumps((False, BenchError(repr(outcome[1]))))
+        with os.fdopen(writer, "wb") as pipe:
+            pipe.write(data)
+        sys.stdout.flush()
+        sys.stderr.flush()
+        os._exit(0)
+    os.close(writer)
+    with os.fdopen(reader, "rb") as pipe:
+        data = pipe.read()
+    _, status = os.waitpid(child, 0)
+    if not data:
+        raise BenchError(f"a forked run ended with status {status} and gave no result")
+    done, value = pickle.loads(data)
+    if not done:
+        raise value
+    return value
+
+
+class Shared:
+    """The deck run once to FORK_LEAD before its first injected reference edge leaves the source.
+
+    Each window run is a child carried on from that pause with its own reference edges from there,
+    and its own trim, so that only its last nanosecond or so is simulated. A placement window that
+    lands where it should goes on to the run's end.
+    """
+
+    def __init__(self, start, error, folder):
+        self.start = start
+        self.folder = folder
+        self.trim = start.codes["trim"]
+        self.after = start.selected + T_OUT / 4 + SETTLE
+        self.end = start.selected - error + CYCLES * T_REF + T_OUT + STOP_MARGIN
+        self.rises = start.rises(error, self.end, STEP_CYCLE, STEP)
+        self.fork = start.selected - error - start.latency - REF_EDGE / 2 - FORK_LEAD
+        self.session = Session(folder)
+        self.session.load("start", start.deck(error, self.end, [], rises=self.rises).split(".control")[0] + ".end\n")
+        self.session.advance(self.fork, self.end, "start")
+
+    def source(self, error):
+        """The reference points of a run asked `error`, with the shared edges before the fork."""
+        own = self.start.rises(error, self.end, STEP_CYCLE, STEP)
+        return pwl_points(self.start.place.vdd, spliced_rises(self.rises, own, self.fork))
+
+    def window(self, error, trim, name, lands=None):
+        """The first window of a run asked `error`, and the run's waves where lands(reading) holds."""
+        def carry_on():
+            session = self.session
+            session.output = []
+            session.command(f"alter @vref[pwl] = [ {self.source(error)} ]")
+            if trim != self.trim:
+                for line, level in bits("t", trim, 7).items():
+                    session.command(f"alter v{line} = {level * self.start.place.vdd}")
+            session.advance(self.after + 10e-12, self.end, name)
+            wave = session.write(self.folder / f"{name}.txt", list(WINDOW_PROBES))
+            renamed = Waveform({"time": wave.time, **{short: wave[long] for long, short in WINDOW_PROBES.items()}},
+                               wave.source)
+            reading = read_window(renamed, self.start.selected, self.start.selected - T_OUT / 2, self.after,
+                                  self.start.place.vdd)
+            if lands is None or not lands(reading):
+                return reading, None, 0.0
+            windowed = own_cpu()
+            stop = self.start.selected - error + CYCLES * T_REF + T_OUT
+            if stop > self.end:
+                raise BenchError(f"the run asked {error * 1e12:.2f} ps ahead ends after the shared transient")
+            session.advance(stop, self.end, f"{name}_run")
+            session.write(self.folder / "run.txt", RUN_PROBES)
+            return reading, self.folder / "run.txt", own_cpu() - windowed
+        return forked(carry_on)
 
 
 def trim_delay(parameters, code):
@@ -150,13 +336,15 @@ def transistor_run(place, parameters, codes, balance_guess, folder):
     # At ff (-40 C) the whole deck finds no operating point, as the offset deck did, for stack nodes
     # with no DC path. Where the first search run fails so, every run of the corner carries the
     # offset deck's 10 Gohm shunt on each node.
-    options = ()
+    options = KLU
     try:
-        vctrl, frequency, edges, points = find_vctrl(place, codes, folder / "search", (model_start,), model_kv)
-    except OperatingPointError:
-        options = SHUNT
         vctrl, frequency, edges, points = find_vctrl(place, codes, folder / "search", (model_start,), model_kv,
                                                      options)
+    except OperatingPointError:
+        options = KLU + SHUNT
+        vctrl, frequency, edges, points = find_vctrl(place, codes, folder / "search", (model_start,), model_kv,
+                                                     options)
+    searched = child_cpu()
     spread = np.ptp([point[0] for point in points])
     if len(points) < 2 or spread == 0:
         raise BenchError(f"the vctrl search ran at one vctrl only ({points}), so it gives no K_v")
@@ -164,7 +352,7 @@ def transistor_run(place, parameters, codes, balance_guess, folder):
     start_vctrl = vctrl + OFFSET * F_OUT / kv
     figures.update({"vctrl_4g_v": vctrl, "vctrl_start_v": start_vctrl, "kv_ghz_per_v": kv / 1e9,
                     "kv_model_ghz_per_v": model_kv / 1e9, "search_runs": len(points),
-                    "node_shunt": int(bool(options))})
+                    "node_shunt": int(SHUNT[0] in options)})
 
     # FIRST WINDOW
     align_release = quiet_point(edges, ALIGN_FIRST)
@@ -182,54 +370,85 @@ def transistor_run(place, parameters, codes, balance_guess, folder):
     start_vctrl += ((1 + OFFSET) * F_OUT - late) / kv
     figures.update({"early_ghz": frequency / 1e9, "late_ghz": late / 1e9, "vctrl_start_v": start_vctrl})
     start = Start(place, codes, start_vctrl, align_release, window_open - T_OUT, selected, latency, options)
+    cpu = {"search": searched - before, "window": child_cpu() - searched}
+
+    # TRIM, PLACEMENT AND RUN
+    # In a child of their own, so that the CPU time of the shared transient is counted as the
+    # other runs' is.
+    guess = balance_guess - (trim_delay(parameters, codes["trim"]) - trim_delay(parameters, TRIM_MIDDLE))
+    placed, run_waves, asked, target, parts = forked(
+        lambda: windows(start, parameters, guess, slope, (folder / "windows").resolve()))
+    figures.update(placed)
+    cpu.update(parts)
+
+    wave = read_wrdata(run_waves, RUN_PROBES)
+    figures.update(judge_run(wave, place.vdd, start.selected - asked, parameters, codes, slope, target,
+                             start_vctrl - vctrl))
+    print("transistor_cpu_s: " + " ".join(f"{part} {seconds:.0f}" for part, seconds in cpu.items()))
+    figures["cpu_min"] = (child_cpu() - before) / 60
+    return figures
+
+
+def own_cpu():
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime
+
+
+def windows(start, parameters, guess, slope, folder):
+    """Trim and placement on one shared start, and the run carried on from the placement window that lands.
+
+    It returns the figures, the run's waves, the error asked and the rest, and the CPU seconds of the
+    shared start, the trim windows and the placement windows.
+    """
+    first_code = start.codes["trim"]
+    # The session works in its own folder, so the kit's files are named in full.
+    start.place = dataclasses.replace(start.place, header=start.place.header.resolve(),
+                                      netlist=start.place.netlist.resolve())
+    shared = Shared(start, guess, folder)
+    parts = {"start": own_cpu()}
 
     # TRIM ON THE DECK
     # Two first windows either side of the guessed balance give the pump's balance and the
     # detector's flip on this deck at the starting code, and the trim table moves the balance.
-    first_code = codes["trim"]
-    guess = balance_guess - (trim_delay(parameters, first_code) - trim_delay(parameters, TRIM_MIDDLE))
-    readings = [window_reading(start, guess + shift, folder / "trim", f"trim{index}")
+    readings = [shared.window(guess + shift, first_code, f"trim{index}")[0]
                 for index, shift in enumerate((-TRIM_SPREAD, TRIM_SPREAD), start=1)]
+    parts["trim"] = child_cpu()
     offsets = loop_offsets(readings, slope)
     balance, deck_slope = zero_crossing([reading.error for reading in readings],
                                         [reading.step for reading in readings], slope, "PFD balance")
     flip = offsets["sd_flip_ps"] * 1e-12
     trim, rest = rest_trim(parameters, first_code, balance, flip)
-    start.codes["trim"] = trim
-    figures.update({"deck_balance_ps": balance * 1e12, "deck_flip_ps": flip * 1e12, "trim_first": first_code,
-                    "trim": trim, "rest_predicted_ps": rest * 1e12,
-                    "deck_pump_slope_ratio": offsets["pump_slope_ratio"]})
+    figures = {"deck_balance_ps": balance * 1e12, "deck_flip_ps": flip * 1e12, "trim_first": first_code,
+               "trim": trim, "rest_predicted_ps": rest * 1e12, "deck_pump_slope_ratio": offsets["pump_slope_ratio"]}
 
     # PLACEMENT
-    # Short runs at the trim found, each the run itself cut after its first window, move the
-    # reference until the ring starts at the rest error that the window's own pump step gives.
+    # Windows at the trim found move the reference until the ring starts at the rest error that
+    # the window's own pump step gives, and the window that lands goes on as the run.
     # The pump's gain is steeper about its balance than the trim runs' slope, by up to two times
-    # at ff with the select path's wires doubled, so from the second run on the reference moves
+    # at ff with the select path's wires doubled, so from the second window on the reference moves
     # by the line through the last two windows.
-    target = rest
+    def rest_of(reading):
+        return reading.error - reading.step / deck_slope
+
+    def lands(reading):
+        return abs(reading.error - rest_of(reading)) < PLACE_TOLERANCE
+
     asked = rest
     readings = []
     for run in range(1, PLACE_RUNS + 1):
-        reading = window_reading(start, asked, folder / "place", f"place{run}")
+        reading, run_waves, run_cpu = shared.window(asked, trim, f"place{run}", lands)
         readings.append(reading)
-        target = reading.error - reading.step / deck_slope
-        if abs(reading.error - target) < PLACE_TOLERANCE:
+        target = rest_of(reading)
+        if run_waves is not None:
             break
         asked += local_rest(readings, target) - reading.error
     else:
         raise BenchError(f"the start error is {reading.error * 1e12:.2f} ps against a rest of "
-                         f"{target * 1e12:.2f} ps after {PLACE_RUNS} placement runs")
+                         f"{target * 1e12:.2f} ps after {PLACE_RUNS} placement windows")
     figures.update({"rest_ps": target * 1e12, "start_error_ps": reading.error * 1e12, "placement_runs": run})
-
-    # RUN
-    first_reference = start.selected - asked
-    stop = first_reference + CYCLES * T_REF + T_OUT
-    ngspice(folder / "run", "run", start.deck(asked, stop, RUN_PROBES, STEP_CYCLE, STEP))
-    wave = read_wrdata(folder / "run" / "waves.txt", RUN_PROBES)
-    figures.update(judge_run(wave, place.vdd, first_reference, parameters, codes, slope, target,
-                             start_vctrl - vctrl))
-    figures["cpu_min"] = (child_cpu() - before) / 60
-    return figures
+    parts["place"] = child_cpu() - parts["trim"] - run_cpu
+    parts["run"] = run_cpu
+    return figures, run_waves, asked, target, parts
 
 
 def judge_run(wave, vdd, first_reference, parameters, codes, slope, balance, offset):

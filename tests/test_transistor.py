@@ -1,9 +1,12 @@
 import re
+import resource
 
 import numpy as np
 import pytest
 
-from gibrax.transistor import REF_EDGE, T_REF, local_rest, reference_source, rest_trim
+from gibrax.bench import BenchError
+from gibrax.transistor import (REF_EDGE, T_REF, forked, local_rest, reference_rises, reference_source, rest_trim,
+                               spliced_rises)
 
 PS = 1e-12
 
@@ -66,3 +69,53 @@ def test_local_rest_falls_back():
     assert local_rest([Reading(-1 * PS, 1e-6)], -2 * PS) == -2 * PS
     assert local_rest([Reading(-1 * PS, 1e-6), Reading(-1.1 * PS, 2e-6)], -2 * PS) == -2 * PS
     assert local_rest([Reading(-1 * PS, 1e-6), Reading(-3 * PS, 2e-6)], -2 * PS) == -2 * PS
+
+
+# SHARED START
+
+def test_spliced_rises_keep_the_shared_edges_before_the_fork():
+    shared = reference_rises(1.0e-9, 30e-9)
+    own = reference_rises(1.004e-9, 30e-9, moved_from=3, step=10 * PS)
+    rises = spliced_rises(shared, own, 4.5e-9)
+    assert rises[0] == shared[0]
+    assert rises[1:] == own[1:]
+    assert rises[3] - rises[2] == pytest.approx(T_REF + 10 * PS, abs=1e-15)
+
+
+@pytest.mark.parametrize("fork", [5.1e-9, 1.1e-9])
+def test_spliced_rises_fail_where_an_edge_crosses_the_fork(fork):
+    shared = reference_rises(1.0e-9, 30e-9)
+    own = reference_rises(1.2e-9, 30e-9)
+    with pytest.raises(BenchError):
+        spliced_rises(shared, own, fork)
+
+
+def test_spliced_rises_fail_where_the_reference_is_high_at_the_fork():
+    shared = reference_rises(1.0e-9, 30e-9)
+    with pytest.raises(BenchError):
+        spliced_rises(shared, shared, 1.0e-9 + T_REF / 4)
+
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def busy():
+    total = 0
+    for number in range(3_000_000):
+        total += number % 7
+    return total
+
+
+def test_forked_hands_back_the_result_and_counts_the_child():
+    before = child_cpu()
+    assert forked(busy) == busy()
+    assert child_cpu() - before > 0.02
+
+
+def test_forked_raises_what_the_child_raised():
+    def fails():
+        raise BenchError("window out of reach")
+    with pytest.raises(BenchError, match="window out of reach"):
+        forked(fails)
