@@ -11,8 +11,9 @@ import sys
 import numpy as np
 
 from gibrax.bench import BenchError, spiceinit
-from gibrax.deck import (ALIGN_FIRST, F_OUT, MAX_STEP, RATIO, REF_EDGE, T_OUT, T_REF, OperatingPointError, bits,
-                         deck, differential_edges, find_vctrl, first_window, quiet_point, reference_delay)
+from gibrax.deck import (ALIGN_FIRST, F_OUT, MAX_STEP, RATIO, REF_EDGE, SEARCH_RUNS, SEARCH_TOLERANCE, T_OUT, T_REF,
+                         VCTRL_RANGE, OperatingPointError, bits, deck, differential_edges, first_window, free_frequency,
+                         quiet_point, reference_delay)
 from gibrax.spur import measure_spur
 from gibrax.step import correction, pump_line, samples, step_size, transistor_verdict
 from gibrax.waveform import MeasurementError, Waveform, average_power, count_edges, crossings, read_wrdata
@@ -40,6 +41,7 @@ KLU = (".option klu",)     # same waves as Sparse 1.3 within 1e-4 ps, 7% less CP
 FORK_LEAD = 0.5e-9       # the runs part this long before the first injected edge leaves the reference source
 STOP_MARGIN = T_OUT      # the shared transient is set to end this far past the run's own end
 LIBRARY = "libngspice.so.0"
+EXTRAPOLATE = 0.02       # relative frequency error of the last search run within which its secant step is not run
 
 # whole-deck probes under the names that the offset readings use
 WINDOW_PROBES = {"v(xg.win)": "v(win)", "v(xg.p3)": "v(p3)", "v(xg.n3)": "v(n3)", "v(xg.ref_inj)": "v(ref_inj)",
@@ -111,6 +113,38 @@ class Start:
         source = f"vref ref_src 0 pwl({pwl_points(self.place.vdd, rises)})"
         return deck(self.place, self.codes, self.vctrl, stop, rises[0], self.align_release, self.inject_at,
                     probes, source, self.options)
+
+
+# VCTRL SEARCH
+
+def search_vctrl(place, codes, folder, first, slope, options):
+    """vctrl for F_OUT with injection and pump off, the (vctrl, frequency) points run, and the last run's edges.
+
+    The first run is at `first` and the second a Newton step on `slope` (Hz/V), the later ones secant
+    steps. Once a run is within EXTRAPOLATE of F_OUT, its secant step is taken without a run of its own,
+    since the window run reads the ring's frequency at the start again and corrects the start by it.
+    """
+    low, high = VCTRL_RANGE
+    points = []
+    vctrl = first
+    for index in range(SEARCH_RUNS):
+        frequency, edges = free_frequency(place, codes, vctrl, folder, index, options)
+        points.append((vctrl, frequency))
+        if abs(frequency / F_OUT - 1) < SEARCH_TOLERANCE:
+            return vctrl, points, edges
+        if index == 0:
+            step = (F_OUT - frequency) / slope
+        else:
+            (v1, f1), (v2, f2) = points[-2], points[-1]
+            if f1 == f2:
+                raise BenchError("the ring frequency does not move with vctrl")
+            step = (F_OUT - f2) * (v2 - v1) / (f2 - f1)
+        following = min(max(vctrl + step, low), high)
+        if index > 0 and abs(frequency / F_OUT - 1) < EXTRAPOLATE and following == vctrl + step:
+            return following, points, edges
+        vctrl = following
+    raise BenchError(f"no vctrl in {VCTRL_RANGE} V gives 4 GHz within {SEARCH_TOLERANCE:.0e} "
+                     f"after {SEARCH_RUNS} runs: {points}")
 
 
 # SHARED START
@@ -338,12 +372,10 @@ def transistor_run(place, parameters, codes, balance_guess, folder):
     # offset deck's 10 Gohm shunt on each node.
     options = KLU
     try:
-        vctrl, frequency, edges, points = find_vctrl(place, codes, folder / "search", (model_start,), model_kv,
-                                                     options)
+        vctrl, points, edges = search_vctrl(place, codes, folder / "search", model_start, model_kv, options)
     except OperatingPointError:
         options = KLU + SHUNT
-        vctrl, frequency, edges, points = find_vctrl(place, codes, folder / "search", (model_start,), model_kv,
-                                                     options)
+        vctrl, points, edges = search_vctrl(place, codes, folder / "search", model_start, model_kv, options)
     searched = child_cpu()
     spread = np.ptp([point[0] for point in points])
     if len(points) < 2 or spread == 0:
@@ -368,7 +400,7 @@ def transistor_run(place, parameters, codes, balance_guess, folder):
         raise BenchError(f"{ring.size} ring edges in the window run")
     late = LATE_PERIODS / (ring[-1] - ring[-1 - LATE_PERIODS])
     start_vctrl += ((1 + OFFSET) * F_OUT - late) / kv
-    figures.update({"early_ghz": frequency / 1e9, "late_ghz": late / 1e9, "vctrl_start_v": start_vctrl})
+    figures.update({"early_ghz": points[-1][1] / 1e9, "late_ghz": late / 1e9, "vctrl_start_v": start_vctrl})
     start = Start(place, codes, start_vctrl, align_release, window_open - T_OUT, selected, latency, options)
     cpu = {"search": searched - before, "window": child_cpu() - searched}
 

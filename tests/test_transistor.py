@@ -4,6 +4,7 @@ import resource
 import numpy as np
 import pytest
 
+from gibrax import transistor
 from gibrax.bench import BenchError
 from gibrax.transistor import (REF_EDGE, T_REF, forked, local_rest, reference_rises, reference_source, rest_trim,
                                spliced_rises)
@@ -119,3 +120,47 @@ def test_forked_raises_what_the_child_raised():
         raise BenchError("window out of reach")
     with pytest.raises(BenchError, match="window out of reach"):
         forked(fails)
+
+
+# VCTRL SEARCH
+
+def ring(frequency_at):
+    """A free_frequency stand-in that records the vctrl of every run."""
+    runs = []
+
+    def run(place, codes, vctrl, folder, index, options=()):
+        runs.append(vctrl)
+        return frequency_at(vctrl), np.array([float(index)])
+    return run, runs
+
+
+def test_search_takes_the_last_secant_step_without_a_run(monkeypatch):
+    run, runs = ring(lambda vctrl: 4.0e9 + 4.8e9 * (vctrl - 0.2527) + 20e9 * (vctrl - 0.2527) ** 2)
+    monkeypatch.setattr(transistor, "free_frequency", run)
+    vctrl, points, edges = transistor.search_vctrl(None, {}, None, 0.2702, 4.67e9, ())
+    assert len(runs) == 2 and len(points) == 2
+    assert edges[0] == 1.0
+    (v1, f1), (v2, f2) = points
+    assert vctrl == pytest.approx(v2 + (4.0e9 - f2) * (v2 - v1) / (f2 - f1), abs=1e-12)
+    assert abs(vctrl - 0.2527) < abs(v2 - 0.2527) / 10
+
+
+def test_search_runs_on_while_the_ring_is_far(monkeypatch):
+    run, runs = ring(lambda vctrl: 4.0e9 + 4.8e9 * (vctrl - 0.2527))
+    monkeypatch.setattr(transistor, "free_frequency", run)
+    vctrl, _, _ = transistor.search_vctrl(None, {}, None, 0.2702, 1.6e9, ())
+    assert len(runs) == 3 and vctrl == runs[-1] == pytest.approx(0.2527, abs=1e-9)
+
+
+def test_search_stops_at_a_run_within_tolerance(monkeypatch):
+    run, runs = ring(lambda vctrl: 4.0e9 + 4.8e9 * (vctrl - 0.2527))
+    monkeypatch.setattr(transistor, "free_frequency", run)
+    vctrl, points, _ = transistor.search_vctrl(None, {}, None, 0.2702, 4.8e9, ())
+    assert len(runs) == 2 and vctrl == runs[-1] == pytest.approx(0.2527, abs=1e-9)
+
+
+def test_search_fails_where_the_ring_does_not_follow_vctrl(monkeypatch):
+    run, _ = ring(lambda vctrl: 3.5e9)
+    monkeypatch.setattr(transistor, "free_frequency", run)
+    with pytest.raises(BenchError):
+        transistor.search_vctrl(None, {}, None, 0.25, 4.8e9, ())
