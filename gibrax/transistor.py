@@ -108,11 +108,12 @@ class Start:
             moved_from = round((first_reference - self.latency - REF_EDGE / 2 - ref_delay) / T_REF) + step_cycle
         return reference_rises(ref_delay, stop, moved_from, step)
 
-    def deck(self, error, stop, probes, step_cycle=None, step=0.0, rises=None):
-        rises = self.rises(error, stop, step_cycle, step) if rises is None else rises
+    def deck(self, stop, rises):
+        """The deck with the reference rising at `rises` and no control block, for a shared start."""
         source = f"vref ref_src 0 pwl({pwl_points(self.place.vdd, rises)})"
-        return deck(self.place, self.codes, self.vctrl, stop, rises[0], self.align_release, self.inject_at,
-                    probes, source, self.options)
+        text = deck(self.place, self.codes, self.vctrl, stop, rises[0], self.align_release, self.inject_at, [],
+                    source, self.options)
+        return text[:text.index(".control")] + ".end\n"
 
 
 # VCTRL SEARCH
@@ -285,7 +286,7 @@ class Shared:
         self.rises = start.rises(error, self.end, STEP_CYCLE, STEP)
         self.fork = start.selected - error - start.latency - REF_EDGE / 2 - FORK_LEAD
         self.session = Session(folder)
-        self.session.load("start", start.deck(error, self.end, [], rises=self.rises).split(".control")[0] + ".end\n")
+        self.session.load("start", start.deck(self.end, self.rises))
         self.session.advance(self.fork, self.end, "start")
 
     def source(self, error):

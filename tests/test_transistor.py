@@ -1,11 +1,12 @@
 import re
 import resource
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from gibrax import transistor
-from gibrax.bench import BenchError
+from gibrax.bench import BenchError, Corner
 from gibrax.transistor import (REF_EDGE, T_REF, forked, local_rest, reference_rises, reference_source, rest_trim,
                                spliced_rises)
 
@@ -164,3 +165,13 @@ def test_search_fails_where_the_ring_does_not_follow_vctrl(monkeypatch):
     monkeypatch.setattr(transistor, "free_frequency", run)
     with pytest.raises(BenchError):
         transistor.search_vctrl(None, {}, None, 0.25, 4.8e9, ())
+
+
+def test_shared_deck_has_no_control_block():
+    place = Corner("tt", Path("nokit_header.spice"), Path("nokit_cells.spice"), Path("."), 0.7)
+    start = transistor.Start(place, {"band": 9, "trim": 58, "icp": 3}, 0.25, 1.06e-9, 4.9e-9, 5.2e-9, 0.1e-9, ())
+    text = start.deck(49e-9, reference_rises(1.0e-9, 49e-9))
+    assert ".control" not in text and "tran " not in text
+    assert text.rstrip().endswith(".end")
+    times, _ = corners(re.search(r"^vref .*$", text, re.M).group(0))
+    assert times[1::4] == pytest.approx(1.0e-9 + T_REF * np.arange(12), abs=1e-15)
