@@ -39,6 +39,7 @@ TRIM_MIDDLE = 64         # code of the PFD's replica trim, where the offset runs
 SHUNT = (".option rshunt=1e10",)
 KLU = (".option klu",)     # same waves as Sparse 1.3 within 1e-4 ps, 7% less CPU
 FORK_LEAD = 0.5e-9       # the runs part this long before the first injected edge leaves the reference source
+PAUSE_AHEAD = 10e-12     # the shared start pauses this long before the fork's breakpoint
 STOP_MARGIN = T_OUT      # the shared transient is set to end this far past the run's own end
 LIBRARY = "libngspice.so.0"
 EXTRAPOLATE = 0.02       # relative frequency error of the last search run within which its secant step is not run
@@ -70,11 +71,17 @@ def reference_rises(ref_delay, stop, moved_from=None, step=0.0):
         edge += 1
 
 
-def pwl_points(vdd, rises):
+def pwl_points(vdd, rises, low_at=None):
+    """PWL points of the reference, with one more corner at low_at, where it must be low, if given."""
     points = ["0 0"]
     for rise in rises:
+        if low_at is not None and low_at < rise:
+            points.append(f"{low_at:.6e} 0")
+            low_at = None
         fall = rise + T_REF / 2
         points += [f"{rise:.6e} 0", f"{rise + REF_EDGE:.6e} {vdd}", f"{fall:.6e} {vdd}", f"{fall + REF_EDGE:.6e} 0"]
+    if low_at is not None:
+        points.append(f"{low_at:.6e} 0")
     return " ".join(points)
 
 
@@ -108,10 +115,10 @@ class Start:
             moved_from = round((first_reference - self.latency - REF_EDGE / 2 - ref_delay) / T_REF) + step_cycle
         return reference_rises(ref_delay, stop, moved_from, step)
 
-    def deck(self, stop, rises):
+    def deck(self, stop, rises, low_at=None):
         """The deck with the reference rising at `rises` and no control block, for a shared start."""
-        source = f"vref ref_src 0 pwl({pwl_points(self.place.vdd, rises)})"
-        text = deck(self.place, self.codes, self.vctrl, stop, rises[0], self.align_release, self.inject_at, [],
+        source = f"vref ref_src 0 pwl({pwl_points(self.place.vdd, rises, low_at)})"
+        text = deck(self.place, self.codes, self.vctrl, stop, 0.0, self.align_release, self.inject_at, [],
                     source, self.options)
         return text[:text.index(".control")] + ".end\n"
 
@@ -283,16 +290,21 @@ class Shared:
         self.trim = start.codes["trim"]
         self.after = start.selected + T_OUT / 4 + SETTLE
         self.end = start.selected - error + CYCLES * T_REF + T_OUT + STOP_MARGIN
-        self.rises = start.rises(error, self.end, STEP_CYCLE, STEP)
-        self.fork = start.selected - error - start.latency - REF_EDGE / 2 - FORK_LEAD
+        self.fork = float(f"{start.selected - error - start.latency - REF_EDGE / 2 - FORK_LEAD:.6e}")
+        self.rises = [rise for rise in start.rises(error, self.end) if rise < self.fork]
         self.session = Session(folder)
-        self.session.load("start", start.deck(self.end, self.rises))
-        self.session.advance(self.fork, self.end, "start")
+        self.session.load("start", start.deck(self.end, self.rises, self.fork))
+
+        # ngspice sets a PWL source's next breakpoint only when a time point lands on one of its
+        # corners, so a source altered between corners would have its edges stepped over. Both the
+        # shared source and every run's own have a corner at the fork, and the pause comes just
+        # before it, so that the run's own points are in place when the step lands there.
+        self.session.advance(self.fork - PAUSE_AHEAD, self.end, "start")
 
     def source(self, error):
         """The reference points of a run asked `error`, with the shared edges before the fork."""
         own = self.start.rises(error, self.end, STEP_CYCLE, STEP)
-        return pwl_points(self.start.place.vdd, spliced_rises(self.rises, own, self.fork))
+        return pwl_points(self.start.place.vdd, spliced_rises(self.rises, own, self.fork), self.fork)
 
     def window(self, error, trim, name, lands=None):
         """The first window of a run asked `error`, and the run's waves where lands(reading) holds."""

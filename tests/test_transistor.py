@@ -175,3 +175,15 @@ def test_shared_deck_has_no_control_block():
     assert text.rstrip().endswith(".end")
     times, _ = corners(re.search(r"^vref .*$", text, re.M).group(0))
     assert times[1::4] == pytest.approx(1.0e-9 + T_REF * np.arange(12), abs=1e-15)
+
+
+def test_shared_and_own_sources_agree_up_to_the_fork_corner():
+    fork = 4.5e-9
+    shared = [rise for rise in reference_rises(1.0e-9, 30e-9) if rise < fork]
+    own = reference_rises(1.003e-9, 30e-9, moved_from=3, step=10 * PS)
+    start = transistor.pwl_points(0.7, shared, fork).split()
+    carried = transistor.pwl_points(0.7, spliced_rises(shared, own, fork), fork).split()
+    assert carried[:len(start)] == start
+    assert start[-2:] == [f"{fork:.6e}", "0"]
+    times = np.array([float(value) for value in carried[0::2]])
+    assert np.all(np.diff(times) > 0)
