@@ -163,6 +163,9 @@ Whole loop
 - With the pump's p source servoed on its dump node the same run reads 1.21 at tt again (1.17 with the wires doubled), so the dump node running to a rail was not the cause. The model bench's offset runs on that pump read the pump's gain about balance at 1.2 times I_cp/C as well. The fix is in the model: the loop's K_i should take the pump's gain about balance from the offset runs at each corner, in the block models too, rather than I_cp/C from the window-long steps. That would raise the model's tracking bandwidth by about a fifth (1.41 to about 1.7 MHz at tt, inside 2 MHz). Not done yet.
 - The whole deck found no operating point at ff (−40 °C) at band 21 and vctrl 0.302 V, with the sparse solver and with KLU alike (gmin and source stepping failed on the shapers' internal nodes), so the first loop run at ff gave no figures. The 10 GΩ shunt on every node that the offset deck carries lets gmin stepping converge there. The loop run sets it on every run of a corner whose first search run finds no operating point without it, so that tt and ss run the deck exactly as the lock bench does.
 - At ff with the select path's wires doubled, three placement runs did not bring the start error within 1 ps of the rest error that they read, and the run gave no figures. Each run took the rest as its error less its pump step over the trim runs' slope, but about balance the step rose about twice as fast as between the trim runs, so the second run, at −1.6 ps, read a rest of −3.75 ps and the third, at −3.75 ps, one of −1.67 ps. From the second run on, the reference now moves by the line through the last two windows, and up to four runs are made.
+- The transistor run took about 10.5 CPU minutes a corner, and CI runs it six times. The 11-cycle run was half of that, and the two trim runs and two to four placement runs each simulated the same 5 ns of start again for one window. The trim windows, the placement windows and the run now share one start. ngspice's shared library carries the deck to 0.5 ns before the first injected reference edge leaves its source and pauses there, and each window is a forked child that alters the reference's PWL source and the trim code's sources and carries on from the pause. The placement window that lands goes on as the run. The vctrl search also stops after two runs once the second is within 2% of 4 GHz and takes the secant step without running it, since the window run reads the frequency again and corrects the start. Every run of the transistor run uses KLU, which moved no ring edge by more than 1e-4 ps over a 3 ns search run and took 7% less CPU than Sparse 1.3.
+- The first forked windows at ff read a pump step 2.6 µV below that of the same window run from the start, at the same error within 0.04 ps, which moved the rest error by 1.1 ps and the model's vctrl rate by 17%. ngspice sets a PWL source's next breakpoint only when a time point lands on one of its corners, so the reference altered between two corners lost its breakpoints and its edges were stepped over. Batch runs that paused and altered the trim code, or moved the shared reference edge by 5 ps, or used KLU, changed the step by less than 0.01 µV. The shared and the carried reference now both have a corner at the fork, and the start pauses 10 ps before it, so that the carried points are in place when the step lands on that corner.
+- A 3 ps step on the whole transistor run cut its CPU by 42% but moved the trim from 61 to 62 and each cycle's error by about 0.25 ps at tt, and the vctrl rate against the model's from 1.21 to 1.11, so the step stays at 2 ps.
 
 Model
 -----
