@@ -1,9 +1,14 @@
 import re
+import resource
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from gibrax.transistor import REF_EDGE, T_OUT, T_REF, judge_run, local_rest, reference_source, rest_trim
+from gibrax import transistor
+from gibrax.bench import BenchError, Corner
+from gibrax.transistor import (REF_EDGE, T_OUT, T_REF, forked, judge_run, local_rest, reference_rises,
+                               reference_source, rest_trim, spliced_rises)
 from gibrax.waveform import Waveform
 from model.figures import pump_current
 from model.loop import integral_gain
@@ -135,3 +140,118 @@ def test_judge_run_takes_the_pump_gain_about_balance(parameters, clock):
     assert figures["vctrl_rate_ratio"] == pytest.approx(1.25, abs=0.01)
     assert figures["model_error_pct"] > 1.0
     assert figures["locked_transistor"] == 0
+
+# SHARED START
+
+def test_spliced_rises_keep_the_shared_edges_before_the_fork():
+    shared = reference_rises(1.0e-9, 30e-9)
+    own = reference_rises(1.004e-9, 30e-9, moved_from=3, step=10 * PS)
+    rises = spliced_rises(shared, own, 4.5e-9)
+    assert rises[0] == shared[0]
+    assert rises[1:] == own[1:]
+    assert rises[3] - rises[2] == pytest.approx(T_REF + 10 * PS, abs=1e-15)
+
+
+@pytest.mark.parametrize("fork", [5.1e-9, 1.1e-9])
+def test_spliced_rises_fail_where_an_edge_crosses_the_fork(fork):
+    shared = reference_rises(1.0e-9, 30e-9)
+    own = reference_rises(1.2e-9, 30e-9)
+    with pytest.raises(BenchError):
+        spliced_rises(shared, own, fork)
+
+
+def test_spliced_rises_fail_where_the_reference_is_high_at_the_fork():
+    shared = reference_rises(1.0e-9, 30e-9)
+    with pytest.raises(BenchError):
+        spliced_rises(shared, shared, 1.0e-9 + T_REF / 4)
+
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def busy():
+    total = 0
+    for number in range(3_000_000):
+        total += number % 7
+    return total
+
+
+def test_forked_hands_back_the_result_and_counts_the_child():
+    before = child_cpu()
+    assert forked(busy) == busy()
+    assert child_cpu() - before > 0.02
+
+
+def test_forked_raises_what_the_child_raised():
+    def fails():
+        raise BenchError("window out of reach")
+    with pytest.raises(BenchError, match="window out of reach"):
+        forked(fails)
+
+
+# VCTRL SEARCH
+
+def ring(frequency_at):
+    """A free_frequency stand-in that records the vctrl of every run."""
+    runs = []
+
+    def run(place, codes, vctrl, folder, index, options=()):
+        runs.append(vctrl)
+        return frequency_at(vctrl), np.array([float(index)])
+    return run, runs
+
+
+def test_search_takes_the_last_secant_step_without_a_run(monkeypatch):
+    run, runs = ring(lambda vctrl: 4.0e9 + 4.8e9 * (vctrl - 0.2527) + 20e9 * (vctrl - 0.2527) ** 2)
+    monkeypatch.setattr(transistor, "free_frequency", run)
+    vctrl, points, edges = transistor.search_vctrl(None, {}, None, 0.2702, 4.67e9, ())
+    assert len(runs) == 2 and len(points) == 2
+    assert edges[0] == 1.0
+    (v1, f1), (v2, f2) = points
+    assert vctrl == pytest.approx(v2 + (4.0e9 - f2) * (v2 - v1) / (f2 - f1), abs=1e-12)
+    assert abs(vctrl - 0.2527) < abs(v2 - 0.2527) / 10
+
+
+def test_search_runs_on_while_the_ring_is_far(monkeypatch):
+    run, runs = ring(lambda vctrl: 4.0e9 + 4.8e9 * (vctrl - 0.2527))
+    monkeypatch.setattr(transistor, "free_frequency", run)
+    vctrl, _, _ = transistor.search_vctrl(None, {}, None, 0.2702, 1.6e9, ())
+    assert len(runs) == 3 and vctrl == runs[-1] == pytest.approx(0.2527, abs=1e-9)
+
+
+def test_search_stops_at_a_run_within_tolerance(monkeypatch):
+    run, runs = ring(lambda vctrl: 4.0e9 + 4.8e9 * (vctrl - 0.2527))
+    monkeypatch.setattr(transistor, "free_frequency", run)
+    vctrl, points, _ = transistor.search_vctrl(None, {}, None, 0.2702, 4.8e9, ())
+    assert len(runs) == 2 and vctrl == runs[-1] == pytest.approx(0.2527, abs=1e-9)
+
+
+def test_search_fails_where_the_ring_does_not_follow_vctrl(monkeypatch):
+    run, _ = ring(lambda vctrl: 3.5e9)
+    monkeypatch.setattr(transistor, "free_frequency", run)
+    with pytest.raises(BenchError):
+        transistor.search_vctrl(None, {}, None, 0.25, 4.8e9, ())
+
+
+def test_shared_deck_has_no_control_block():
+    place = Corner("tt", Path("nokit_header.spice"), Path("nokit_cells.spice"), Path("."), 0.7)
+    start = transistor.Start(place, {"band": 9, "trim": 58, "icp": 3}, 0.25, 1.06e-9, 4.9e-9, 5.2e-9, 0.1e-9, ())
+    text = start.deck(49e-9, reference_rises(1.0e-9, 49e-9))
+    assert ".control" not in text and "tran " not in text
+    assert text.rstrip().endswith(".end")
+    times, _ = corners(re.search(r"^vref .*$", text, re.M).group(0))
+    assert times[1::4] == pytest.approx(1.0e-9 + T_REF * np.arange(12), abs=1e-15)
+
+
+def test_shared_and_own_sources_agree_up_to_the_fork_corner():
+    fork = 4.5e-9
+    shared = [rise for rise in reference_rises(1.0e-9, 30e-9) if rise < fork]
+    own = reference_rises(1.003e-9, 30e-9, moved_from=3, step=10 * PS)
+    start = transistor.pwl_points(0.7, shared, fork).split()
+    carried = transistor.pwl_points(0.7, spliced_rises(shared, own, fork), fork).split()
+    assert carried[:len(start)] == start
+    assert start[-2:] == [f"{fork:.6e}", "0"]
+    times = np.array([float(value) for value in carried[0::2]])
+    assert np.all(np.diff(times) > 0)
