@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
 """Phase steps through the injection mux on the open-loop ring: S_c, neutral point, select margins and runts."""
 
-import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from gibrax import MeasurementError  # noqa: E402
-from gibrax.bench import BenchError, corner, spiceinit  # noqa: E402
+from gibrax.bench import BenchError, corner, run_decks  # noqa: E402
 from gibrax.inject import (couplings, fit_at, matched_shifts, neutral_point, phase_shift, quiet_margin,  # noqa: E402
                            runt)
 from gibrax.waveform import crossings, differential_crossings, mean_period, read_wrdata  # noqa: E402
@@ -52,25 +50,8 @@ RUNT_SPAN = 15e-12          # either side of each select crossing
 
 def simulate(jobs):
     """Runs the decks two at a time, one folder each, and reads back their waveforms."""
-    waves = []
-    for start in range(0, len(jobs), 2):
-        running = []
-        for folder, text in jobs[start:start + 2]:
-            spiceinit(folder)
-            (folder / "run.sp").write_text(text)
-            log = open(folder / "run.log", "w")
-            running.append((folder, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                                          stderr=subprocess.STDOUT)))
-        for folder, log, process in running:
-            process.wait()
-            log.close()
-            text = (folder / "run.log").read_text()
-            if process.returncode != 0 or re.search(r"^\s*Error", text, re.M):
-                raise BenchError(f"ngspice failed; see {folder / 'run.log'}")
-            if not re.search(r"^reached\s*=", text, re.M):
-                raise BenchError(f"the run stopped before its end; see {folder / 'run.log'}")
-            waves.append(read_wrdata(folder / "waves.txt", PROBES))
-    return waves
+    run_decks(jobs)
+    return [read_wrdata(folder / "waves.txt", PROBES) for folder, _ in jobs]
 
 
 # DECK

@@ -5,7 +5,6 @@ import importlib.util
 from concurrent.futures import ThreadPoolExecutor
 import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from gibrax import MeasurementError  # noqa: E402
-from gibrax.bench import BenchError, corner, spiceinit  # noqa: E402
+from gibrax.bench import BenchError, corner, run_decks  # noqa: E402
 from gibrax.mismatch import seeded_netlist, spread  # noqa: E402
 from gibrax.waveform import crossings, differential_crossings, read_wrdata  # noqa: E402
 from model.loop import ModelError  # noqa: E402
@@ -58,7 +57,6 @@ FLIP_SPAN = 0.25e-12             # decisions this close either side of the flip 
 PUMP_LEADS = (-3e-12, 3e-12)
 PUMP_EDGES = (200e-12, 600e-12)
 TRIM_CODES = (0, 64, 127)
-ABORT = re.compile(r"^\s*Error|timestep too small|simulation\(s\) aborted", re.I | re.M)
 PAIR_WAVES = ["v(p3)", "v(n3)", "v(ref_inj)", "v(ref_injb)", "v(p0)", "v(n0)", "v(p1)", "v(n1)", "v(xdet.ring_req)",
               "v(xdet.ref_req)", "v(early)", "v(valid)"]
 
@@ -77,34 +75,6 @@ def load_model_bench():
 
 
 # NGSPICE
-
-def simulate(jobs):
-    """Runs the decks two at a time, one folder each, and returns their logs.
-
-    A run must print its reached line, since the kit aborts with exit code 0.
-    """
-    logs = []
-    for start in range(0, len(jobs), 2):
-        running = []
-        for folder, text in jobs[start:start + 2]:
-            spiceinit(folder)
-            (folder / "run.sp").write_text(text)
-            log = open(folder / "run.log", "w")
-            running.append((folder, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                                          stderr=subprocess.STDOUT)))
-        for folder, log, process in running:
-            process.wait()
-            log.close()
-            text = (folder / "run.log").read_text()
-            problem = ABORT.search(text)
-            if process.returncode != 0 or problem:
-                reason = problem.group(0).strip() if problem else f"exit code {process.returncode}"
-                raise BenchError(f"ngspice failed ({reason}); see {folder / 'run.log'}")
-            if not re.search(r"^reached\s*=", text, re.M):
-                raise BenchError(f"the run stopped before its end; see {folder / 'run.log'}")
-            logs.append(text)
-    return logs
-
 
 def printed(log, name):
     match = re.search(rf"^{name}\s*=\s*(\S+)", log, re.M)
@@ -144,7 +114,7 @@ def pump_deck(place, netlist, icp, vctrl):
     """PFD and pump from the bias block, with vctrl held on the pump's capacitor, two windows."""
     controls = levels({"en": 1, "preset": 0, "pen": 1, "fup": 0, "fdn": 0,
                        **{f"icp{bit}": (icp >> bit) & 1 for bit in range(3)}})
-    reference, ring, select, window = [], [], [], []
+    reference, ring, select = [], [], []
     for edge, lead in zip(PUMP_EDGES, PUMP_LEADS):
         reference += [edge - lead, edge + 160e-12]
         ring += [edge, edge + 125e-12]
@@ -422,7 +392,7 @@ def trim_delay(folder, supply):
 def trim_runs(place, band, vctrl):
     """Mean code step, and the delay below and above the middle code."""
     folders = [place.folder / f"trim_{code}" for code in TRIM_CODES]
-    simulate([(folder, trim_deck(place, band, vctrl, code)) for folder, code in zip(folders, TRIM_CODES)])
+    run_decks([(folder, trim_deck(place, band, vctrl, code)) for folder, code in zip(folders, TRIM_CODES)])
     delays = dict(zip(TRIM_CODES, (trim_delay(folder, place.vdd) for folder in folders)))
     if not delays[0] < delays[64] < delays[127]:
         raise BenchError(f"the trim's delay does not rise with the code: {delays}")
@@ -441,7 +411,7 @@ class Draw:
 
 def run_draw_pass(place, folder, netlist, codes, cycles, shift, step="1p"):
     band, icp, vctrl = codes
-    simulate([(folder, pair_deck(place, netlist, band, icp, vctrl, cycles, shift, step))])
+    run_decks([(folder, pair_deck(place, netlist, band, icp, vctrl, cycles, shift, step))])
     return pair_readings(folder, place, cycles)
 
 
@@ -468,8 +438,8 @@ def measure_draw(place, folder, netlist, codes, shift, pair_netlist=None):
     band, icp, vctrl = codes
     draw = Draw(folder.name)
     first = list(PASS_ONE)
-    (pump_log,) = simulate([(folder / "pump", pump_deck(place, pump_netlist, icp, vctrl))])
-    simulate([(folder / "pair_1", pair_deck(place, netlist, band, icp, vctrl, first, shift, MUX_STEP))])
+    (pump_log,) = run_decks([(folder / "pump", pump_deck(place, pump_netlist, icp, vctrl))])
+    run_decks([(folder / "pair_1", pair_deck(place, netlist, band, icp, vctrl, first, shift, MUX_STEP))])
     draw.balance, draw.slope = pump_offset(pump_log)
     wave, windows, quiet = pair_readings(folder / "pair_1", place, first)
     cycles, delays = quiet_delays(quiet, folder)

@@ -1,6 +1,7 @@
 """Corner and ngspice set-up shared by the command benches."""
 
 import os
+import re
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -59,3 +60,48 @@ def run_bench(script, place, folder):
         last = (result.stderr.strip().splitlines() or [f"exit code {result.returncode}"])[-1]
         raise BenchError(f"the {Path(script).stem} bench failed ({last}); see {folder / 'command.log'}")
     return result.stdout
+
+
+# NGSPICE RUNS
+
+ABORT = re.compile(r"^\s*Error|timestep too small|simulation\(s\) aborted", re.I | re.M)
+REACHED = re.compile(r"^reached\s*=", re.M)
+
+
+def _checked(folder, log, process):
+    process.wait()
+    log.close()
+    text = (folder / "run.log").read_text()
+    problem = ABORT.search(text)
+    if process.returncode != 0 or problem:
+        reason = problem.group(0).strip() if problem else f"exit code {process.returncode}"
+        raise BenchError(f"ngspice failed ({reason}); see {folder / 'run.log'}")
+    if not REACHED.search(text):
+        raise BenchError(f"the run stopped before its end; see {folder / 'run.log'}")
+    return text
+
+
+def run_decks(jobs, at_once=2):
+    """Runs (folder, deck text) jobs in batches of at_once and returns their logs in order.
+
+    Each deck must print a line starting "reached =" at its end, because the kit aborts with
+    exit code 0. A failed run fails the batch after the others in it have finished.
+    """
+    logs = []
+    for start in range(0, len(jobs), at_once):
+        running = []
+        for folder, text in jobs[start:start + at_once]:
+            spiceinit(folder)
+            (folder / "run.sp").write_text(text)
+            log = open(folder / "run.log", "w")
+            running.append((folder, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                                          stderr=subprocess.STDOUT)))
+        failure = None
+        for folder, log, process in running:
+            try:
+                logs.append(_checked(folder, log, process))
+            except BenchError as problem:
+                failure = failure or problem
+        if failure:
+            raise failure
+    return logs

@@ -1,6 +1,9 @@
+import os
+import re
+
 import pytest
 
-from gibrax.bench import BenchError, Corner, corner, run_bench, spiceinit
+from gibrax.bench import BenchError, Corner, corner, run_bench, run_decks, spiceinit
 
 CORNER = {"SIGNOFF_CORNER": "ss", "SIGNOFF_HEADER": "/x/header.spice", "SIGNOFF_NETLIST": "/x/cells.spice",
           "SIGNOFF_DIR": "/x/run", "SIGNOFF_VDD": "0.665"}
@@ -69,3 +72,64 @@ def test_run_bench_that_fails_fails(tmp_path):
     place = Corner("ff", tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 0.735)
     with pytest.raises(BenchError, match="child bench failed .child: no operating point"):
         run_bench(child, place, tmp_path / "child")
+
+
+# NGSPICE RUNS
+
+FAKE_NGSPICE = """#!/bin/sh
+case "$(cat run.sp)" in
+  *garbled*) echo "Error: unknown subckt"; exit 0 ;;
+  *aborted*) echo "doAnalyses: TRAN:  Timestep too small"; exit 0 ;;
+  *short*) echo "tran running"; exit 0 ;;
+  *crash*) exit 3 ;;
+esac
+echo "reached = 0.5"
+echo "value = $(head -1 run.sp)"
+"""
+
+
+@pytest.fixture
+def fake_ngspice(monkeypatch, tmp_path):
+    kit = tmp_path / "kit"
+    osdi = kit / "asap7/models/osdi/bsimcmg.osdi"
+    osdi.parent.mkdir(parents=True)
+    osdi.write_text("")
+    monkeypatch.setenv("PDK_ROOT", str(kit))
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    (tools / "ngspice").write_text(FAKE_NGSPICE)
+    (tools / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    return tmp_path
+
+
+def test_run_decks_returns_each_log_in_order(fake_ngspice):
+    jobs = [(fake_ngspice / f"run{index}", f"{index * 7}\n.end\n") for index in range(3)]
+    logs = run_decks(jobs)
+    assert [log.splitlines()[-1] for log in logs] == ["value = 0", "value = 7", "value = 14"]
+    assert (fake_ngspice / "run2" / ".spiceinit").is_file()
+
+
+@pytest.mark.parametrize("deck, reason", [("garbled", "Error"), ("aborted", "Timestep too small"),
+                                          ("crash", "exit code 3"), ("short", "stopped before its end")])
+def test_run_decks_with_a_failed_run_fails(fake_ngspice, deck, reason):
+    jobs = [(fake_ngspice / "good", "1\n"), (fake_ngspice / "bad", f"{deck}\n")]
+    with pytest.raises(BenchError, match=reason):
+        run_decks(jobs)
+    assert "reached" in (fake_ngspice / "good" / "run.log").read_text()
+
+
+def test_run_decks_on_ngspice_reads_a_known_deck(monkeypatch, tmp_path):
+    deck = """RC charge
+v1 a 0 pulse(0 1 0.1n 1p 1p 10n 20n)
+r1 a b 1k
+c1 b 0 1p
+.control
+tran 10p 3n
+meas tran tau when v(b)=0.6321 rise=1
+meas tran reached find v(b) at=2.9n
+.endc
+.end
+"""
+    (log,) = run_decks([(tmp_path / "rc", deck)])
+    assert float(re.search(r"^tau\s*=\s*(\S+)", log, re.M).group(1)) - 0.1e-9 == pytest.approx(1e-9, rel=0.02)
