@@ -4,7 +4,7 @@ Sign detector: flip point, resolution and window on the ring's and the shaper's 
 
 * The inner node of a series stack has no DC path when both of its devices are off, and
 * the operating point then fails at ff. A 10 GOhm shunt on every node gives it one.
-.option rshunt=1e10
+.option rshunt=1e10 klu
 
 .param band=11 vctrl=0.30 edge=30p
 .param c0=0.75n c1=1.5n c2=2.25n c3=3n c4=3.75n c5=4.5n c6=5.25n c7=6n
@@ -169,9 +169,10 @@ let pass = 0
 let offsets = vector(15)
 let targets = vector(15)
 let right = vector(15)
-let low = -8e-12
-let high = 8e-12
-let bracket = 0
+let low = -0.6e-12
+let high = 0.6e-12
+let low_late = 0
+let stage = 0
 let run_index = 0
 let value = 0
 let shift = 0
@@ -205,7 +206,7 @@ while job lt 2
   let band_code = 5 + 16*job
   alterparam band = $&band_code
   reset
-  tran 1p 1.6n 0 1p
+  tran 2p 1.6n 0 2p
   let ring_diff = v(p3) - v(n3)
   let first = -1
   let second = -1
@@ -233,7 +234,9 @@ alterparam band = $&band_code
 * Each window's ring crossing and the reference path's delay from ref_in to the crossing of
 * ref_inj and ref_injb are read from a run with the nominal times, then once more with the
 * reference placed. The second pass is needed because the load mux's window and the
-* shaper's bias tap make both depend on where the reference lands.
+* shaper's bias tap make both depend on where the reference lands. Both passes and the
+* windows run must take the same step, because the free-running ring's phase at 11 ns
+* moves about 2 ps between a 1 ps and a 2 ps step.
 let k = 0
 while k lt 15
   let centres[k] = 0.75e-9 + 0.75e-9*k
@@ -243,7 +246,7 @@ end
 let pass = 0
 while pass lt 2
   reset
-  tran 1p 11.85n 0 1p
+  tran 2p 11.85n 0 2p
   let ring_diff = v(p3) - v(n3)
   let ref_diff = v(ref_inj) - v(ref_injb)
   let k = 0
@@ -284,19 +287,25 @@ while pass lt 2
 end
 
 * FLIP POINT
-* Bisection on window 0 alone, after checking that the bracket ends give opposite signs.
+* Bisection on window 0 alone, at a 1 ps step, since at 2 ps the flip moved about 0.05 ps. The
+* bracket ends (0.6 ps either side) are run first and must give opposite signs. Where both
+* give the same sign, the bracket is extended to 8 ps on that side and its new end is run.
 * The sign is read at the early port after the close.
 let stop_flip = centres[0] + 200e-12
 let read_flip = centres[0] + 190e-12
-while run_index lt 13
-  if run_index eq 0
+while (stage lt 4) * (run_index lt 16)
+  let shift = (low + high)/2
+  if stage eq 0
     let shift = low
   end
-  if run_index eq 1
+  if stage eq 1
     let shift = high
   end
-  if run_index gt 1
-    let shift = (low + high)/2
+  if stage eq 2
+    let shift = high
+    if low_late
+      let shift = low
+    end
   end
   let value = centres[0] + shift - latencies[0]
   alterparam r0 = $&value
@@ -310,20 +319,56 @@ while run_index lt 13
   end
   let late = early_flip gt half
   destroy $curplot
-  if run_index lt 2
-    let bracket = bracket + (late eq (shift gt 0))
-  else
-    if late
-      let high = shift
-    else
-      let low = shift
-    end
-  end
   let run_index = run_index + 1
+
+  * bracket
+  if stage eq 0
+    let low_late = late
+    let stage = 1
+    continue
+  end
+  if stage eq 1
+    let stage = 3
+    if late eq low_late
+      let stage = 2
+      if late
+        let high = low
+        let low = -8e-12
+      else
+        let low = high
+        let high = 8e-12
+      end
+    end
+    if low_late * (1 - late)
+      let stage = 4
+      let failed = failed + 1
+      echo "the flip point lies outside the bracket"
+    end
+    continue
+  end
+  if stage eq 2
+    let stage = 3
+    if late eq low_late
+      let stage = 4
+      let failed = failed + 1
+      echo "the flip point lies outside the bracket"
+    end
+    continue
+  end
+
+  * halving, to a bracket under 0.04 ps
+  if late
+    let high = shift
+  else
+    let low = shift
+  end
+  if (high - low) lt 0.04e-12
+    let stage = 4
+  end
 end
-if bracket lt 2
+if stage lt 4
   let failed = failed + 1
-  echo "the flip point lies outside the bracket"
+  echo "the flip search ran out of runs"
 end
 
 * flip point read at the pairs' crossings, and at mid-supply beside it
@@ -403,7 +448,7 @@ let value = centres[0] - latencies[0]
 alterparam r0 = $&value
 let stop = 12e-9
 reset
-tran 1p $&stop 0 1p
+tran 2p $&stop 0 2p
 let half = 0.5*v(vdd)[0]
 let ring_diff = v(p3) - v(n3)
 let ref_diff = v(ref_inj) - v(ref_injb)

@@ -120,7 +120,7 @@ def pump_deck(place, netlist, icp, vctrl):
         ring += [edge, edge + 125e-12]
         select += [edge - 62.5e-12, edge + 62.5e-12]
     return header(place, netlist, f"Gibrax spe pump deck at {place.name}") + f"""
-.option rshunt=1e10
+.option rshunt=1e10 klu
 .subckt fb_gate p3 win fb vdd vss
 Nnand_na fb_nand win fb_mid vss nmos_lvt l=20n nfin=2 asej={{2*0.9e-15}} adej={{2*0.9e-15}} psej={{2*66n}} pdej={{2*66n}}
 Nnand_nb fb_mid p3 vss vss nmos_lvt l=20n nfin=2 asej={{2*0.9e-15}} adej={{2*0.9e-15}} psej={{2*66n}} pdej={{2*66n}}
@@ -217,7 +217,7 @@ def pair_deck(place, netlist, band, icp, vctrl, cycles, reference_shift, step="1
     return header(place, netlist, f"Gibrax spe pair deck at {place.name}") + f"""
 .include {ROOT}/circuits/ref_shaper.sp
 * Without the shunt no operating point was found at ff.
-.option rshunt=1e10
+.option rshunt=1e10 klu
 
 .subckt gate_load in vdd vss n=2 p=2
 Nn out in vss vss nmos_lvt l=20n nfin=n asej={{n*0.9e-15}} adej={{n*0.9e-15}} psej={{n*66n}} pdej={{n*66n}}
