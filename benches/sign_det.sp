@@ -169,8 +169,8 @@ let pass = 0
 let offsets = vector(15)
 let targets = vector(15)
 let right = vector(15)
-let low = -0.6e-12
-let high = 0.6e-12
+let low = -1.2e-12
+let high = 1.2e-12
 let low_late = 0
 let stage = 0
 let run_index = 0
@@ -288,7 +288,7 @@ end
 
 * FLIP POINT
 * Bisection on window 0 alone, at a 1 ps step, since at 2 ps the flip moved about 0.05 ps. The
-* bracket ends (0.6 ps either side) are run first and must give opposite signs. Where both
+* bracket ends (1.2 ps either side) are run first and must give opposite signs. Where both
 * give the same sign, the bracket is extended to 8 ps on that side and its new end is run.
 * The sign is read at the early port after the close.
 let stop_flip = centres[0] + 200e-12
