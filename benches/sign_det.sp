@@ -235,8 +235,8 @@ alterparam band = $&band_code
 * ref_inj and ref_injb are read from a run with the nominal times, then once more with the
 * reference placed. The second pass is needed because the load mux's window and the
 * shaper's bias tap make both depend on where the reference lands. Both passes and the
-* windows run must take the same step, because the free-running ring's phase at 11 ns
-* moves about 2 ps between a 1 ps and a 2 ps step.
+* windows run stay at a 1 ps step. At 2 ps the 0.4 ps windows landed 0.08 ps elsewhere at
+* ff, because the placement there still moves with the pass before it.
 let k = 0
 while k lt 15
   let centres[k] = 0.75e-9 + 0.75e-9*k
@@ -246,7 +246,7 @@ end
 let pass = 0
 while pass lt 2
   reset
-  tran 2p 11.85n 0 2p
+  tran 1p 11.85n 0 1p
   let ring_diff = v(p3) - v(n3)
   let ref_diff = v(ref_inj) - v(ref_injb)
   let k = 0
@@ -448,7 +448,7 @@ let value = centres[0] - latencies[0]
 alterparam r0 = $&value
 let stop = 12e-9
 reset
-tran 2p $&stop 0 2p
+tran 1p $&stop 0 1p
 let half = 0.5*v(vdd)[0]
 let ring_diff = v(p3) - v(n3)
 let ref_diff = v(ref_inj) - v(ref_injb)

@@ -146,6 +146,8 @@ Sign detector and output buffer
 - Without the injection legs on ref_inj, the reference pair crossed 4.85 ps apart against the ring's 5.80 ps and the flip point read 0.91 ps at tt. In the injected cycle the mux's legs hang on ref_inj while its ring inputs switch with it, so the bench gives ref_inj a second mux, selected by the window and fed from the PFD's reference pair.
 - The bench first placed its windows from one run with nominal reference times, and the ±0.4 ps cases landed at +0.82 and −0.05 ps, because the reference path's delay depends on whether the load mux's window is open as its edge arrives. A second placement pass brings those cases within 0.01 ps of their targets at tt and 0.07 ps at ff.
 - At ss the bench's 1.2 ns band runs held only one ring period after 0.6 ns at band 21, so no band was found and every later run stayed at band 21. The band runs are 1.6 ns long, and a failed band search is named in the log.
+- The detector's bench took 11 CPU minutes a corner on a loaded machine, nearly all in device evaluation at a 1 ps step. The band, placement and window runs now take a 2 ps step and KLU. Judging the windows in the second placement run, to drop the third, was tried and put the ±0.4 ps cases at +0.69 and −0.13 ps at tt, because that run is placed from one whose references land far from their targets. The window run stays.
+- Flip decisions at a 2 ps step moved the flip point from 0.434 to 0.488 ps at tt, so the bisection stays at 1 ps. It starts from a ±1.2 ps bracket, which holds the flip at every corner, in place of ±8 ps, and ends below 0.04 ps, for eight runs in place of thirteen.
 
 Whole loop
 ----------
@@ -216,3 +218,5 @@ Static phase error bench
 - At ff no operating point was found for the pair deck until every node carried a 10 GΩ shunt, as in the offset deck.
 - The first window of each pass lands up to 0.45 ps from where it was placed, while the pair deck settles, so fixed steps about the requests' flip left some draws unresolved. Each pass now spreads its windows evenly across the span between the last early and the first late decision.
 - The pair deck is not the loop. On the nominal netlist it puts the detector's flip at −0.81, −0.78 and −0.76 ps and the mux's neutral point at −0.76, −0.45 and −0.95 ps at tt, ss and ff, where the offset runs read the flip at −0.46, +0.79 and −0.76 ps and the inject bench the neutral point at −0.34, +2.13 and −1.32 ps. Its draws give the shares of mismatch, and its error at zero mismatch is a second reading beside the loop's.
+- Nine tenths of each pair and pump run is device evaluation, at about 3.3 Newton iterations a time point, so the spe bench's time follows the number of runs and their length. A 2 ps step in the pump deck moved the second window's step from 7.5 to 8.0 µV, so the pump balance by 0.11 ps, and a 3 or 4 ps step in the pair deck moved the windows' errors by 0.02 to 0.04 ps and the request gap by up to 0.12 ps for a saving of at most 15%. Neither was taken. KLU shortens a pair run by about a tenth with the readings unchanged in the fourth decimal.
+- Half of the draws need a second decision pass, because the first window of a pass lands up to 0.5 ps from its target and the flip then falls in a gap wider than 0.25 ps. Placing those windows better would save about a quarter of the draws' time, but it moves the flip by up to 0.1 ps, and a draw whose trim stop then rounds to the next code moves its error by a whole step. It was not done.
