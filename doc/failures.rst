@@ -146,7 +146,7 @@ Sign detector and output buffer
 - Without the injection legs on ref_inj, the reference pair crossed 4.85 ps apart against the ring's 5.80 ps and the flip point read 0.91 ps at tt. In the injected cycle the mux's legs hang on ref_inj while its ring inputs switch with it, so the bench gives ref_inj a second mux, selected by the window and fed from the PFD's reference pair.
 - The bench first placed its windows from one run with nominal reference times, and the ±0.4 ps cases landed at +0.82 and −0.05 ps, because the reference path's delay depends on whether the load mux's window is open as its edge arrives. A second placement pass brings those cases within 0.01 ps of their targets at tt and 0.07 ps at ff.
 - At ss the bench's 1.2 ns band runs held only one ring period after 0.6 ns at band 21, so no band was found and every later run stayed at band 21. The band runs are 1.6 ns long, and a failed band search is named in the log.
-- The detector's bench took 11 CPU minutes a corner on a loaded machine, nearly all in device evaluation at a 1 ps step. A 2 ps step in the placement and window runs brought it to about 6 minutes, but at ff the ±0.4 ps windows then landed at +0.36 and −0.41 ps against +0.45 and −0.34 ps, and one case fewer was decided right, because the placement there still moves with the pass before it. Judging the windows in the second placement run, to drop the third, put the ±0.4 ps cases at +0.69 and −0.13 ps at tt, because that run is placed from one whose references land far from their targets. The placement and window runs stay as they were, with KLU, and only the band runs take a 2 ps step.
+- Most of the detector bench's time goes into its two placement runs and its window run, 12 ns each at a 1 ps step. A 2 ps step in those runs was tried, but at ff the ±0.4 ps windows then landed at +0.36 and −0.41 ps against +0.45 and −0.34 ps, and one case fewer was decided right, because the placement there still moves with the pass before it. Judging the windows in the second placement run, to drop the third, put the ±0.4 ps cases at +0.69 and −0.13 ps at tt, because that run is placed from one whose references land far from their targets. The three runs stay as they were, with KLU, and only the band runs take a 2 ps step.
 - Flip decisions at a 2 ps step moved the flip point from 0.434 to 0.488 ps at tt, so the bisection stays at 1 ps. It starts from a ±1.2 ps bracket, which holds the flip at every corner, in place of ±8 ps, and ends below 0.04 ps, for eight runs in place of thirteen.
 
 Whole loop
