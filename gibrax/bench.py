@@ -125,6 +125,7 @@ def in_parallel(tasks):
     sys.stdout.flush()
     return outcomes
 
+
 # NGSPICE RUNS
 
 ABORT = re.compile(r"^\s*Error|timestep too small|simulation\(s\) aborted", re.I | re.M)
