@@ -27,7 +27,7 @@ MAX_STEP = 1e-12
 STOP_OFFSET = 0.37             # output periods added to every stop, which must not fall on a ring edge
 
 # RING-ALONE RUNS
-FIT_RUNS = 5
+FIT_RUNS = 6
 FREQUENCY_TOLERANCE = 5e-5
 FB_TOLERANCE = 0.1e-12
 FB_REACH = 60e-12              # an fb edge belongs to the ring edge this close before it
@@ -50,7 +50,7 @@ PLACE_AFTER = 0.75e-9          # stop of a placement run after the reference edg
 PUMP_QUIET = T_REF / 2         # vctrl is read this long before each reference edge, with the pump idle
 
 # PLACEMENT
-PLACE_RUNS = 4
+PLACE_RUNS = 5
 PLACE_TOLERANCE = 1e-12
 BALANCE_TOLERANCE = 0.3e-12
 # The reference's edges kick the bias lines through the shapers, and the ring's mean period before
@@ -60,6 +60,10 @@ FREE_AFTER = 2.2e-9            # after REF_DELAY, the ring's period is read from
 FREE_EDGES = 20                # least number of ring edges read
 COUNT_MARGIN = 5e-12           # least time between align falling and an n3 edge
 PULL_RANGE = (0.3, 1.5)        # error moved per ps of start, as two placement runs may read it
+BALANCE_RANGE = (0.5, 1.5)     # balance moved back per ps of fb gate, as two placement runs may read it
+# The placement aims at 4 GHz well inside START_TOLERANCE. Injection alone holds the error about
+# 0.01 ps a ppm away from the balance, and the pump takes the offset out only over S_c/K_i.
+FREQUENCY_AIM = 1e-4
 
 INJECT_STATE = 4
 RATE = round(SIGN_OFF_REFERENCE / 1e6)
@@ -107,6 +111,74 @@ def ngspice(folder, name, text):
     if not re.search(r"^reached\s*=", log, re.M):
         raise BenchError(f"the {name} run stopped before its end; see {folder / (name + '.log')}")
     return log
+
+
+class Session:
+    """An ngspice run in pipe mode, which pauses at chosen moments and goes on only when told.
+
+    A pause puts a time point on its moment, as a breakpoint does, so a pause must not meet a
+    ring edge either.
+    """
+
+    MARK = "gibrax_session_ready"
+
+    def __init__(self, folder, name, text, max_step, stop):
+        spiceinit(folder)
+        self.folder = folder
+        self.name = name
+        (folder / f"{name}.sp").write_text(text)
+        self.tran = f"tran {max_step:.4g} {stop:.6e} 0 {max_step:.4g}"
+        self.started = False
+        self.log = []
+        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        self.command("set wr_singlescale", "set wr_vecnames")
+
+    def command(self, *lines):
+        self.process.stdin.write("\n".join(lines + (f"echo {self.MARK}",)) + "\n")
+        self.process.stdin.flush()
+        for line in self.process.stdout:
+            if line.strip() == self.MARK:
+                break
+            self.log.append(line)
+        else:
+            self.close()
+            raise BenchError(f"ngspice ended during the {self.name} run; see {self.folder / (self.name + '.log')}")
+        self.check()
+
+    def check(self):
+        log = "".join(self.log)
+        (self.folder / f"{self.name}.log").write_text(log)
+        problem = ABORT.search(log)
+        if problem:
+            self.close()
+            raise BenchError(f"the {self.name} run failed ({problem.group(0).strip()}); "
+                             f"see {self.folder / (self.name + '.log')}")
+
+    def run_to(self, moment, columns, quiet=2e-12):
+        """Runs on to the first time point after moment, writes waves.txt from the start and checks the end."""
+        self.log.append(f"* run to {moment:.6e}\n")
+        mark = len(self.log)
+        self.command(f"stop when time > {moment:.6e}", "resume" if self.started else self.tran,
+                     "delete all", f"wrdata waves.txt {' '.join(columns)}",
+                     f"meas tran reached find v(p3) at={moment - quiet:.6e}")
+        self.started = True
+        if not any(re.match(r"\s*reached\s*=", line) for line in self.log[mark:]):
+            self.close()
+            raise BenchError(f"the {self.name} run stopped before {moment * 1e9:.3f} ns; "
+                             f"see {self.folder / (self.name + '.log')}")
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except BrokenPipeError:
+                pass
+            self.log.extend(self.process.stdout.readlines())
+            self.process.wait()
+        self.process.stdout.close()
+        (self.folder / f"{self.name}.log").write_text("".join(self.log))
 
 
 def read_run(path, columns):
@@ -274,7 +346,7 @@ def clock_expression(first, period, edge=REF_EDGE):
             f" : max(1 - ({phase} - {period / 2:.6e})/{edge:.3e}, 0)))")
 
 
-def settle_deck(place, fit_file, codes, vctrl, library, start, stop, max_step):
+def settle_deck(place, fit_file, codes, vctrl, library, start):
     vdd = place.vdd
     code_sources = "\n".join(f"V{name}_start {name}_start 0 {level * vdd:.6g}" for name, level in
                              {**bits("band", codes["band"], 5), **bits("trim", codes["trim"], 7),
@@ -335,7 +407,7 @@ Nd_pfdb_n 0 ref_pfd_sb 0 0 nmos_lvt l=20n nfin=8 asej={{8*0.9e-15}} adej={{8*0.9
 * PUMP
 Xpfd ref_pfd_s fb winb pen fup fdn up upb dn dnb vdd 0 pfd
 Xcp up upb dn dnb vbn_cp vbp_cp vctrl vdd 0 cp
-""" + ring_part(vdd, start) + control(SETTLE_COLUMNS, stop, max_step, 2e-12))
+""" + ring_part(vdd, start) + ".end\n")
 
 
 # MEASUREMENTS
@@ -551,6 +623,18 @@ def start_shift(place, start, target, period, slope=1.0, margin=COUNT_MARGIN):
     return shift
 
 
+def gate_step(fb_gate, balance, goal, gated=None):
+    """Change of the fb gate that moves the balance to its goal.
+
+    A later fb gate moves the balance back by about as much. Once an earlier run with another
+    gate has read a balance (gated, as gate and balance), the step uses the gain of the two.
+    """
+    gain = 1.0
+    if gated is not None and gated[0] != fb_gate:
+        gain = min(max((gated[1] - balance) / (fb_gate - gated[0]), BALANCE_RANGE[0]), BALANCE_RANGE[1])
+    return (balance - goal) / gain
+
+
 def settle_verdict(wave, vdd, codes, capacitance, opened):
     """Figures of a settling run, from the first window on."""
     half = vdd / 2
@@ -595,34 +679,45 @@ def settling_run(place, parameters_file, codes, folder, max_step=MAX_STEP):
     library = build_controller(folder / "controller")
 
     # PLACEMENT
-    # Runs cut after the first window give the ring's period in this deck and the error there.
+    # Runs paused after the first window give the ring's period in this deck and the error there.
     # The node capacitance moves by the ring-alone runs' slope until the period is within
-    # START_TOLERANCE, and the start until the error is within PLACE_TOLERANCE of its target.
+    # FREQUENCY_AIM, the start until the error is within PLACE_TOLERANCE of its target, and the
+    # fb gate until the balance is within BALANCE_TOLERANCE. The run that meets all three is
+    # carried on as the settling run.
     start = RING_START
-    stop = REF_DELAY + 2 * T_REF + PLACE_AFTER + STOP_OFFSET * T_OUT
+    pause = REF_DELAY + 2 * T_REF + PLACE_AFTER + STOP_OFFSET * T_OUT
+    limit = REF_DELAY + (SETTLE_CYCLES + 4) * T_REF
     previous = None
+    gated = None
     for run in range(1, PLACE_RUNS + 1):
         include = fit.write(f"place{run}", node_cap, fb_gate)
         run_folder = folder / f"place{run}"
-        ngspice(run_folder, "place", settle_deck(place, include, codes, fit.vctrl, library, start, stop, max_step))
+        session = Session(run_folder, "place", settle_deck(place, include, codes, fit.vctrl, library, start),
+                          max_step, limit)
+        session.run_to(pause, SETTLE_COLUMNS)
         try:
             first = placement(read_run(run_folder / "waves.txt", SETTLE_COLUMNS), place.vdd)
             offset = T_OUT / first.period - 1
             balanced = first.balance is not None and abs(first.balance - fit.balance) < BALANCE_TOLERANCE
-            if abs(offset) < START_TOLERANCE and abs(first.error - START_ERROR) < PLACE_TOLERANCE and balanced:
+            aimed = abs(offset) < FREQUENCY_AIM
+            if aimed and abs(first.error - START_ERROR) < PLACE_TOLERANCE and balanced:
                 break
-            wanted = first.period if abs(offset) < START_TOLERANCE else T_OUT
+            wanted = first.period if aimed else T_OUT
             pull = 1.0
             if previous and previous[2] == node_cap and start != previous[0]:
                 pull = min(max((first.error - previous[1]) / (start - previous[0]), PULL_RANGE[0]), PULL_RANGE[1])
             shift = start_shift(first, start, START_ERROR, wanted, pull)
         except MeasurementError as failure:
+            session.close()
             raise BenchError(f"placement run {run}: {failure}") from None
+        session.close()
         previous = (start, first.error, node_cap)
         node_cap += (wanted - first.period) / slope
         start += shift
         if first.balance is not None:
-            fb_gate += first.balance - fit.balance
+            step = gate_step(fb_gate, first.balance, fit.balance, gated)
+            gated = (fb_gate, first.balance)
+            fb_gate += step
     else:
         balance = "no" if first.balance is None else f"{first.balance * 1e12:.2f} ps"
         raise BenchError(f"the placement runs ended {offset * 1e6:+.0f} ppm off 4 GHz, {first.error * 1e12:.2f} ps "
@@ -636,18 +731,22 @@ def settling_run(place, parameters_file, codes, folder, max_step=MAX_STEP):
     figures["settle_cpu_place_min"] = (child_cpu() - cpu_before) / 60 - figures["settle_cpu_fit_min"]
 
     # SETTLING
-    # The same deck as the last placement run, carried on, so it starts as that run did.
     cpu_run = child_cpu()
     stop = first.opened + (SETTLE_CYCLES + 0.5) * T_REF + STOP_OFFSET * T_OUT
-    ngspice(folder / "settle", "settle", settle_deck(place, include, codes, fit.vctrl, library, start, stop, max_step))
+    if stop > limit:
+        session.close()
+        raise BenchError(f"the first window opened at {first.opened * 1e9:.3f} ns, too late for {SETTLE_CYCLES} "
+                         f"cycles before {limit * 1e9:.1f} ns")
+    session.run_to(stop, SETTLE_COLUMNS)
+    session.close()
     try:
-        wave = read_run(folder / "settle" / "waves.txt", SETTLE_COLUMNS)
+        wave = read_run(run_folder / "waves.txt", SETTLE_COLUMNS)
         first = placement(wave, place.vdd)
         verdict = settle_verdict(wave, place.vdd, codes, parameters["cp_cap_pf"] * 1e-12, first.opened)
     except MeasurementError as failure:
         raise BenchError(f"settling run: {failure}") from None
     if abs(first.error - START_ERROR) > PLACE_TOLERANCE:
-        raise BenchError(f"the settling run started {first.error * 1e12:.2f} ps late, where its placement run "
+        raise BenchError(f"the settling run started {first.error * 1e12:.2f} ps late, where its placement "
                          f"read within {PLACE_TOLERANCE * 1e12:g} ps of {START_ERROR * 1e12:g} ps")
     result, pump, held, state, lor, cal_fail = verdict
 

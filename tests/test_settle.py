@@ -202,3 +202,63 @@ def test_pump_balance_without_an_up_pulse_is_none(clock):
     time = np.arange(0, 2e-9, 0.5 * PS)
     dn = clock(time, [1.1e-9], [1.13e-9])
     assert settle.pump_balance(time, np.zeros_like(time), dn, 0.35, 1.0e-9, 1.08e-9, 1.06e-9) is None
+
+
+# PAUSED RUNS
+
+def test_session_carried_on_matches_a_straight_run(cases, tmp_path):
+    deck = (cases / "session_rc.sp").read_text()
+    session = settle.Session(tmp_path / "paused", "rc", deck, 2 * PS, 6e-9)
+    session.run_to(2.5e-9, ["v(p3)"])
+    early = settle.read_run(tmp_path / "paused" / "waves.txt", ["v(p3)"])
+    session.run_to(5e-9, ["v(p3)"])
+    session.close()
+    paused = settle.read_run(tmp_path / "paused" / "waves.txt", ["v(p3)"])
+
+    straight = deck.replace(".end", settle.control(["v(p3)"], 5e-9, 2 * PS, 2 * PS))
+    settle.ngspice(tmp_path / "straight", "rc", straight)
+    whole = settle.read_run(tmp_path / "straight" / "waves.txt", ["v(p3)"])
+
+    assert 2.5e-9 < early.time[-1] < 2.5e-9 + 2 * PS
+    assert 5e-9 < paused.time[-1] < 5e-9 + 2 * PS
+    # the same time points up to the pause, and after it a step pattern started afresh
+    count = np.count_nonzero(whole.time <= early.time[-2])
+    assert np.array_equal(paused.time[:count], whole.time[:count])
+    assert np.array_equal(paused["v(p3)"][:count], whole["v(p3)"][:count])
+    later = whole.time < 4.9e-9
+    assert np.allclose(np.interp(whole.time[later], paused.time, paused["v(p3)"]), whole["v(p3)"][later],
+                       rtol=0, atol=20e-6)
+
+
+def test_session_past_its_transient_fails(cases, tmp_path):
+    session = settle.Session(tmp_path, "rc", (cases / "session_rc.sp").read_text(), 2 * PS, 1e-9)
+    with pytest.raises(settle.BenchError, match="failed|stopped before"):
+        session.run_to(2e-9, ["v(p3)"])
+
+
+def test_session_of_a_broken_deck_fails(cases, tmp_path):
+    deck = (cases / "session_rc.sp").read_text().replace("C1 p3 0 0.1p", "X1 p3 0 no_such_cell")
+    with pytest.raises(settle.BenchError):
+        session = settle.Session(tmp_path, "rc", deck, 2 * PS, 6e-9)
+        session.run_to(2e-9, ["v(p3)"])
+
+
+# FB GATE STEPS
+
+def test_gate_step_first_moves_one_for_one():
+    assert settle.gate_step(30 * PS, 4.7 * PS, 1.5 * PS) == pytest.approx(3.2 * PS)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_gate_step_uses_the_gain_of_two_runs(sign):
+    # 3.2 ps more gate moved the balance back by 2.88 ps, a gain of 0.9
+    gated = (30 * PS, 1.5 * PS + sign * 4.0 * PS)
+    step = settle.gate_step(33.2 * PS, 1.5 * PS + sign * 4.0 * PS - 2.88 * PS, 1.5 * PS, gated)
+    assert step == pytest.approx((sign * 4.0 - 2.88) / 0.9 * PS)
+
+
+@pytest.mark.parametrize("moved, gain", [(9.6, 1.5), (-2.0, 0.5), (0.0, 0.5)])
+def test_gate_step_gain_stays_in_its_range(moved, gain):
+    gated = (30 * PS, 4 * PS)
+    step = settle.gate_step(33.2 * PS, (4 - moved) * PS, 1 * PS, gated)
+    assert step == pytest.approx((3 - moved) / gain * PS)
