@@ -116,8 +116,9 @@ def ngspice(folder, name, text):
 class Session:
     """An ngspice run in pipe mode, which pauses at chosen moments and goes on only when told.
 
-    A pause puts a time point on its moment, as a breakpoint does, so a pause must not meet a
-    ring edge either.
+    A pause waits for the first time point past its moment on a clock node. A pause on time
+    itself would put a time point on the moment, as a breakpoint does, and that one point moved
+    the settled error by up to 0.17 ps.
     """
 
     MARK = "gibrax_session_ready"
@@ -126,7 +127,11 @@ class Session:
         spiceinit(folder)
         self.folder = folder
         self.name = name
-        (folder / f"{name}.sp").write_text(text)
+        body, end, _ = text.rstrip().rpartition("\n.end")
+        if not end:
+            raise BenchError(f"the {name} deck does not end with .end")
+        clock = "* SESSION CLOCK\nBsession_clock session_clock 0 v = time*1e9\n"
+        (folder / f"{name}.sp").write_text(f"{body}\n\n{clock}.end\n")
         self.tran = f"tran {max_step:.4g} {stop:.6e} 0 {max_step:.4g}"
         self.started = False
         self.log = []
@@ -159,7 +164,7 @@ class Session:
         """Runs on to the first time point after moment, writes waves.txt from the start and checks the end."""
         self.log.append(f"* run to {moment:.6e}\n")
         mark = len(self.log)
-        self.command(f"stop when time > {moment:.6e}", "resume" if self.started else self.tran,
+        self.command(f"stop when v(session_clock) > {moment * 1e9:.9g}", "resume" if self.started else self.tran,
                      "delete all", f"wrdata waves.txt {' '.join(columns)}",
                      f"meas tran reached find v(p3) at={moment - quiet:.6e}")
         self.started = True

@@ -215,19 +215,15 @@ def test_session_carried_on_matches_a_straight_run(cases, tmp_path):
     session.close()
     paused = settle.read_run(tmp_path / "paused" / "waves.txt", ["v(p3)"])
 
-    straight = deck.replace(".end", settle.control(["v(p3)"], 5e-9, 2 * PS, 2 * PS))
-    settle.ngspice(tmp_path / "straight", "rc", straight)
+    session = settle.Session(tmp_path / "straight", "rc", deck, 2 * PS, 6e-9)
+    session.run_to(5e-9, ["v(p3)"])
+    session.close()
     whole = settle.read_run(tmp_path / "straight" / "waves.txt", ["v(p3)"])
 
     assert 2.5e-9 < early.time[-1] < 2.5e-9 + 2 * PS
     assert 5e-9 < paused.time[-1] < 5e-9 + 2 * PS
-    # the same time points up to the pause, and after it a step pattern started afresh
-    count = np.count_nonzero(whole.time <= early.time[-2])
-    assert np.array_equal(paused.time[:count], whole.time[:count])
-    assert np.array_equal(paused["v(p3)"][:count], whole["v(p3)"][:count])
-    later = whole.time < 4.9e-9
-    assert np.allclose(np.interp(whole.time[later], paused.time, paused["v(p3)"]), whole["v(p3)"][later],
-                       rtol=0, atol=20e-6)
+    assert np.array_equal(paused.time, whole.time)
+    assert np.array_equal(paused["v(p3)"], whole["v(p3)"])
 
 
 def test_session_past_its_transient_fails(cases, tmp_path):
@@ -241,6 +237,12 @@ def test_session_of_a_broken_deck_fails(cases, tmp_path):
     with pytest.raises(settle.BenchError):
         session = settle.Session(tmp_path, "rc", deck, 2 * PS, 6e-9)
         session.run_to(2e-9, ["v(p3)"])
+
+
+def test_session_of_a_deck_without_end_fails(cases, tmp_path):
+    deck = (cases / "session_rc.sp").read_text().replace(".end", "")
+    with pytest.raises(settle.BenchError, match="does not end"):
+        settle.Session(tmp_path, "rc", deck, 2 * PS, 6e-9)
 
 
 # FB GATE STEPS
