@@ -27,7 +27,7 @@ MAX_STEP = 1e-12
 STOP_OFFSET = 0.37             # output periods added to every stop, which must not fall on a ring edge
 
 # RING-ALONE RUNS
-FIT_RUNS = 6
+FIT_RUNS = 5
 FREQUENCY_TOLERANCE = 5e-5
 FB_TOLERANCE = 0.1e-12
 FB_REACH = 60e-12              # an fb edge belongs to the ring edge this close before it
