@@ -172,10 +172,10 @@ In the CI run of 2026-12-21 (schematic) the search found vctrl 0.2527 V for 4.00
 
 The loop bench is the model bench's own script run as a second bench (`python3 benches/model.py --loop`). At each corner it first makes the model bench's block runs and fit again, since benches share no results, and leaves out the range runs at 4.8 GHz, which only the model's own rows read. Then it makes two runs.
 
-- The settling run (`gibrax/settle.py`) closes the loop on the corner's transistor pfd, cp, bias, inj_mux, reference path (ref_buf, both trims and both shapers) and output buffer with its sampling switch, around ring stages, band banks and div16 that are behavioural and fitted at that corner, and a behavioural sign detector, since INJECT reads neither early nor valid. The controller's RTL acts through d_cosim, restarted in INJECT at the codes that it locked with on the corner's fit. The ring's node capacitance is fitted for 4.000 GHz, and div16's fb gate is set so that the PFD balances where the offset runs found the whole top's. The run starts 20 ps late at the mux and lasts 20 reference cycles at a 1 ps step, since at 2 ps the behavioural ring locks to the step grid. It prints the error by cycle, the vctrl excursion and the pump's net charge, so that the pump's share can be seen, and `settle_locked = 1` when the last 8 cycles are each within 2 ps and hold exactly 16 output cycles, the controller held its codes, and lor and cal_fail stayed low.
-- The transistor run (`gibrax/transistor.py`) takes the whole transistor deck of the lock bench, at the controller's band and icp, the vctrl for 4.000 GHz found on that deck, and the trim found there from two short window runs. It starts in lock but 0.1% fast, and moves the reference 10 ps later at cycle 6 of 11. It requires exactly 16 output cycles in every reference cycle, a correction of at least a tenth of the step in the next cycle, and vctrl moving back toward its 4 GHz value within 20% of the rate that the pump's I_cp/C gives for the run's own errors (`locked_transistor`). `model_error_pct` is the largest difference, cycle by cycle, between that response and the model's (`model/step.py`) from the same start, as a share of the step. `spur_dbc` comes from the time deviations of the sixteen output edges of each reference cycle before the step, which carry the static error of the frequency offset, so it is pessimistic. `power_mw` is the supply power over those cycles.
+- The settling run (`gibrax/settle.py`) closes the loop on the corner's transistor pfd, cp, bias, inj_mux, reference path (ref_buf, both trims and both shapers) and output buffer with its sampling switch, around ring stages, band banks and div16 that are behavioural and fitted at that corner, and a behavioural sign detector, since INJECT reads neither early nor valid. The controller's RTL acts through d_cosim, restarted in INJECT at the codes that it locked with on the corner's fit. The ring's node capacitance is fitted for 4.000 GHz, and div16's fb gate is set so that the PFD balances where the offset runs found the whole top's. Placement runs, each paused after the first window, move the ring's node capacitance until the ring runs within 100 ppm of 4 GHz, the start until it is 20 ps late at the mux, and the fb gate until the PFD balances where the offset runs found it, and the run that meets all three is carried on. It lasts 20 reference cycles at a 1 ps step, since at 2 ps the behavioural ring locks to the step grid. It prints the error by cycle, the vctrl excursion and the pump's net charge, so that the pump's share can be seen, and `settle_locked = 1` when the last 8 cycles are each within 2 ps and hold exactly 16 output cycles, the controller held its codes, and lor and cal_fail stayed low.
+- The transistor run (`gibrax/transistor.py`) takes the whole transistor deck of the lock bench, at the controller's band and icp, the vctrl for 4.000 GHz found on that deck, and the trim found there from two short window runs. The trim and placement windows and the run itself are forked from one shared start through ngspice's shared library, so the deck's first 5 ns are simulated once, and the placement window that lands goes on as the run. The transistor run uses KLU. It starts in lock but 0.1% fast, and moves the reference 10 ps later at cycle 6 of 11. It requires exactly 16 output cycles in every reference cycle, a correction of at least a tenth of the step in the next cycle, and vctrl moving back toward its 4 GHz value within 20% of the rate that the model's pump gives for the run's own errors (`locked_transistor`). The model's pump is I_cp/C times its gain about balance, which the model part fits from its offset runs (`pump_gain_balance`, about 1.2). `model_error_pct` is the largest difference, cycle by cycle, between that response and the model's (`model/step.py`) from the same start, as a share of the step. `spur_dbc` comes from the time deviations of the sixteen output edges of each reference cycle before the step, which carry the static error of the frequency offset, so it is pessimistic. `power_mw` is the supply power over those cycles.
 
-`locked` is 1 only when both runs pass. With the select path's wire loads doubled (inject_wire_scale 2, the stretch row spur_double_wire) only the spur is judged, so the settling run is left out there. The figures of both settings are compared in `doc/wire_study.rst`.
+The model part's Verilator build and its ring, trim and inject runs are made side by side, as are the two offset runs and the transistor and settling runs, each in a process of its own. `locked` is 1 only when both runs pass. With the select path's wire loads doubled (inject_wire_scale 2, the stretch row spur_double_wire) only the spur is judged, so the settling run is left out there. The figures of both settings are compared in `doc/wire_study.rst`.
 
 ## Static phase error
 
@@ -186,7 +186,7 @@ The spe bench (`benches/spe.py`) draws delvtrand from a normal distribution of 1
 - Static phase error (row static_phase_error): the sign detector's offset under mismatch is 2.4, 3.3 and 1.9 ps at 4σ at tt, ss and ff, against its 1.5 ps share, and it does not fall with device size in this kit. Swapping the detector's inputs on alternate votes would cancel it (design review, V4).
 - The pump's current comes from the ring's weak-inversion bias core and spreads widely under mismatch, so some draws at tt and ff run the trim to an end. A reference of the pump's own was tried and kept aside, since its current follows the resistors' corner (design failures, detector and pump).
 - The sign detector flips 0.4 to 0.8 ps off the pairs' crossing when driven by the ring's own pair and the shaper's, because the shaper's pair is skewed like the ring's but not shaped like it (rows sign_det_flip_point and sign_det_resolution, design review V11).
-- Near balance the pump gives about 1.2 times the charge per ps of error that I_cp/C gives, so the model's K_i is low there and the transistor run at tt moves vctrl 1.21 times as fast as the model (design review, V12). At ss the settling run ends at 2.00 ps with the model's trim (lock_corners).
+- At ff the settling run rests about 2.5 ps early, because at icp 1 the pump's net charge is zero about 3 ps from where its pulses match, while the trim is the model's pick at the PFD's balance (lock_corners). Setting the trim's goal at the pump's charge balance is the next step.
 - At the crossings, pfd_cp has no operating point at ss and −40 °C, and the shaper's pair skew misses with the resistors 20% high at ff (`doc/crossings.rst`).
 
 ## Repository
