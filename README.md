@@ -24,11 +24,11 @@ Both reference paths pass through a ref_shaper, a copy of a ring stage with a bi
 
 ## Status
 
-The last CI run (2026-12-21) did not end SIGNOFF OPEN: the model bench at tt passed its time limit on the loaded machine and gave no figures, which is an error, and the limits raised since then have not been through CI yet. Every other row that failed there is listed in `signoff/pending`, because its figure is not met (static phase error, the sign detector's flip point and resolution, lock at every corner) or its part is not built yet (random jitter, the controller through the flow). Only SIGNOFF PASS is signed off.
+The last CI run (`.ci/run` on a clean clone, 2026-12-21, commit fd9bdd0) ended SIGNOFF OPEN in 49 minutes on 8 cores: every row that failed is listed in `signoff/pending`, because its figure is not met (static phase error, the sign detector's flip point and resolution, lock at ff) or its part is not built yet (random jitter, the controller through the flow). The three faults were each caught. Only SIGNOFF PASS is signed off.
 
 ## Results
 
-Schematic figures come from transistor runs (ideal R and C, estimated wire loads, no layout). Model figures come from the controller's RTL closed around the real-number block models, whose parameters the model bench fits to its own transistor runs at that corner. The settling run's figures come from the transistor pfd, pump, bias, mux and reference path around a ring and div16 fitted at the corner. Nothing here is extracted. Every figure below is from the CI run of 2026-12-21 (`.ci/run` on a clean clone, `signoff run signoff/gibrax.toml`), except the model rows at tt, which that run lost to a time-out and which come from `signoff sim signoff/gibrax.toml model --corner tt` on the same sources the same day.
+Schematic figures come from transistor runs (ideal R and C, estimated wire loads, no layout). Model figures come from the controller's RTL closed around the real-number block models, whose parameters the model bench fits to its own transistor runs at that corner. The settling run's figures come from the transistor pfd, pump, bias, mux and reference path around a ring and div16 fitted at the corner. Nothing here is extracted. Every figure below is from the CI run of 2026-12-21 (`.ci/run` on a clean clone of commit fd9bdd0, `signoff run signoff/gibrax.toml`).
 
 | Figure (row) | Limit | tt | ss | ff | Run | Kind |
 |---|---|---|---|---|---|---|
@@ -36,12 +36,12 @@ Schematic figures come from transistor runs (ideal R and C, estimated wire loads
 | Phase error at the mux, last cycle (worst of the last 8) | ±2 ps | +1.13 ps (1.55 ps) | | | lock | schematic |
 | The two readings of the error, largest gap (lock_reading_gap) | ≤ 0.5 ps | 0.26 ps | | | lock | schematic |
 | Largest spur in lock, at twice the reference rate | | −49.7 dBc | | | lock | schematic |
-| Settling and transistor runs both pass (lock_corners) | 1 | 0 | 0 | 1 | loop | schematic |
-| Settling run from 20 ps: final error (worst of the last 8), settle time | ±2 ps | −1.67 ps (1.94 ps), 16 ns | +2.00 ps (2.21 ps), 68 ns | −0.51 ps (0.71 ps), 20 ns | loop, settling run | fitted ring and div16, transistor rest |
-| Settling run: vctrl excursion, pump's net charge | | 0.10 mV, 0.24 fC | 0.16 mV, 0.76 fC | 0.24 mV, 0.77 fC | loop, settling run | fitted ring and div16, transistor rest |
-| Transistor run: vctrl rate against the model's (part of lock_corners) | 0.8 to 1.2 | 1.21 | 1.20 | 1.09 | loop, transistor run | schematic |
+| Settling and transistor runs both pass (lock_corners) | 1 | 1 | 1 | 0 | loop | schematic |
+| Settling run from 20 ps: final error (worst of the last 8), settle time | ±2 ps | −1.67 ps (1.94 ps), 16 ns | +0.64 ps (1.03 ps), 24 ns | −2.12 ps (2.12 ps), not settled | loop, settling run | fitted ring and div16, transistor rest |
+| Settling run: vctrl excursion, pump's net charge | | 0.10 mV, 0.24 fC | 0.08 mV, 0.20 fC | 0.17 mV, 0.53 fC | loop, settling run | fitted ring and div16, transistor rest |
+| Transistor run: vctrl rate against the model's (part of lock_corners) | 0.8 to 1.2 | 0.99 | 0.98 | 0.90 | loop, transistor run | schematic |
 | Transistor run: correction of a 10 ps step in the next cycle | ≥ 0.1 | 0.44 | 0.46 | 0.43 | loop, transistor run | schematic |
-| Model against transistors on the 10 ps step (model_agreement) | ≤ 20% | 2.7% | 7.4% | 0.7% | loop, transistor run | schematic against model |
+| Model against transistors on the 10 ps step (model_agreement) | ≤ 20% | 5.6% | 4.8% | 2.5% | loop, transistor run | schematic against model |
 | Spur before the step, 0.1% fast (spur) | ≤ −35 dBc | −37.4 dBc | −37.1 dBc | −38.2 dBc | loop, transistor run | schematic |
 | The same with the select path's wires doubled (spur_double_wire, stretch) | ≤ −35 dBc | −37.4 dBc | −37.1 dBc | −37.9 dBc | loop, transistor run | schematic |
 | Supply power at 4.0 GHz (power) | ≤ 6.5 mW | 0.31 mW | | | loop, transistor run | schematic |
@@ -51,7 +51,7 @@ Schematic figures come from transistor runs (ideal R and C, estimated wire loads
 | Static phase error at zero mismatch | | +0.00 ps | −0.56 ps | +0.30 ps | spe | schematic |
 | Supply jitter, 1 mV p-p at 25 MHz (supply_jitter) | ≤ 15 ps | 0.76 ps | 6.62 ps | 3.25 ps | model | model |
 | Lock time from reset, worst of 200, 250, 300 MHz (lock_time) | ≤ 10 µs | 8.00 µs | 8.93 µs | 8.77 µs | model | model |
-| Tracking bandwidth, worst of 200, 250, 300 MHz (tracking_bw) | ≤ 2 MHz | 1.43 MHz | 1.51 MHz | 1.27 MHz | model | model |
+| Tracking bandwidth, worst of 200, 250, 300 MHz (tracking_bw) | ≤ 2 MHz | 1.77 MHz | 1.87 MHz | 1.56 MHz | model | model |
 | Held codes equal the RTL's pick (codes_current) | 1 | 1 | | | model | model |
 | PFD pulse end before the window closes, 4.8 GHz (pfd_close_margin) | ≥ 0 | 12.3 ps | 6.3 ps | 14.9 ps | model | schematic |
 | PFD gain at ±T/8 against the pump's (pfd_range_gain) | 0.5 to 2 | 1.03 | 0.99 | 1.01 | model | schematic |
@@ -63,7 +63,7 @@ Schematic figures come from transistor runs (ideal R and C, estimated wire loads
 | Highest output frequency (range_high) | ≥ 4.8 GHz | 7.05 GHz | 5.52 GHz | 8.94 GHz | ring | schematic |
 | Least overlap of adjacent bands, all 32 (band_overlap) | ≥ 5% | 31.2% | 15.0% | 47.4% | ring | schematic |
 | K_v at 4 GHz, band | | 4.43 GHz/V, 10 | 2.74 GHz/V, 4 | 5.78 GHz/V, 22 | ring | schematic |
-| K_s, relative frequency over relative supply | | 0.050 | 0.419 | −0.219 | ring | schematic |
+| K_s, relative frequency over relative supply (ring_supply_sensitivity) | ±0.6 | 0.050 | 0.419 | −0.219 | ring | schematic |
 | Largest trim step (trim_step) | ≤ 1.5 ps | 0.50 ps | 0.50 ps | 0.52 ps | trim | schematic |
 | Trim range | | 61.9 ps | 63.3 ps | 64.2 ps | trim | schematic |
 | Trim out/outb skew (trim_pair_skew) | ≤ 0.5 ps | 0.12 ps | 0.13 ps | 0.07 ps | trim | schematic |
@@ -75,7 +75,7 @@ Schematic figures come from transistor runs (ideal R and C, estimated wire loads
 | Output duty cycle at 3.2, 4.0, 4.8 GHz (outbuf_duty) | 48 to 52% | 50.3, 50.3, 50.4% | 50.2, 50.2, 50.2% | 50.4, 50.4, 50.5% | outbuf | schematic |
 | Output edge (outbuf_edge) | ≤ 15 ps | 5.3 ps | 7.8 ps | 3.9 ps | outbuf | schematic |
 | ref_buf branch skew (ref_buf_skew) | ≤ 2 ps | 0.01 ps | 0.07 ps | 0.07 ps | ref_buf | schematic |
-| Sign detector resolution and flip point, ring's and shaper's pairs | ≤ 0.5 ps, ±0.2 ps | 1.01, +0.43 ps | 1.00, −0.81 ps | 1.03, +0.74 ps | sign_det | schematic |
+| Sign detector resolution and flip point, ring's and shaper's pairs | ≤ 0.5 ps, ±0.2 ps | 1.01, +0.43 ps | 1.00, −0.81 ps | 1.03, +0.73 ps | sign_det | schematic |
 | Logic bench failures (logic_bench) | 0 | 0 | | | logic | model |
 | Outputs unknown after reset (logic_reset) | 0 | 0 | | | logic | Icarus |
 
@@ -130,26 +130,26 @@ Other targets:
 
 ## Simulation cost
 
-CPU minutes a corner, from the runs of 2026-12-21 on this machine (one ngspice thread a run):
+CPU minutes a corner (one ngspice thread a run). The block benches' figures come from runs made one or two at a time on 2026-12-21. The command benches print their own CPU, and their figures are from the CI run of 2026-12-21 (commit fd9bdd0), where the same runs share the machine and take more CPU than alone.
 
 | Bench | CPU minutes a corner | Corners |
 |---|---|---|
 | ring | 2.1 to 3.0 | tt, ss, ff |
-| inject | 1.8 to 2.2 | tt, ss, ff |
+| inject | 2.4 to 2.6 (CI) | tt, ss, ff |
 | trim | 1.7 to 1.9 | tt, ss, ff |
 | shaper | 1.3 to 1.5 | tt, ss, ff |
 | pfd_cp | 4.0 to 4.2 | tt, ss, ff |
 | div16 | 3.2 to 3.7 | tt, ss, ff |
-| sign_det | 6.5 to 8.0 | tt, ss, ff |
+| sign_det | about 5.5 to 7 | tt, ss, ff |
 | ref_buf, outbuf | 0.2, 0.1 | tt, ss, ff |
-| model | 7 to 10 | tt, ss, ff |
-| spe | 10.4 to 12.0 | tt, ss, ff |
-| loop, corner's own loads (model part, transistor run, settling run) | 33 to 35 (about 7, 10.5 and 15.5) | tt, ss, ff |
-| loop, select path's loads doubled (no settling run) | 16.5 to 18.6 | tt, ss, ff |
+| model | 8.3 to 8.6 (CI) | tt, ss, ff |
+| spe | 7.8 to 15.5 (CI) | tt, ss, ff |
+| loop, corner's own loads (model part, transistor run, settling run) | 33.4 to 34.4 (about 9, 9 to 10 and 15 to 16) (CI) | tt, ss, ff |
+| loop, select path's loads doubled (no settling run) | 17.6 to 18.9 (CI) | tt, ss, ff |
 | logic | 0.9 (2.3 with the Verilator build) | once |
-| lock | 20.6 to 24.5 | tt |
+| lock | 18.0 (CI) | tt |
 
-These are from runs made one or two at a time. In CI the same runs share the machine and take longer, in CPU as well as in time: the loop runs took 44 to 45 CPU minutes at the corners' own loads and 23 to 26 with the wires doubled, and spe 17 to 18. The first CI run with the loop and spe benches (`.ci/run` on a clean clone with an empty HOME, 2026-12-21, 8 cores) spent 63 minutes in the benches and 83 in all with the faults, and, at about 400 CPU minutes, is well over the 60 minutes that CI may take and the 220 CPU minutes it should cost. In that run the model bench at tt passed its time limit and gave no figures, and the limits were raised afterwards (see the design failures). Cutting the loop bench's cost is an open item.
+The model part's Verilator build and its ring, trim and inject runs are made side by side, and so are the loop bench's transistor and settling runs, so a loop run at the corners' own loads takes about as long as its model part and settling run. In the CI run of 2026-12-21 the spec group took 46 minutes and the faults 3, and `.ci/run` 49 minutes in all on 8 cores. The benches cost about 320 CPU minutes there (the command benches' own figures, with the block benches' from runs alone), half of them in the loop bench's six runs, which is over the 220 CPU minutes that would let a 2-core machine finish inside CI's hour (open item ci_time). The typical lock bench is the last to end, because signoff starts it after the loop, spe and model runs.
 
 `make cost` runs a 25-stage inverter ring (50 kit devices) for 4 ns at a 1 ps maximum step. On this machine it took 25.5 µs of CPU per device-step (7.4 µs per device per Newton iteration, 3.5 iterations a step). The whole deck has 726 devices, which predicts 18.5 s of CPU per simulated nanosecond at a 1 ps maximum step. The typical lock run takes about 1.4 times that, since the TSPC flops, trims and pump take more iterations than an inverter.
 
@@ -164,7 +164,7 @@ The lock bench (`benches/lock.py`) holds every block as transistors. The control
 
 It prints `locked = 1` only when each of the last 8 reference cycles holds exactly 16 output cycles and the phase error at the mux is within 2 ps in each. The error is the ring pair's rising differential crossing (p3 − n3 through zero) minus the reference pair's (ref_inj − ref_injb), positive when the ring is late, since the mux injects ref_inj into its p leg and ref_injb into its n leg. p3's mid-supply crossing against ref_inj's is printed beside it, and `reading_gap_ps` is the largest difference between the two readings over the judged cycles.
 
-In the CI run of 2026-12-21 (schematic) the search found vctrl 0.2527 V for 4.000 GHz. The error fell from 20.0 ps to within 2 ps in 68 ns as injection took out the step, and then to +1.13 ps at cycle 28 as the pump pulled the ring toward the trimmed balance, with 1.55 ps the worst of the last 8 cycles. vctrl rose 0.28 mV over the run. The two readings of the error agree within 0.26 ps, and the largest spur of the output's time deviations is −49.7 dBc, at twice the reference rate. The run took 24.5 CPU minutes. An earlier run at a 1 ps limit (40.6 CPU minutes) gave errors within 0.08 ps of the 2 ps run in every cycle.
+In the CI run of 2026-12-21 (schematic) the search found vctrl 0.2527 V for 4.000 GHz. The error fell from 20.0 ps to within 2 ps in 68 ns as injection took out the step, and then to +1.13 ps at cycle 28 as the pump pulled the ring toward the trimmed balance, with 1.55 ps the worst of the last 8 cycles. vctrl rose 0.28 mV over the run. The two readings of the error agree within 0.26 ps, and the largest spur of the output's time deviations is −49.7 dBc, at twice the reference rate. The run took 18.0 CPU minutes. An earlier run at a 1 ps limit (40.6 CPU minutes) gave errors within 0.08 ps of the 2 ps run in every cycle.
 
 ![Lock transient](plots/lock_transient.png)
 
@@ -187,7 +187,7 @@ The spe bench (`benches/spe.py`) draws delvtrand from a normal distribution of 1
 - The pump's current comes from the ring's weak-inversion bias core and spreads widely under mismatch, so some draws at tt and ff run the trim to an end. A reference of the pump's own was tried and kept aside, since its current follows the resistors' corner (design failures, detector and pump).
 - The sign detector flips 0.4 to 0.8 ps off the pairs' crossing when driven by the ring's own pair and the shaper's, because the shaper's pair is skewed like the ring's but not shaped like it (rows sign_det_flip_point and sign_det_resolution, design review V11).
 - At ff the settling run rests about 2.5 ps early, because at icp 1 the pump's net charge is zero about 3 ps from where its pulses match, while the trim is the model's pick at the PFD's balance (lock_corners). Setting the trim's goal at the pump's charge balance is the next step.
-- At the crossings, pfd_cp has no operating point at ss and −40 °C, and the shaper's pair skew misses with the resistors 20% high at ff (`doc/crossings.rst`).
+- At the crossings, pfd_cp has no operating point at ss and −40 °C, the shaper's pair skew misses with the resistors 20% high at ff, and the ring's K_s misses its row with the resistors 20% low at ss (`doc/crossings.rst`).
 
 ## Repository
 
