@@ -81,4 +81,6 @@ Doubling the loads slows the select edges and the mux's injection legs a little,
 - The static phase error at zero mismatch moves by less than 0.25 ps in either reading.
 - The spur moves by less than 0.4 dB, and by most at ff. It is read in the cycles before the transistor run's phase step, which carry the static error of its 0.1% frequency offset, so both settings read about −37 dBc where the typical lock run, in lock after its settling, reads −49 dBc.
 
+- The model part's fit at the doubled loads gives a tracking bandwidth of 1.55, 1.98 and 1.54 MHz at tt, ss and ff, against 1.77, 1.87 and 1.56 MHz at the corners' own loads (CI run of 2026-12-21, commit fd9bdd0, model). At ss that is 0.02 MHz inside the 2 MHz of tracking_bw, a row judged at the corners' own loads only. The transistor run's vctrl rate against the model's reads 0.96, 0.98 and 0.92 there, and its step against the model's 5.2, 6.1 and 2.8%.
+
 No margin goes negative, so the study asks for no change. The loop bench makes no settling run with the loads doubled, since only the spur row reads it there.
