@@ -186,7 +186,7 @@ The spe bench (`benches/spe.py`) draws delvtrand from a normal distribution of 1
 - Static phase error (row static_phase_error): the sign detector's offset under mismatch is 2.4, 3.3 and 1.9 ps at 4σ at tt, ss and ff, against its 1.5 ps share, and it does not fall with device size in this kit. Swapping the detector's inputs on alternate votes would cancel it (design review, V4).
 - The pump's current comes from the ring's weak-inversion bias core and spreads widely under mismatch, so some draws at tt and ff run the trim to an end. A reference of the pump's own was tried and kept aside, since its current follows the resistors' corner (design failures, detector and pump).
 - The sign detector flips 0.4 to 0.8 ps off the pairs' crossing when driven by the ring's own pair and the shaper's, because the shaper's pair is skewed like the ring's but not shaped like it (rows sign_det_flip_point and sign_det_resolution, design review V11).
-- At ff the settling run rests about 2.5 ps early, because at icp 1 the pump's net charge is zero about 3 ps from where its pulses match, while the trim is the model's pick at the PFD's balance (lock_corners). Setting the trim's goal at the pump's charge balance is the next step.
+- At ff the settling run rests about 2.5 ps early (lock_corners). Its fb gate is placed on the first window's pulse balance, while the goal it is placed to is the offset runs' charge balance, and in the settling deck the two lie 2.5 ps apart (1.4 ps on the whole top). Placing the gate on the deck's own charge balance is the next step (design failures, whole loop).
 - At the crossings, pfd_cp has no operating point at ss and −40 °C, the shaper's pair skew misses with the resistors 20% high at ff, and the ring's K_s misses its row with the resistors 20% low at ss (`doc/crossings.rst`).
 
 ## Repository
