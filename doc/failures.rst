@@ -132,7 +132,7 @@ Settling run
 - In the loop bench at ss, on the servoed pump and the fit of that run, the controller's trim was 56 where the first runs had 57. The transistor PFD then balanced at +1.51 ps at the mux, against the mux's neutral point at +2.2 ps, and the error lay between 1.6 and 2.2 ps from cycle 10 to 20, ending at 2.00 ps with 2.21 ps the worst of the last eight, so settle_locked read 0 (``signoff sim signoff/gibrax.toml loop --corner ss``). The placement had accepted the ring 224 ppm slow, inside its 300 ppm. Injection alone holds a ring that slow about 2.4 ps late (0.9 ps of drift in a reference cycle over S_c of 0.37), and the pump takes the offset out only over S_c/K_i, about 37 cycles, so vctrl was still rising 4 µV a cycle at cycle 20. The same fit placed 15 ppm fast (at a 1.75 ps step) settled to within 0.4 ps of zero by cycle 7. The placement now moves the node capacitance until the ring is within 100 ppm of 4 GHz (``FREQUENCY_AIM``), which leaves at most about 1 ps. A tighter aim was tried at 60 ppm, but the reading moved by 35 ppm between runs that differed only by a 0.45 ps start shift and a new fb gate.
 - settle_pump_gain_ratio read 0.36 in that run because it is a straight-line fit of each cycle's charge against its error over all 20 cycles. With the ring slow, each cycle also carried the steady up charge that corrects its frequency, and the first cycles (5 to 20 ps) gave less than their share. In cycle 0 (18.5 ps of extra up pulse) vctrl rose 58 µV while up alone was on and fell 21 µV while both pulses were on, where in cycle 5 it rose 6 µV while both were on, so that cycle gave a third of what 19.7 µA would give. Over cycles 8 to 19 the slope is 17 µA, 0.87 of the model, with zero charge at +0.9 ps. The transistor pfd, cp and bias alone at ss (vctrl 0.278 V, icp 6, fb from the divider's gate driven by a source), given the settling run's errors from 20 ps down to −2 ps one a cycle, delivered 20.5 µA for each ps past their balance (+1.3 ps), within 1% from 7 to 20 ps. The shortfall in the first cycles therefore comes from the deck around the pump and was not traced further.
 - With the ring placed within 100 ppm of 4 GHz, ff no longer passed in 20 cycles. Its error fell to −1.2 ps by cycle 9 and then drifted by −0.09 ps a cycle to −2.12 ps at cycle 20 (start 43 ppm slow), with vctrl rising all the while (0.17 mV). The pump's net charge is zero about 3 ps early at the mux, not at the PFD's balance (−0.45 ps). The transistor pfd, cp and bias alone at ff (vctrl 0.302 V, icp 1, the same steps as at ss) gave 7.3 µA a ps with zero charge 1.4 ps early, so at icp 1 the pump adds about 10 aC a cycle at matched pulses. Carried on to 40 cycles, the error stayed between −2.16 and −2.67 ps from cycle 20 on (−2.46 ps at the end), so the loop rests outside 2 ps at ff. The earlier pass at ff (−0.51 ps at cycle 20 in the CI run) held only until this drift reached 2 ps. Not mended here (see the next note).
-- The settling run places its fb gate so that the first window's up and dn pulses start together at the offset runs' balance, but that balance is where the pump's charge is zero. The two differ at ff. In the offset runs on the whole top the charge is zero 1.4 ps before the pulses match (−4.69 ps against −3.10 and −3.48 ps), and in the settling deck 2.5 ps before (−2.97 against −0.45 ps), so the deck's charge balance lies 2.3 ps from the goal of −0.64 ps, and the loop rests near it (CI run of 2026-12-21, commit fd9bdd0, loop bench at ff, and the offset runs' waveforms of that run, read afterwards). Matching the pulse balance to the top's pulse balance would leave about 1.1 ps, since the behavioural div16's fb edge does not load the PFD as the transistor one does. Not mended: the fb gate should be placed on the settling deck's own charge balance, from two windows either side of it, as the transistor run places its trim.
+- The settling run places its fb gate so that the first window's up and dn pulses start together at the offset runs' balance, but that balance is where the pump's charge is zero. The two differ at ff. In the offset runs on the whole top the charge is zero 1.4 ps before the pulses match (−4.69 ps against −3.10 and −3.48 ps), and in the settling deck 2.5 ps before (−2.97 against −0.45 ps), so the deck's charge balance lies 2.3 ps from the goal of −0.64 ps, and the loop rests near it (CI run of 2026-12-21, commit fd9bdd0, loop bench at ff, and the offset runs' waveforms of that run, read afterwards). Matching the pulse balance to the top's pulse balance instead would still leave about 1.1 ps, and why the gap is wider in the deck was not probed. Not mended: the fb gate should be placed on the settling deck's own charge balance, from two windows either side of it, as the transistor run places its trim.
 - At ss the balance moved back by 0.88 to 0.9 ps for each ps of fb gate, so the one-for-one step left 0.31 ps against the 0.3 ps tolerance and took a fourth placement run. Once two runs have read a balance at different gates, the step uses their gain.
 - The settling run cost 20.7 CPU minutes at tt on a loaded machine (ring fit 1.7, three placement runs 6.5, the run itself 12.5). ngspice spent 88% of its analysis time loading the transistor models, at 2.6 Newton iterations a time point, and at a fixed step the time points follow the simulated time, so only less simulated time or a longer step cuts the cost. The placement runs now run in ngspice's pipe mode and pause after the first window, and the run that meets every target is carried on to the end instead of being started again. A pause on time (``stop when time > ...``) put a time point on its moment, as a breakpoint does, and the run carried on after it differed from the straight run by up to 0.17 ps a cycle at tt (−1.77 ps against −1.67 ps at the end). The pause now waits on a clock node that follows time, which adds no time point, and the tt run carried on gives every figure of the straight run to the last digit. At ss the same single time point moved one cycle by 0.81 ps and the others by up to 0.3 ps, so a cycle's error there is only good to a few tenths of a ps against any change of the time grid.
 - A 1.75 ps step (143 steps a period, so the ring's edges walk across the grid instead of locking to it) moved the ring-alone period by 0.02 ps from its 1 ps value and its slope against vctrl by 1%, and 2 ps gave 250.000 ps again. The settling deck at tt at 1.75 ps ended at −1.84 ps with 2.23 ps the worst of the last 8 cycles, against −1.67 ps and 1.94 ps at 1 ps (start 50 ppm fast against 18 ppm), so it would have failed the run. The run stays at 1 ps. Reaching a longer step needs a ring stage whose delay does not depend on where its switching falls between time points, since its drive turns over in about 5 ps.
