@@ -116,7 +116,7 @@ A second reading of the plan and the specification found five more cases, with n
      - No ngspice run shows the transistor detector and pump settling the loop at ss or ff. In a ten-cycle run injection makes nearly all the correction, so a weak pump passes.
      - medium
      - The loop bench runs the settling deck at every corner with transistor pfd, cp, bias and mux and a fitted oscillator and divider, and loop.locked depends on it.
-     - The loop bench's settling run (transistor pfd, cp, bias, mux, reference path and output buffer around the ring and div16 fitted at the corner, behavioural sign_det, the controller in d_cosim), from 20 ps late at tt, ss and ff. In the first runs of it the error settled to −1.56, 1.18 and −0.45 ps, and the pump's charge per ps of error read 0.93 to 1.06 of its fitted current, with the right sign. At ss injection alone stalls near the mux's neutral point and only the pump brings the error under 2 ps. loop.locked takes its verdict.
+     - The loop bench's settling run (transistor pfd, cp, bias, mux, reference path and output buffer around the ring and div16 fitted at the corner, behavioural sign_det, the controller in d_cosim), from 20 ps late at tt, ss and ff. In the first runs of it the error settled to −1.56, 1.18 and −0.45 ps, and the pump's charge per ps of error read 0.93 to 1.06 of its fitted current, with the right sign. At ss injection alone stalls near the mux's neutral point and only the pump brings the error under 2 ps. loop.locked takes its verdict. In the CI run of 2026-12-21 (commit fd9bdd0), with the ring placed within 100 ppm of 4 GHz, the run ended at −1.67, +0.64 and −2.12 ps at tt, ss and ff. The ff miss is the deck's own charge balance, 2.3 ps from the goal its fb gate is placed to (lock_corners on the pending list).
 
 Review of the reference shaper
 ------------------------------
