@@ -24,7 +24,7 @@ Both reference paths pass through a ref_shaper, a copy of a ring stage with a bi
 
 ## Status
 
-The last CI run (`.ci/run` on a clean clone, 2026-12-21, commit fd9bdd0) ended SIGNOFF OPEN in 49 minutes on 8 cores: every row that failed is listed in `signoff/pending`, because its figure is not met (static phase error, the sign detector's flip point and resolution, lock at ff) or its part is not built yet (random jitter, the controller through the flow). The three faults were each caught. Only SIGNOFF PASS is signed off.
+The last two CI runs (`.ci/run` on a clean clone, 2026-12-21, commits fd9bdd0 and 463dc3c, the second differing only in documents and the pending list's wording) ended SIGNOFF OPEN in 49 and 64.5 minutes on 8 cores, the second over CI's hour (open item ci_time): every row that failed is listed in `signoff/pending`, because its figure is not met (static phase error, the sign detector's flip point and resolution, lock at ff) or its part is not built yet (random jitter, the controller through the flow). The three faults were each caught. Only SIGNOFF PASS is signed off.
 
 ## Results
 
@@ -149,7 +149,7 @@ CPU minutes a corner (one ngspice thread a run). The block benches' figures come
 | logic | 0.9 (2.3 with the Verilator build) | once |
 | lock | 18.0 (CI) | tt |
 
-The model part's Verilator build and its ring, trim and inject runs are made side by side, and so are the loop bench's transistor and settling runs, so a loop run at the corners' own loads takes about as long as its model part and settling run. In the CI run of 2026-12-21 the spec group took 46 minutes and the faults 3, and `.ci/run` 49 minutes in all on 8 cores. The benches cost about 320 CPU minutes there (the command benches' own figures, with the block benches' from runs alone), half of them in the loop bench's six runs, which is over the 220 CPU minutes that would let a 2-core machine finish inside CI's hour (open item ci_time). The typical lock bench is the last to end, because signoff starts it after the loop, spe and model runs.
+The model part's Verilator build and its ring, trim and inject runs are made side by side, and so are the loop bench's transistor and settling runs, so a loop run at the corners' own loads takes about as long as its model part and settling run. In the CI run of 2026-12-21 on commit fd9bdd0 the spec group took 46 minutes and the faults 3, and `.ci/run` 49 minutes in all on 8 cores. The run on commit 463dc3c, with the same figures, took 59, 5 and 64.5 minutes, and every bench more CPU than before (lock 29.1 CPU minutes against 18.0, loop 37.8 to 39.4 against 33.4 to 34.4), so this machine ran slower that hour. The benches cost about 320 CPU minutes there (the command benches' own figures, with the block benches' from runs alone), half of them in the loop bench's six runs, which is over the 220 CPU minutes that would let a 2-core machine finish inside CI's hour (open item ci_time). The typical lock bench is the last to end, because signoff starts it after the loop, spe and model runs.
 
 `make cost` runs a 25-stage inverter ring (50 kit devices) for 4 ns at a 1 ps maximum step. On this machine it took 25.5 µs of CPU per device-step (7.4 µs per device per Newton iteration, 3.5 iterations a step). The whole deck has 726 devices, which predicts 18.5 s of CPU per simulated nanosecond at a 1 ps maximum step. The typical lock run takes about 1.4 times that, since the TSPC flops, trims and pump take more iterations than an inverter.
 
