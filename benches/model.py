@@ -6,7 +6,6 @@ With --loop it is the loop bench: the same block runs and fit, then the transist
 
 import argparse
 import os
-import re
 import subprocess
 import sys
 from functools import partial
@@ -16,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from gibrax import MeasurementError  # noqa: E402
-from gibrax.bench import BenchError, child_cpu, corner, in_parallel, run_bench  # noqa: E402
+from gibrax.bench import ABORT, BenchError, child_cpu, corner, in_parallel, run_bench  # noqa: E402
 from gibrax.bench import spiceinit as bench_spiceinit  # noqa: E402
 from gibrax.settle import settling_run  # noqa: E402
 from gibrax.transistor import transistor_run  # noqa: E402
@@ -41,7 +40,6 @@ DECKS = {
 INJECT_BENCH = ROOT / "benches" / "inject.py"
 CODES = ROOT / "model" / "codes_tt.txt"
 CODES_CORNER = "tt"
-ABORT = re.compile(r"^\s*Error|timestep too small|simulation\(s\) aborted", re.I | re.M)
 OUTPUT_PERIOD = 1 / (RATIO * SIGN_OFF_REFERENCE)
 
 # offset runs

@@ -4,7 +4,6 @@
 import importlib.util
 from concurrent.futures import ThreadPoolExecutor
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -14,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from gibrax import MeasurementError  # noqa: E402
-from gibrax.bench import BenchError, corner, run_decks  # noqa: E402
+from gibrax.bench import BenchError, child_cpu, corner, run_decks  # noqa: E402
 from gibrax.mismatch import seeded_netlist, spread  # noqa: E402
 from gibrax.waveform import crossings, differential_crossings, read_wrdata  # noqa: E402
 from model.loop import ModelError  # noqa: E402
@@ -59,11 +58,6 @@ PUMP_EDGES = (200e-12, 600e-12)
 TRIM_CODES = (0, 64, 127)
 PAIR_WAVES = ["v(p3)", "v(n3)", "v(ref_inj)", "v(ref_injb)", "v(p0)", "v(n0)", "v(p1)", "v(n1)", "v(xdet.ring_req)",
               "v(xdet.ref_req)", "v(early)", "v(valid)"]
-
-
-def child_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def load_model_bench():

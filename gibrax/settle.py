@@ -2,14 +2,13 @@
 
 import importlib.util
 import re
-import resource
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from gibrax.bench import ROOT, BenchError, Corner, spiceinit
+from gibrax.bench import ABORT, ROOT, BenchError, Corner, child_cpu, spiceinit
 from gibrax.cosim import build_controller
 from gibrax.lock import CYCLES, RATIO, lock_verdict
 from gibrax.waveform import MeasurementError, crossings, differential_crossings, read_wrdata
@@ -69,7 +68,6 @@ INJECT_STATE = 4
 RATE = round(SIGN_OFF_REFERENCE / 1e6)
 BLOCK_RUNS = ROOT / "behavioural" / "block_runs.py"
 LATENCY_RUN = Path("offset_latency") / "offset.txt"
-ABORT = re.compile(r"^\s*Error|timestep too small|simulation\(s\) aborted", re.I | re.M)
 
 FIT_COLUMNS = ["v(p3)", "v(n3)", "v(fb)", "v(win)"]
 SETTLE_COLUMNS = ["v(p3)", "v(n3)", "v(ref_inj)", "v(ref_injb)", "v(clk_out)", "v(vctrl)", "v(win)", "v(align)",
@@ -77,11 +75,6 @@ SETTLE_COLUMNS = ["v(p3)", "v(n3)", "v(ref_inj)", "v(ref_injb)", "v(clk_out)", "
                   "v(lor)", "v(cal_fail)", "v(state0)", "v(state1)", "v(state2)", "v(b0)", "v(b1)", "v(b2)",
                   "v(b3)", "v(b4)", "v(t0)", "v(t1)", "v(t2)", "v(t3)", "v(t4)", "v(t5)", "v(t6)", "v(icp0)",
                   "v(icp1)", "v(icp2)"]
-
-
-def child_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def block_runs():

@@ -10,7 +10,7 @@ import sys
 
 import numpy as np
 
-from gibrax.bench import BenchError, spiceinit
+from gibrax.bench import BenchError, child_cpu, spiceinit
 from gibrax.deck import (ALIGN_FIRST, F_OUT, MAX_STEP, RATIO, REF_EDGE, SEARCH_RUNS, SEARCH_TOLERANCE, T_OUT, T_REF,
                          VCTRL_RANGE, OperatingPointError, bits, deck, differential_edges, first_window, free_frequency,
                          quiet_point, reference_delay)
@@ -52,11 +52,6 @@ WINDOW_PROBES = {"v(xg.win)": "v(win)", "v(xg.p3)": "v(p3)", "v(xg.n3)": "v(n3)"
                  "v(xg.xsign_det.ref_req)": "v(xdet.ref_req)", "v(early)": "v(early)", "v(valid)": "v(valid)"}
 RUN_PROBES = ["v(xg.ref_inj)", "v(xg.ref_injb)", "v(xg.p3)", "v(xg.n3)", "v(clk_out)", "v(vctrl)", "v(vdd)",
               "i(vdd)"]
-
-
-def child_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def reference_rises(ref_delay, stop, moved_from=None, step=0.0):
